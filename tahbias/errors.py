@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """A record or sweep that cannot give a trustworthy figure."""
