@@ -1,0 +1,111 @@
+"""Figures of the compress bench from the tables that benches/compress.sp wrote.
+
+Power is the available source power at RFIN and the power into the 50 ohm load. Each transient
+is judged over its last 5 ns (whole carrier periods), after node A has settled.
+"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tahbias.compression import am_pm_deg, one_db_point  # noqa: E402
+from tahbias.errors import MeasurementError  # noqa: E402
+from tahbias.runs import figure, run_dir, table  # noqa: E402
+from tahbias.spectrum import available_power_dbm, harmonic_dbc, power_dbm, tone  # noqa: E402
+
+F0 = 5.8e9
+WINDOW = 5e-9
+TARGET_DBM = 4.0
+NODES = ["v(s)", "v(rfout)", "i(vdd)", "v(xdut.col)", "v(xdut.xout_pair.mid)",
+         "v(xdut.xout_pair.e1)", "v(xdut.dcol)", "v(xdut.xdrv.e)", "v(xdut.xbias_gen.p)",
+         "v(xdut.xbias_gen.ed)", "v(xdut.nodea)", "v(vdd)", "v(xdut.ref)", "v(xdut.base)",
+         "v(xdut.xout_pair.tb)", "v(vlogic)"]
+
+
+def transient(path):
+    data = table(path, NODES)
+    time = data["time"]
+    start = time[-1] - WINDOW
+    inside = time >= start
+    vin = tone(time, data["v(s)"], F0, start=start)
+    vout = tone(time, data["v(rfout)"], F0, start=start)
+    window = {name: values[inside] for name, values in data.items()}
+    vce = {
+        "out_top": window["v(xdut.col)"] - window["v(xdut.xout_pair.mid)"],
+        "out_bottom": window["v(xdut.xout_pair.mid)"] - window["v(xdut.xout_pair.e1)"],
+        "drv": window["v(xdut.dcol)"] - window["v(xdut.xdrv.e)"],
+        "detector": window["v(xdut.xbias_gen.p)"] - window["v(xdut.xbias_gen.ed)"],
+    }
+    return {
+        "pin": available_power_dbm(vin),
+        "pout": power_dbm(vout),
+        "phase": math.degrees(np.angle(vout / vin)),
+        # the supply current is the mean over whole periods, taken from the transient
+        "idd_ma": -1e3 * float(np.mean(window["i(vdd)"])),
+        "vce": vce,
+        "nodea_max": float(np.max(window["v(xdut.nodea)"])),
+        "vdd": float(np.mean(window["v(vdd)"])),
+        "vlogic_max": float(np.max(window["v(vlogic)"])),
+        "h2": harmonic_dbc(time, data["v(rfout)"], F0, 2, start=start),
+        "h3": harmonic_dbc(time, data["v(rfout)"], F0, 3, start=start),
+    }
+
+
+def main():
+    folder = run_dir()
+    # wrdata writes a complex vector as its real and imaginary parts
+    ac = table(folder / "compress_ac.txt", ["re", "im"], scale="frequency")
+    if ac["re"].size != 1:
+        raise MeasurementError(f"the ac table holds {ac['re'].size} points, expected one")
+    vout_ss = complex(ac["re"][0], ac["im"][0])
+    gain_ss = 20 * math.log10(2 * abs(vout_ss))
+    phase_ss = math.degrees(np.angle(vout_ss))
+    runs = {}
+    for path in folder.glob("compress_*.txt"):
+        tag = path.stem.split("_", 1)[1]
+        if tag != "ac":
+            runs[float(tag)] = transient(path)
+    for offset in (-10.0, 0.0):
+        if offset not in runs:
+            raise MeasurementError(f"no transient at Pc {offset:+g} dB in {folder}")
+    offsets = sorted(runs)
+    pin = np.array([runs[o]["pin"] for o in offsets])
+    pout = np.array([runs[o]["pout"] for o in offsets])
+    pc = runs[0.0]
+    backoff = runs[-10.0]
+
+    in_p1db, op1db = one_db_point(pin, pout, gain_ss)
+    below = [o for o in offsets if runs[o]["pin"] <= in_p1db]
+    gains = [runs[o]["pout"] - runs[o]["pin"] for o in below]
+
+    figure("gain_ss_db", gain_ss)
+    figure("pc_dbm", TARGET_DBM - gain_ss)
+    figure("pout_pc_dbm", pc["pout"])
+    figure("compression_db", gain_ss - (pc["pout"] - pc["pin"]))
+    figure("op1db_dbm", op1db)
+    figure("ip1db_dbm", in_p1db)
+    figure("gain_peak_db", max(gains) - gain_ss)
+    figure("ampm_deg", am_pm_deg([phase_ss] + [runs[o]["phase"] for o in below], degrees=True))
+    figure("idd_ma", pc["idd_ma"])
+    figure("idd_backoff_ma", backoff["idd_ma"])
+    figure("backoff_pct", 100 * backoff["idd_ma"] / pc["idd_ma"])
+    figure("vce_max_v", max(float(np.max(v)) for v in pc["vce"].values()))
+    for name, values in pc["vce"].items():
+        figure(f"vce_{name}_max_v", float(np.max(values)))
+    figure("detector_vce_min_v", min(float(np.min(r["vce"]["detector"])) for r in (pc, backoff)))
+    figure("node_a_margin_v", pc["vdd"] - pc["nodea_max"])
+    # the only sg13_lv devices are the enable buffer's, between VDD_LOGIC and VSS
+    figure("lv_vmax_v", max(r["vlogic_max"] for r in runs.values()))
+    figure("h2_dbc", pc["h2"])
+    figure("h3_dbc", pc["h3"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"compress: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,24 @@
+"""Reading a bench's run folder: the folder itself, its wrdata tables and the figures it prints."""
+import os
+from pathlib import Path
+
+from tahbias.errors import MeasurementError
+from tahbias.wrdata import read_wrdata
+
+
+def run_dir():
+    """The run folder that signoff names in SIGNOFF_DIR, or the working folder for a hand run."""
+    path = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if not path.is_dir():
+        raise MeasurementError(f"run folder {path} does not exist")
+    return path
+
+
+def table(path, names, scale="time"):
+    """A wrdata table written with wr_singlescale and wr_vecnames, whose header must match names."""
+    return read_wrdata(path, names, singlescale=True, scale=scale, vecnames=True)
+
+
+def figure(name, value, digits=4):
+    """Print one figure in the form that signoff reads."""
+    print(f"{name} = {value:.{digits}g}")
