@@ -14,7 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tahbias.compression import am_pm_deg, one_db_point  # noqa: E402
 from tahbias.errors import MeasurementError  # noqa: E402
 from tahbias.runs import figure, run_dir, table  # noqa: E402
-from tahbias.spectrum import available_power_dbm, harmonic_dbc, power_dbm, tone  # noqa: E402
+from tahbias.spectrum import (available_power_dbm, harmonic_dbc, power_dbm, time_average,  # noqa: E402
+                              tone)
 
 F0 = 5.8e9
 WINDOW = 5e-9
@@ -43,8 +44,7 @@ def transient(path):
         "pin": available_power_dbm(vin),
         "pout": power_dbm(vout),
         "phase": math.degrees(np.angle(vout / vin)),
-        # the supply current is the mean over whole periods, taken from the transient
-        "idd_ma": -1e3 * float(np.mean(window["i(vdd)"])),
+        "idd_ma": -1e3 * time_average(time, data["i(vdd)"], F0, start=start),
         "vce": vce,
         "nodea_max": float(np.max(window["v(xdut.nodea)"])),
         "vdd": float(np.mean(window["v(vdd)"])),
@@ -87,7 +87,7 @@ def main():
     figure("compression_db", gain_ss - (pc["pout"] - pc["pin"]))
     figure("op1db_dbm", op1db)
     figure("ip1db_dbm", in_p1db)
-    figure("gain_peak_db", max(gains) - gain_ss)
+    figure("gain_peak_db", max(0.0, max(gains) - gain_ss))
     figure("ampm_deg", am_pm_deg([phase_ss] + [runs[o]["phase"] for o in below], degrees=True))
     figure("idd_ma", pc["idd_ma"])
     figure("idd_backoff_ma", backoff["idd_ma"])

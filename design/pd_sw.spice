@@ -2,6 +2,8 @@
 .subckt pd_sw EN VDD_LOGIC VDD VSS vddb pd en_hv nodea ref dete
 * the enable output is en_hv, not en, because spice folds case and would silently tie it to EN.
 
+* the kit computes junction areas and perimeters from w, ng, z1 and z2 where as is not given
+
 * input buffer on vdd_logic
 xmp_in enb_lv EN VDD_LOGIC VDD_LOGIC sg13_lv_pmos w=1u l=0.13u ng=1 ; small input load
 xmn_in enb_lv EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small input load

@@ -117,3 +117,18 @@ def source_amplitude(available_dbm, resistance=50.0):
     power = finite_array("available power", np.atleast_1d(available_dbm))
     amplitude = np.sqrt(8.0 * resistance * 1e-3 * 10.0 ** (power / 10.0))
     return float(amplitude[0]) if np.ndim(available_dbm) == 0 else amplitude
+
+
+def time_average(time, signal, frequency, start=None):
+    """Mean of a signal over the whole carrier periods after start, weighted by time."""
+    time, signal = series(time, signal)
+    frequency = positive("frequency", frequency)
+    begin, count = whole_periods(time, frequency, start)
+    if count < 1:
+        raise MeasurementError(f"record holds no whole period of {frequency:.4g} Hz after {begin} s")
+
+    # simulator steps crowd where the signal bends, so a plain mean of samples is biased
+    period = 1.0 / frequency
+    points = max(POINTS_PER_HARMONIC,
+                 math.ceil(native_points(time, begin, begin + count * period) * period))
+    return float(np.mean(resample(time, signal, begin, period, count, points)[1]))

@@ -98,3 +98,22 @@ def test_bad_records_raise():
         tone(time, np.where(time > PERIOD, np.nan, signal), FREQUENCY)
     with pytest.raises(MeasurementError):
         power_dbm(0.0)
+
+
+def test_time_average_ignores_crowded_samples():
+    from tahbias.spectrum import time_average
+    frequency = 1e9
+    # samples crowd near the peaks of a rectified wave, whose plain sample mean reads high
+    coarse = np.linspace(0, 4e-9, 401)
+    crowded = np.concatenate([coarse, np.linspace(0.2e-9, 0.3e-9, 500) + 1e-9])
+    time = np.unique(crowded)
+    signal = 0.1 + np.abs(np.sin(2 * np.pi * frequency * time))
+    assert np.mean(signal) - (0.1 + 2 / np.pi) > 0.05
+    assert time_average(time, signal, frequency) == pytest.approx(0.1 + 2 / np.pi, abs=2e-3)
+
+
+def test_time_average_needs_a_whole_period():
+    from tahbias.spectrum import time_average
+    time = np.linspace(0, 0.5e-9, 50)
+    with pytest.raises(MeasurementError):
+        time_average(time, np.ones_like(time), 1e9)

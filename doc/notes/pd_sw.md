@@ -34,7 +34,7 @@ The same levels hold with EN low and with VDD_LOGIC at 0 V.
 
 ## Results
 
-Each figure comes from `signoff sim` with a configuration that lists the pd_sw cell and the pd_sw bench, run as `signoff sim CONFIG pd_sw --corner CORNER` on the schematic with the options method=gear and reltol=1e-4. The rail load is 800 Ω and 20 pF unless stated.
+Each figure comes from `signoff sim signoff/tahbias.toml pd_sw --corner CORNER` on the schematic with the options method=gear and reltol=1e-4. The rail load is 800 Ω and 20 pF unless stated.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |--------|-------|----|-----------|----------|-----------|----------|
