@@ -56,11 +56,10 @@ def transient(path):
 
 def main():
     folder = run_dir()
-    # wrdata writes a complex vector as its real and imaginary parts
-    ac = table(folder / "compress_ac.txt", ["re", "im"], scale="frequency")
-    if ac["re"].size != 1:
-        raise MeasurementError(f"the ac table holds {ac['re'].size} points, expected one")
-    vout_ss = complex(ac["re"][0], ac["im"][0])
+    ac = table(folder / "compress_ac.txt", ["real(v(rfout))", "imag(v(rfout))"], scale="frequency")
+    if ac["real(v(rfout))"].size != 1:
+        raise MeasurementError(f"the ac table holds {ac['real(v(rfout))'].size} points, expected one")
+    vout_ss = complex(ac["real(v(rfout))"][0], ac["imag(v(rfout))"][0])
     gain_ss = 20 * math.log10(2 * abs(vout_ss))
     phase_ss = math.degrees(np.angle(vout_ss))
     runs = {}
@@ -77,7 +76,12 @@ def main():
     pc = runs[0.0]
     backoff = runs[-10.0]
 
-    in_p1db, op1db = one_db_point(pin, pout, gain_ss)
+    # beyond the sweep the 1 dB point is not printed, and the sweep bounds it from below
+    try:
+        in_p1db, op1db = one_db_point(pin, pout, gain_ss)
+    except MeasurementError as error:
+        print(f"compress: no 1 dB point in the sweep: {error}", file=sys.stderr)
+        in_p1db, op1db = math.inf, None
     below = [o for o in offsets if runs[o]["pin"] <= in_p1db]
     gains = [runs[o]["pout"] - runs[o]["pin"] for o in below]
 
@@ -85,8 +89,11 @@ def main():
     figure("pc_dbm", TARGET_DBM - gain_ss)
     figure("pout_pc_dbm", pc["pout"])
     figure("compression_db", gain_ss - (pc["pout"] - pc["pin"]))
-    figure("op1db_dbm", op1db)
-    figure("ip1db_dbm", in_p1db)
+    if op1db is None:
+        figure("op1db_above_dbm", max(pout))
+    else:
+        figure("op1db_dbm", op1db)
+        figure("ip1db_dbm", in_p1db)
     figure("gain_peak_db", max(0.0, max(gains) - gain_ss))
     figure("ampm_deg", am_pm_deg([phase_ss] + [runs[o]["phase"] for o in below], degrees=True))
     figure("idd_ma", pc["idd_ma"])

@@ -20,7 +20,7 @@ option numdgt=9
 
 * small-signal gain: available power vs^2/400, load power vout^2/100, so G = |2 vout/vs|^2
 ac lin 1 5.8e9 5.8e9
-wrdata compress_ac.txt v(rfout)
+wrdata compress_ac.txt real(v(rfout)) imag(v(rfout))
 let pc = 4 - db(2*v(rfout))
 print pc
 * kept as a variable, since each transient makes a new current plot

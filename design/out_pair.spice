@@ -1,17 +1,17 @@
 .subckt out_pair base col ref vddb VSS
 * mirror reference 1:32
 xqref ref refb eref VSS npn13G2 Nx=1 ; one emitter against 32
-xreref eref VSS VSS rsil w=0.5u l=4.1u ; 32 times the output degeneration
+xreref eref VSS VSS rsil w=0.5u l=64u ; about 900 ohm, tracks the output degeneration
 xrref ref refb VSS rhigh w=0.5u l=23.7u ; about 64 kohm, isolates the diode from rf
 * bottom devices
 xq1 mid base e1 VSS npn13G2 Nx=8 ; 32 emitters share the pc current, under 2.5 ma peak each
 xq2 mid base e2 VSS npn13G2 Nx=8 ; as xq1
 xq3 mid base e3 VSS npn13G2 Nx=8 ; as xq1
 xq4 mid base e4 VSS npn13G2 Nx=8 ; as xq1
-xre1 e1 VSS VSS rsil w=4u l=4u ; about 8 ohm, ballast and degeneration
-xre2 e2 VSS VSS rsil w=4u l=4u ; as xre1
-xre3 e3 VSS VSS rsil w=4u l=4u ; as xre1
-xre4 e4 VSS VSS rsil w=4u l=4u ; as xre1
+xre1 e1 VSS VSS rsil w=1u l=4u ; about 32 ohm, holds the gain flat as the bias rises
+xre2 e2 VSS VSS rsil w=1u l=4u ; as xre1
+xre3 e3 VSS VSS rsil w=1u l=4u ; as xre1
+xre4 e4 VSS VSS rsil w=1u l=4u ; as xre1
 * base ballast from the reference
 xrb ref base VSS rppd w=1u l=7.468u ; about 2 kohm, current-like base feed
 * top devices

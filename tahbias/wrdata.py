@@ -28,6 +28,9 @@ def read_wrdata(path, names, singlescale=False, scale="time", vecnames=False):
             raise MeasurementError(
                 f"{path}:{number}: header has {len(tokens)} names, expected {columns}"
             )
+        expected = [scale] + names if singlescale else [n for name in names for n in (scale, name)]
+        if tokens != expected:
+            raise MeasurementError(f"{path}:{number}: header names {tokens}, expected {expected}")
     if not lines:
         raise MeasurementError(f"{path} holds no data")
 

@@ -62,3 +62,11 @@ def test_single_scale_column_count(tmp_path):
     path.write_text(table([[0.0, 1.0, 0.0, 2.0]]))
     with pytest.raises(MeasurementError, match="expected 3"):
         read_wrdata(path, ["v(a)", "v(b)"], singlescale=True)
+
+
+def test_header_in_another_order_fails(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text(" time v(b) v(a)\n" + table([[0.0, 1.0, 2.0], [1e-9, 3.0, 4.0]]))
+
+    with pytest.raises(MeasurementError, match="header names"):
+        read_wrdata(path, ["v(a)", "v(b)"], singlescale=True, vecnames=True)
