@@ -12,6 +12,12 @@ vsrc2 s s1 dc 0 sin(0 {vs2-vs1} 5.8e9 220n)
 rsrc s rfin 50
 xdut rfin rfout en vdd vlogic 0 vbadj tahbias
 rload rfout 0 50
+
+* power-down state as the starting guess of the transient
+* at 125 C the operating point from zero gives NaN in the self-heating of npn13G2, and neither
+* gmin nor source stepping gets past it. The awake ac operating point still converges from here.
+.nodeset v(xdut.vddb)=0 v(xdut.pd)={vdd} v(xdut.xpd_sw.shift)={vdd} v(xdut.en_hv)=0
++ v(xdut.dcol)={vdd} v(xdut.col)={vdd}
 .control
 set num_threads=1
 set wr_singlescale

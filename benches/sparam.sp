@@ -12,10 +12,16 @@ vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 xdut rfin rfout en vdd vlogic 0 vbadj tahbias
 * the pull is cut off by its switch while the chain runs at idle
 vpull pullsrc 0 {vpull}
-rpull pullsrc pullr 2k
+rpull pullsrc pullr 1k
 spull pullr vbadj pullon 0 pullswitch
 vpullon pullon 0 0
 .model pullswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+* awake state as the starting guess
+* at 125 C the operating point from zero gives NaN in the self-heating of npn13G2, and the
+* ops of the bias search then fail now and then even with gmin and source stepping.
+.nodeset v(xdut.vddb)={vdd} v(xdut.pd)=0 v(xdut.en_hv)={vdd} v(xdut.dcol)=1.2 v(xdut.col)={vdd}
++ v(xdut.base)=0.8 v(xdut.ref)=0.8 v(xdut.nodea)=0.8 v(vbadj)=0.7 v(xdut.xout_pair.mid)=1.05
 .control
 set num_threads=1
 set wr_singlescale
@@ -49,8 +55,8 @@ reset
 alter vpullon dc = 1
 * each op makes a new plot, so the search keeps its state in variables
 set lowv = 0.5
-set highv = 2.5
-foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+set highv = 3.5
+foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   let m = ($lowv + $highv)/2
   set midv = "$&m"
   alter vpull dc = $midv

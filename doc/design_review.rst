@@ -90,7 +90,7 @@ A run named as ``sim BENCH`` is ``signoff sim signoff/tahbias.toml BENCH`` and i
        so the second stability point would repeat idle.
      - medium
      - bias_gen has a drawn port, VBADJ, on the Vb diode. sparam runs the chain at Pc, then
-       pulls VBADJ through 2 kΩ, bisecting the pull voltage until the mean drop across a
+       pulls VBADJ through 1 kΩ, bisecting the pull voltage until the mean drop across a
        bottom emitter resistor equals that of the Pc transient.
      - sparam prints pc_bias_error_pct (row pc_bias_match, at most 2%) and k_min_pc
    * - S1
