@@ -1,8 +1,8 @@
 CONFIG = signoff/tahbias.toml
 CORNER = tt
-BENCHES = sparam compress burst pdown
+BENCHES = sparam compress burst pdown pd_sw
 
-.PHONY: all test signoff lock $(BENCHES)
+.PHONY: all test signoff lock plots $(BENCHES)
 
 all: test compress
 
@@ -17,6 +17,10 @@ signoff:
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# datasheet plots from the tt runs of the whole sign-off
+plots:
+	python3 benches/plots.py build/signoff/tahbias/spec/compress/tt build/signoff/tahbias/spec/burst/tt doc/img
 
 # compares the copied rows and corners with the shared lock, beside the project
 lock:

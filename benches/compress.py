@@ -76,12 +76,14 @@ def main():
     pc = runs[0.0]
     backoff = runs[-10.0]
 
-    # beyond the sweep the 1 dB point is not printed, and the sweep bounds it from below
-    try:
+    # outside the sweep the 1 dB point is not printed, and the sweep bounds it
+    compression = gain_ss - (pout - pin)
+    if compression[0] >= 1.0:
+        in_p1db, op1db, bound = pin[0], None, ("op1db_below_dbm", pout[0])
+    elif np.all(compression < 1.0):
+        in_p1db, op1db, bound = math.inf, None, ("op1db_above_dbm", max(pout))
+    else:
         in_p1db, op1db = one_db_point(pin, pout, gain_ss)
-    except MeasurementError as error:
-        print(f"compress: no 1 dB point in the sweep: {error}", file=sys.stderr)
-        in_p1db, op1db = math.inf, None
     below = [o for o in offsets if runs[o]["pin"] <= in_p1db]
     gains = [runs[o]["pout"] - runs[o]["pin"] for o in below]
 
@@ -90,7 +92,7 @@ def main():
     figure("pout_pc_dbm", pc["pout"])
     figure("compression_db", gain_ss - (pc["pout"] - pc["pin"]))
     if op1db is None:
-        figure("op1db_above_dbm", max(pout))
+        figure(*bound)
     else:
         figure("op1db_dbm", op1db)
         figure("ip1db_dbm", in_p1db)

@@ -28,6 +28,8 @@ def compression_plot(folder, out, label):
         tag = path.stem.split("_", 1)[1]
         if tag != "ac":
             runs.append(compress.transient(path))
+    if not runs:
+        sys.exit(f"no compress transients in {folder}")
     runs.sort(key=lambda run: run["pin"])
     pin = np.array([run["pin"] for run in runs])
     pout = np.array([run["pout"] for run in runs])

@@ -38,8 +38,9 @@ A run named as ``sim BENCH`` is ``signoff sim signoff/tahbias.toml BENCH`` and i
    * - 4
      - Gain expands and phase turns as the output bias rises.
      - medium
-     - Low-Q interstage swamped by about 100 Ω and 8 Ω of emitter degeneration in each output
-       device. The first cut still expands by 2.8 dB at typical (S2), so the case is open.
+     - Low-Q interstage swamped by about 100 Ω, 32 Ω of emitter degeneration in each output
+       device, and an idle current that no longer comes from the detector (S2). The gain still
+       rises 0.63 dB at tt and 1.37 dB at slow_cold, so the case stays open.
      - compress prints gain_peak_db (row gain_flatness, at most 0.5 dB, pending) and ampm_deg
    * - 5
      - A tuned output-pair input loses 3 to 4 dB at slow_hot.
@@ -55,9 +56,9 @@ A run named as ``sim BENCH`` is ``signoff sim signoff/tahbias.toml BENCH`` and i
    * - 7
      - The detector collector one PMOS Vsg below VDD exceeds BVCEO.
      - medium
-     - The PMOS mirror is sg13_hv with its sources on vddb, so the detector Vce stays near
-       0.7 V without a cascode. The cascode of the plan is left out because the hv device
-       already removes both the overstress and the headroom problem.
+     - The PMOS mirror is sg13_hv with its sources on vddb, which removes the overstress, and
+       the detector Vce stays between 0.48 and 1.05 V over the corners without a cascode. The
+       0.48 V at slow_cold is below the plan's 0.5 V and stays open.
      - compress prints detector_vce_min_v (row detector_vce, at least 0.5 V) and the detector
        Vce within vce_max_v
    * - 8
@@ -74,17 +75,20 @@ A run named as ``sim BENCH`` is ``signoff sim signoff/tahbias.toml BENCH`` and i
    * - 10
      - The burst bench needs 150,000 steps of 4 ps.
      - low
-     - Burst kept near 350 ns of simulated time.
+     - The burst bench simulates 450 ns, which is needed for the second burst to settle. It
+       took 131 s of CPU at tt and 153 s at slow_cold, within the 180 s budget.
      - CI time recorded in the README
    * - R1
      - Node A cannot be precharged with vddb at VSS, an sg13_lv mirror would hold 2.1 V after
        each wake, and at low input the idle current needs about 90 ns to lift C_ave.
      - high
-     - The mirror is sg13_hv (no device holds more than its rating), node A is clamped to VSS
-       in power-down, and the burst bench fails when any sg13_lv device sees more than 1.65 V.
-       A precharge pulse after EN rises is not built yet, so the slow low-level wake stays
-       open.
-     - burst prints lv_vmax_v (row burst_lv_vmax); the precharge is listed in signoff/pending
+     - The mirror is sg13_hv, node A is clamped to VSS in power-down, and the burst bench fails
+       when any sg13_lv device sees more than 1.65 V. In place of a precharge pulse, 2 pF of
+       C_ave goes to vddb, which lifts node A by about 0.8 V as vddb rises, with no logic and no
+       power-down current. The output-pair idle current now comes from a resistor into the
+       reference, not from node A. See doc/notes/wake.md.
+     - burst prints lv_vmax_v (row burst_lv_vmax) and settle_ns (row wake); the wake at low
+       input was run once by hand, see doc/notes/wake.md
    * - R2
      - A bench parameter of the Vb reference cannot set the Pc bias once bias_gen is extracted,
        so the second stability point would repeat idle.
@@ -94,17 +98,18 @@ A run named as ``sim BENCH`` is ``signoff sim signoff/tahbias.toml BENCH`` and i
        bottom emitter resistor equals that of the Pc transient.
      - sparam prints pc_bias_error_pct (row pc_bias_match, at most 2%) and k_min_pc
    * - S1
-     - The second harmonic at RFOUT is only about 7 dB below the carrier at Pc, because the
-       collector sees a high impedance at 11.6 GHz and the output pair is driven hard at its
-       base.
+     - The second harmonic at RFOUT is only 8 to 14 dB below the carrier at Pc (10.3 dB at
+       tt), because the low-pass match passes 11.6 GHz with little loss and the output pair is
+       driven hard at its base.
      - medium
      - None yet. No row of the specification bounds it.
      - compress prints h2_dbc and h3_dbc
    * - S2
      - The adaptive bias raises the output-pair gm faster than the interstage loading lowers
-       it, so the gain rises 2.8 dB at typical before it compresses.
+       it, so the first cut's gain rose 2.8 dB at typical before it compressed.
      - medium
-     - Open, see doc/notes/gain_expansion.md.
+     - 32 Ω emitters, idle current from a resistor, detector at cut-off: 0.63 dB at tt, still
+       1.37 dB at slow_cold. See doc/notes/gain_expansion.md.
      - row gain_flatness (pending)
    * - S3
      - The r3_cmc resistor model warns that the current density of the rsil emitter resistors
@@ -113,3 +118,24 @@ A run named as ``sim BENCH`` is ``signoff sim signoff/tahbias.toml BENCH`` and i
      - low
      - None. The current density is to be checked against the kit's rules in layout.
      - not covered; listed in signoff/pending
+   * - S4
+     - The compress transients were read before node A settled: with 10 pF and about 900 Ω in
+       the reference emitter the averaging time constant was near 17 ns, a third of the record.
+     - medium
+     - C_ave cut to 5 pF, time constant near 9 ns, so the 54 ns record holds six.
+     - compress at every corner
+   * - S5
+     - At 125 °C the operating point from zero gives NaN in the self-heating of npn13G2, and
+       sparam and burst stopped at fast_hot.
+     - low
+     - The benches give the awake state (sparam) or the power-down state (burst, pdown) as a
+       .nodeset.
+     - sparam, burst and pdown at fast_hot
+   * - S6
+     - The gain spreads from 8.9 dB at slow_hot to 22.2 dB at fast_cold. At slow_hot the chain
+       compresses 3.1 dB at Pc and misses the gain row, and at fast_hot and fast_cold the
+       back-off share is above 45%.
+     - high
+     - None yet. Corners are the next step of the design; the rows are listed in
+       signoff/pending with their figures.
+     - rows gain, compression and backoff_current at every corner

@@ -10,8 +10,8 @@ instead, with vddb still at VSS, forward-biases the drain-to-well junction of th
 ## Fix
 
 The mirror is sg13_hv_pmos (10/1 µm, two fingers each), with its sources and wells on vddb. It
-holds VDD in every state, and its drop leaves the detector near 0.7 V of Vce, so the cascode of
-the plan is not needed either. Node A is clamped to VSS in power-down by an sg13_hv NMOS in pd_sw.
+holds VDD in every state, and its drop leaves the detector with 0.5 to 1.05 V of Vce, so the
+cascode of the plan is left out. The least figure, 0.48 V at slow_cold, is an open item. Node A is clamped to VSS in power-down by an sg13_hv NMOS in pd_sw.
 Every switch that meets VDD is sg13_hv, and the only sg13_lv devices left are the enable input
 buffer on VDD_LOGIC.
 
