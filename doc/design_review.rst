@@ -137,5 +137,9 @@ A run named as ``sim BENCH`` is ``signoff sim signoff/tahbias.toml BENCH`` and i
        back-off share is above 45%.
      - high
      - None yet. Corners are the next step of the design; the rows are listed in
-       signoff/pending with their figures.
+       signoff/pending with their figures. A scratch operating-point and ac run put about half
+       of the loss in each stage (RFIN to the driver collector 4.5 dB at tt and 1.6 dB at
+       slow_hot, output-pair base to collector 3.0 and −1.2 dB). The output pair idles near
+       60 µA an emitter, far below the current of peak fT, which is the likely cause; this is
+       not yet confirmed.
      - rows gain, compression and backoff_current at every corner

@@ -28,10 +28,15 @@ design with the change named.
 | 4 | 32 Ω emitters, detector 600 Ω, Vb offset 200 Ω | 1.28 | 44.6 | −1.28 |
 | 5 | 46 Ω emitters, as 4 | 0.75 | 45.5 | −0.75 |
 | 6 | 32 Ω emitters, idle from a 20 kΩ resistor into the reference, detector at cut-off, 480 Ω | 0.44 | 42.7 | −0.29 |
+| 7 | as 6 with C_ave cut to 5 pF (see the wake-up note) | 0.90 | 41.0 | −0.71 |
+| 8 | as 7 with the detector degeneration at 540 Ω | 0.63 | 42.1 | −0.48 |
+
+Attempts 1 to 6 ran with 10 pF of C_ave, whose time constant was close to a third of the 54 ns
+record, so their figures were read before node A had settled. Attempts 7 and 8 are settled.
 
 ## Fix
 
-Attempt 6 is the design. More degeneration alone (attempt 3) flattens the gain but lets the idle
+Attempt 8 is the design. More degeneration alone (attempt 3) flattens the gain but lets the idle
 part of the detector current raise the back-off current above 45%. The idle current of the
 output pair therefore no longer comes from the detector. A 20 kΩ rhigh from vddb feeds the mirror
 reference directly, and the Vb diode runs at 2 µA an emitter on ten emitters, so the detector
@@ -39,6 +44,6 @@ idles near cut-off and adds current only on the peaks of large signals. The back
 then stays close to idle while the current at the compression point still rises about eight
 times.
 
-At typical the gain rises 0.43 dB (`signoff sim signoff/tahbias.toml compress --corner tt`). The
-corners are not closed. At fast_cold the small-signal gain is 22.2 dB, the gain rises 1.5 dB and
-the back-off share is 47%, so gain_flatness and backoff_current stay open there.
+The rise is still 0.63 dB at tt and 1.37 dB at slow_cold (`signoff run signoff/tahbias.toml`),
+above the 0.5 dB of the plan, so the row gain_flatness stays open. Fewer than three attempts
+were made on the settled records, and the corners are not designed yet.
