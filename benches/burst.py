@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tahbias.errors import MeasurementError  # noqa: E402
-from tahbias.runs import figure, run_dir, table  # noqa: E402
+from tahbias.runs import figure, run_dir, run_post, table  # noqa: E402
 from tahbias.settling import envelope, settle_time  # noqa: E402
 from tahbias.spectrum import available_power_dbm, power_dbm, tone  # noqa: E402
 
@@ -93,8 +93,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"burst: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("burst", main)

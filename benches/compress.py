@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tahbias.compression import am_pm_deg, one_db_point  # noqa: E402
 from tahbias.errors import MeasurementError  # noqa: E402
-from tahbias.runs import figure, run_dir, table  # noqa: E402
+from tahbias.runs import figure, run_dir, run_post, table  # noqa: E402
 from tahbias.spectrum import (available_power_dbm, harmonic_dbc, power_dbm, time_average,  # noqa: E402
                               tone)
 
@@ -113,8 +113,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"compress: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("compress", main)

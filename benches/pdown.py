@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tahbias.checks import series  # noqa: E402
 from tahbias.errors import MeasurementError  # noqa: E402
-from tahbias.runs import figure, run_dir, table  # noqa: E402
+from tahbias.runs import figure, run_dir, run_post, table  # noqa: E402
 
 WINDOW = 1e-6
 DRIFT = 0.1
@@ -81,8 +81,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"pdown: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("pdown", main)

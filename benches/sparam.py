@@ -3,8 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tahbias.errors import MeasurementError  # noqa: E402
-from tahbias.runs import figure, run_dir  # noqa: E402
+from tahbias.runs import figure, run_dir, run_post  # noqa: E402
 from tahbias.stability import stability_from_touchstone  # noqa: E402
 
 FMIN = 0.5e9
@@ -27,8 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"sparam: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("sparam", main)

@@ -1,5 +1,6 @@
 """Reading a bench's run folder: the folder itself, its wrdata tables and the figures it prints."""
 import os
+import sys
 from pathlib import Path
 
 from tahbias.errors import MeasurementError
@@ -22,3 +23,12 @@ def table(path, names, scale="time"):
 def figure(name, value, digits=4):
     """Print one figure in the form that signoff reads."""
     print(f"{name} = {value:.{digits}g}")
+
+
+def run_post(bench, main):
+    """Run a bench's post script, turning a MeasurementError into a message and exit status 1."""
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)
