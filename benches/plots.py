@@ -48,6 +48,25 @@ def compression_plot(folder, out, label):
     figure.savefig(out, dpi=80)
 
 
+def collector_plot(folder, out, label):
+    data = table(folder / "compress_0.txt", compress.NODES)
+    time = data["time"]
+    last = time >= time[-1] - 2 / compress.F0
+
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for name, text in [("v(xdut.col)", "out_pair collector"), ("v(xdut.xout_pair.tb)", "top base"),
+                       ("v(xdut.xout_pair.mid)", "mid node"), ("v(xdut.dcol)", "drv collector"),
+                       ("v(xdut.base)", "out_pair base")]:
+        axis.plot(1e12 * (time[last] - time[last][0]), data[name][last], label=text)
+    axis.set_xlabel("time (ps)")
+    axis.set_ylabel("voltage (V)")
+    axis.set_title(f"collectors at Pc, {label}")
+    axis.legend(fontsize=7, loc="upper right")
+    axis.grid(True)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 def burst_plot(folder, out, label):
     data = table(folder / "burst.txt", burst.NODES)
     time = data["time"]
@@ -77,6 +96,7 @@ def main():
     compress_dir, burst_dir, out_dir = (Path(arg) for arg in sys.argv[1:])
     out_dir.mkdir(parents=True, exist_ok=True)
     compression_plot(compress_dir, out_dir / "compress_tt.png", "tt, schematic")
+    collector_plot(compress_dir, out_dir / "collectors_tt.png", "tt, schematic")
     burst_plot(burst_dir, out_dir / "burst_tt.png", "tt, schematic")
 
 

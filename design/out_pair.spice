@@ -20,9 +20,9 @@ xq6 col tb mid VSS npn13G2 Nx=8 ; as xq5
 xq7 col tb mid VSS npn13G2 Nx=8 ; as xq5
 xq8 col tb mid VSS npn13G2 Nx=8 ; as xq5
 * top-base bias and swing split
-xrt1 vddb tb VSS rppd w=2u l=4u ; top-base divider splits vce evenly
+xrt1 vddb tb VSS rppd w=2u l=4u ; upper leg of the top-base divider
 xrt2 tb VSS VSS rppd w=0.5u l=13u ; lower leg of the divider
-xctb tb VSS cap_cmim w=26u l=26u ; lets the top base follow half the collector swing
+xctb tb VSS cap_cmim w=26u l=26u ; 1 pf, with the divider evens the peak vce of both devices
 * mid-node bleed
 xrbl mid VSS VSS rppd w=0.5u l=19u ; discharges the mid node in power-down
 .ends out_pair

@@ -25,7 +25,9 @@ A resistively loaded interstage (match_int) feeds a stacked npn13G2 cascode (out
 output current is set through a 1:32 mirror. A two-section low-pass L-C network (match_out)
 matches the collector to 50 Ω. The adaptive bias generator (bias_gen) rectifies the driver
 collector swing in a degenerated npn13G2 detector, mirrors that current four times into node A,
-averages it there, and feeds it to the output-pair mirror reference. pd_sw switches the bias rail
+averages it there, and feeds it to the output-pair mirror reference. The idle current of the
+output pair comes from a resistor into that reference, and the detector idles near cut-off, so
+the current rises mainly near full power. pd_sw switches the bias rail
 vddb, clamps the bias nodes and cuts the detector in power-down, which is also its state when
 VDD_LOGIC is absent.
 
@@ -81,6 +83,8 @@ measured because the Verilog-A model is not built yet.
 
 ![Burst at tt: wake at −10 dBm, power-down gap, second burst at Pc](doc/img/burst_tt.png)
 
+![Collector, mid-node and base voltages at Pc at tt](doc/img/collectors_tt.png)
+
 The plots are drawn by `python3 benches/plots.py` from the tt run folders of compress and burst
 (`make plots` after `make signoff`).
 
@@ -98,7 +102,7 @@ make test            # the measurement code's tests
 `make sparam`, `make burst`, `make pdown` and `make pd_sw` run the other benches at one corner
 (`CORNER=slow_cold`, for example). `make signoff` runs the whole sign-off at every corner with the
 mismatch samples, and `.ci/run` installs the Python packages, runs the tests and the whole
-sign-off, and prints the open items. CI_TIME
+sign-off, and prints the open items. On 8 cores `.ci/run` on a clean clone took 431 s, of which the tests and the sign-off took 427 s.
 
 ## Layout of the repository
 
