@@ -5,8 +5,7 @@ The plan was reviewed before design, and a second reading of the plan added two 
 first-cut schematics were then simulated. The table keeps each failing case, how serious it is,
 what was done, and the test or run that covers it. Numbers 1 to 10 are the findings of the plan
 review, R1 and R2 the cases of the second reading, and S1 onward what the first simulations showed.
-A run named as ``sim BENCH`` is ``signoff sim signoff/tahbias.toml BENCH`` and is part of
-``signoff run signoff/tahbias.toml`` at every corner.
+A bench named in the last column runs in ``signoff run signoff/tahbias.toml`` at every corner.
 
 .. list-table::
    :header-rows: 1

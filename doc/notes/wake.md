@@ -32,3 +32,13 @@ the design with the change named.
 
 The compress transients are 54 ns long. With the 10 pF of attempt 1 that was only three time
 constants, so compress figures from before this fix were read before node A had settled.
+
+## Wake at low input
+
+The wake row is judged at −10 dBm, where the detector current charges node A quickly. The burst
+deck was also run once by hand with its first burst at −30 dBm (`signoff sim
+signoff/tahbias.toml burst --corner slow_cold --samples 0` on a copy with that level). The 2 pF
+kick lifts node A to 0.65 V, but the charge spreads over the output-pair base and its interstage
+capacitors, and node A falls back to 0.52 V. The 58 µA of idle current then charges node A and
+the base at about 3 mV/ns, so the output is still rising 180 ns after the edge and the bench
+finds no settled value. This case stays open (wake_low_level in signoff/pending).
