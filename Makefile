@@ -2,7 +2,7 @@ CONFIG = signoff/tahbias.toml
 CORNER = tt
 BENCHES = sparam compress burst pdown pd_sw
 
-.PHONY: all test signoff lock plots $(BENCHES)
+.PHONY: all test signoff lock lock-copy plots $(BENCHES)
 
 all: test compress
 
@@ -22,6 +22,10 @@ signoff:
 plots:
 	python3 benches/plots.py build/signoff/tahbias/spec/compress/tt build/signoff/tahbias/spec/burst/tt doc/img
 
-# compares the copied rows and corners with the shared lock, beside the project
+# the locked rows and corners are copied in from beside the project, never edited, and committed
+lock-copy:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+# compares the copied rows and corners with the shared lock
 lock:
 	signoff lock

@@ -94,6 +94,10 @@ signoff, the project's sign-off command, must be installed; the project needs it
 carry it. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failing item is on the list of open items in signoff/pending, which CI prints.
 
+The benches need ngspice and the IHP SG13G2 kit under `$PDK_ROOT`, and the measurement code needs
+numpy, scipy and scikit-rf (`python3 -m pip install numpy scipy scikit-rf pytest matplotlib`).
+Then:
+
 ```
 make compress        # the whole chain at typical: gain, compression point, back-off current
 make test            # the measurement code's tests
