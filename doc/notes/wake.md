@@ -41,4 +41,12 @@ signoff/tahbias.toml burst --corner slow_cold --samples 0` on a copy with that l
 kick lifts node A to 0.65 V, but the charge spreads over the output-pair base and its interstage
 capacitors, and node A falls back to 0.52 V. The 58 µA of idle current then charges node A and
 the base at about 3 mV/ns, so the output is still rising 180 ns after the edge and the bench
-finds no settled value. This case stays open (wake_low_level in signoff/pending).
+finds no settled value.
+
+A second hand run returned half of each interstage shunt capacitor to vddb instead of VSS, so
+that the enable edge also lifts the output-pair base. Node A, ref and the base were then near
+their idle levels 12 ns after the edge, but the last 50 mV still came from the idle current
+through the 1.35 kΩ of the reference diode and its emitter resistor, and the −30 dBm wake took
+154.6 ns at slow_cold. The −10 dBm wake improved only from 120.5 to 116.8 ns. The change was not
+kept, because it returns interstage RF current through the switched rail and the VDD pin for a
+partial gain. This case stays open (wake_low_level in signoff/pending).
