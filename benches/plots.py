@@ -44,6 +44,18 @@ def compression_plot(folder, out, label):
     current_axis.set_xlabel("output power (dBm)")
     current_axis.set_ylabel("supply current (mA)")
     current_axis.grid(True)
+    finish(figure, out)
+
+
+def voltages(axis, scale, time, data, names):
+    """Plot the named node voltages against time on one axis, with a legend."""
+    for name, text in names:
+        axis.plot(scale * time, data[name], label=text)
+    axis.set_ylabel("voltage (V)")
+    axis.legend(fontsize=7, loc="upper right")
+
+
+def finish(figure, out):
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 
@@ -53,18 +65,16 @@ def collector_plot(folder, out, label):
     time = data["time"]
     last = time >= time[-1] - 2 / compress.F0
 
+    window = {name: values[last] for name, values in data.items()}
     figure, axis = plt.subplots(figsize=(6, 3.5))
-    for name, text in [("v(xdut.col)", "out_pair collector"), ("v(xdut.xout_pair.tb)", "top base"),
-                       ("v(xdut.xout_pair.mid)", "mid node"), ("v(xdut.dcol)", "drv collector"),
-                       ("v(xdut.base)", "out_pair base")]:
-        axis.plot(1e12 * (time[last] - time[last][0]), data[name][last], label=text)
+    voltages(axis, 1e12, window["time"] - window["time"][0], window,
+             [("v(xdut.col)", "out_pair collector"), ("v(xdut.xout_pair.tb)", "top base"),
+              ("v(xdut.xout_pair.mid)", "mid node"), ("v(xdut.dcol)", "drv collector"),
+              ("v(xdut.base)", "out_pair base")])
     axis.set_xlabel("time (ps)")
-    axis.set_ylabel("voltage (V)")
     axis.set_title(f"collectors at Pc, {label}")
-    axis.legend(fontsize=7, loc="upper right")
     axis.grid(True)
-    figure.tight_layout()
-    figure.savefig(out, dpi=80)
+    finish(figure, out)
 
 
 def burst_plot(folder, out, label):
@@ -76,18 +86,14 @@ def burst_plot(folder, out, label):
     axes[0].plot(1e9 * centres, power_dbm(np.maximum(amplitude, 1e-6)))
     axes[0].set_ylabel("RFOUT (dBm)")
     axes[0].set_title(f"burst, {label}")
-    for name, text in [("v(en)", "EN"), ("v(xdut.vddb)", "vddb"), ("v(xdut.nodea)", "node A"),
-                       ("v(xdut.ref)", "ref")]:
-        axes[1].plot(1e9 * time, data[name], label=text)
-    axes[1].set_ylabel("voltage (V)")
-    axes[1].legend(fontsize=7, loc="upper right")
+    voltages(axes[1], 1e9, time, data, [("v(en)", "EN"), ("v(xdut.vddb)", "vddb"),
+                                         ("v(xdut.nodea)", "node A"), ("v(xdut.ref)", "ref")])
     axes[2].plot(1e9 * time, -1e3 * data["i(vdd)"], linewidth=0.3)
     axes[2].set_ylabel("VDD current (mA)")
     axes[2].set_xlabel("time (ns)")
     for axis in axes:
         axis.grid(True)
-    figure.tight_layout()
-    figure.savefig(out, dpi=80)
+    finish(figure, out)
 
 
 def main():
