@@ -10,6 +10,7 @@ from tahbias.errors import MeasurementError  # noqa: E402
 from tahbias.runs import figure, run_dir, run_post, table  # noqa: E402
 from tahbias.settling import envelope, settle_time  # noqa: E402
 from tahbias.spectrum import available_power_dbm, power_dbm, tone  # noqa: E402
+from tahbias.waveform import LV_NETS, net_spread, reverse_veb_max  # noqa: E402
 
 F0 = 5.8e9
 WINDOW = 5e-9
@@ -32,9 +33,6 @@ JUNCTIONS = {
     "drv_mirror": [("v(xdut.xdrv.eb)", "v(xdut.xdrv.bref)")],
     "detector": [("v(xdut.xbias_gen.ed)", "v(xdut.xbias_gen.db)")],
 }
-
-# every net of the enable input buffer, the only sg13_lv devices, besides VSS
-LV_NETS = ["v(en)", "v(xdut.xpd_sw.enb_lv)", "v(xdut.xpd_sw.en_lv)", "v(vlogic)"]
 
 
 def enable_edges(time, enable, logic):
@@ -74,12 +72,8 @@ def main():
     settle_pc = settle_time(centres, amplitude, second_rise, TOLERANCE_DB, final_window=WINDOW)
 
     # stress over the whole run
-    reverse = {
-        name: max(float(np.max(data[emitter] - data[base])) for emitter, base in pairs)
-        for name, pairs in JUNCTIONS.items()
-    }
-    nets = np.vstack([data[name] for name in LV_NETS] + [np.zeros_like(time)])
-    lv_spread = float(np.max(np.max(nets, axis=0) - np.min(nets, axis=0)))
+    reverse = {name: reverse_veb_max(data, pairs) for name, pairs in JUNCTIONS.items()}
+    lv_spread = net_spread(data, LV_NETS)
 
     figure("settle_ns", 1e9 * settle)
     figure("settle_pc_ns", 1e9 * settle_pc)

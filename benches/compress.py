@@ -16,6 +16,7 @@ from tahbias.errors import MeasurementError  # noqa: E402
 from tahbias.runs import figure, run_dir, run_post, table  # noqa: E402
 from tahbias.spectrum import (available_power_dbm, harmonic_dbc, power_dbm, time_average,  # noqa: E402
                               tone)
+from tahbias.waveform import LV_NETS, net_spread  # noqa: E402
 
 F0 = 5.8e9
 WINDOW = 5e-9
@@ -23,7 +24,8 @@ TARGET_DBM = 4.0
 NODES = ["v(s)", "v(rfout)", "i(vdd)", "v(xdut.col)", "v(xdut.xout_pair.mid)",
          "v(xdut.xout_pair.e1)", "v(xdut.dcol)", "v(xdut.xdrv.e)", "v(xdut.xbias_gen.p)",
          "v(xdut.xbias_gen.ed)", "v(xdut.nodea)", "v(vdd)", "v(xdut.ref)", "v(xdut.base)",
-         "v(xdut.xout_pair.tb)", "v(vlogic)"]
+         "v(xdut.xout_pair.tb)", "v(vlogic)", "v(en)", "v(xdut.xpd_sw.enb_lv)",
+         "v(xdut.xpd_sw.en_lv)"]
 
 
 def transient(path):
@@ -48,7 +50,7 @@ def transient(path):
         "vce": vce,
         "nodea_max": float(np.max(window["v(xdut.nodea)"])),
         "vdd": float(np.mean(window["v(vdd)"])),
-        "vlogic_max": float(np.max(window["v(vlogic)"])),
+        "lv_spread": net_spread(window, LV_NETS),
         "h2": harmonic_dbc(time, data["v(rfout)"], F0, 2, start=start),
         "h3": harmonic_dbc(time, data["v(rfout)"], F0, 3, start=start),
     }
@@ -106,8 +108,7 @@ def main():
         figure(f"vce_{name}_max_v", float(np.max(values)))
     figure("detector_vce_min_v", min(float(np.min(r["vce"]["detector"])) for r in (pc, backoff)))
     figure("node_a_margin_v", pc["vdd"] - pc["nodea_max"])
-    # the only sg13_lv devices are the enable buffer's, between VDD_LOGIC and VSS
-    figure("lv_vmax_v", max(r["vlogic_max"] for r in runs.values()))
+    figure("lv_vmax_v", max(r["lv_spread"] for r in runs.values()))
     figure("h2_dbc", pc["h2"])
     figure("h3_dbc", pc["h3"])
 

@@ -34,7 +34,7 @@ foreach offset -10 0 2 4 6 8
   alterparam vs = $&a
   reset
   tran 4p 54n 0 4p
-  wrdata compress_{$offset}.txt v(s) v(rfout) i(vdd) v(xdut.col) v(xdut.xout_pair.mid) v(xdut.xout_pair.e1) v(xdut.dcol) v(xdut.xdrv.e) v(xdut.xbias_gen.p) v(xdut.xbias_gen.ed) v(xdut.nodea) v(vdd) v(xdut.ref) v(xdut.base) v(xdut.xout_pair.tb) v(vlogic)
+  wrdata compress_{$offset}.txt v(s) v(rfout) i(vdd) v(xdut.col) v(xdut.xout_pair.mid) v(xdut.xout_pair.e1) v(xdut.dcol) v(xdut.xdrv.e) v(xdut.xbias_gen.p) v(xdut.xbias_gen.ed) v(xdut.nodea) v(vdd) v(xdut.ref) v(xdut.base) v(xdut.xout_pair.tb) v(vlogic) v(en) v(xdut.xpd_sw.enb_lv) v(xdut.xpd_sw.en_lv)
 end
 .endc
 .end

@@ -6,9 +6,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tahbias.checks import series  # noqa: E402
 from tahbias.errors import MeasurementError  # noqa: E402
 from tahbias.runs import figure, run_dir, run_post, table  # noqa: E402
+from tahbias.waveform import LV_NETS, net_spread, reverse_veb_max, window_mean  # noqa: E402
 
 WINDOW = 1e-6
 DRIFT = 0.1
@@ -19,29 +19,14 @@ LOGIC_OFF_V = 1e-3
 NODES = ["i(vdd)", "i(vlogic)", "v(en)", "v(vlogic)", "v(xdut.xpd_sw.enb_lv)", "v(xdut.xpd_sw.en_lv)",
          "v(xdut.vddb)", "v(xdut.xout_pair.mid)", "v(xdut.xout_pair.tb)", "v(xdut.xout_pair.e1)",
          "v(xdut.base)"]
-LV_NODES = ["v(en)", "v(vlogic)", "v(xdut.xpd_sw.enb_lv)", "v(xdut.xpd_sw.en_lv)"]
-
-
-def time_mean(time, values, start, stop):
-    """Mean of a sampled waveform from start to stop, weighted by the time steps."""
-    time, values = series(time, values)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasurementError(
-            f"window {start} to {stop} s lies outside the record {time[0]} to {time[-1]} s"
-        )
-    inside = (time > start) & (time < stop)
-    edges = np.interp([start, stop], time, values)
-    t = np.concatenate(([start], time[inside], [stop]))
-    v = np.concatenate(([edges[0]], values[inside], [edges[1]]))
-    return float(np.sum(np.diff(t) * (v[1:] + v[:-1])) / 2 / (stop - start))
 
 
 def settled_current_ua(name, time, current):
     """Mean current drawn from a source over the last WINDOW, which must have stopped moving."""
     stop = time[-1]
     middle = stop - WINDOW / 2
-    first = -1e6 * time_mean(time, current, stop - WINDOW, middle)
-    second = -1e6 * time_mean(time, current, middle, stop)
+    first = -1e6 * window_mean(time, current, stop - WINDOW, middle)
+    second = -1e6 * window_mean(time, current, middle, stop)
     if abs(second - first) > max(DRIFT * abs(second), DRIFT_FLOOR_UA):
         raise MeasurementError(
             f"{name} has not settled: {first:.4g} uA, then {second:.4g} uA over the last {WINDOW * 1e6:g} us"
@@ -50,13 +35,11 @@ def settled_current_ua(name, time, current):
 
 
 def stress(data):
-    lv = np.vstack([data[name] for name in LV_NODES] + [np.zeros_like(data["time"])])
     return {
-        "lv_vmax": float(np.max(lv.max(axis=0) - lv.min(axis=0))),
+        "lv_vmax": net_spread(data, LV_NETS),
         "vddb_max": float(np.max(data["v(xdut.vddb)"])),
-        "veb_rev_max": float(max(
-            np.max(data["v(xdut.xout_pair.mid)"] - data["v(xdut.xout_pair.tb)"]),
-            np.max(data["v(xdut.xout_pair.e1)"] - data["v(xdut.base)"]))),
+        "veb_rev_max": reverse_veb_max(data, [("v(xdut.xout_pair.mid)", "v(xdut.xout_pair.tb)"),
+                                              ("v(xdut.xout_pair.e1)", "v(xdut.base)")]),
     }
 
 

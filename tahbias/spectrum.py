@@ -4,6 +4,7 @@ import numpy as np
 
 from tahbias.checks import finite_array, positive, series
 from tahbias.errors import MeasurementError
+from tahbias.waveform import window_mean
 
 FLOOR = 1e-9
 MINIMUM_PERIODS = 2
@@ -128,7 +129,4 @@ def time_average(time, signal, frequency, start=None):
         raise MeasurementError(f"record holds no whole period of {frequency:.4g} Hz after {begin} s")
 
     # simulator steps crowd where the signal bends, so a plain mean of samples is biased
-    period = 1.0 / frequency
-    points = max(POINTS_PER_HARMONIC,
-                 math.ceil(native_points(time, begin, begin + count * period) * period))
-    return float(np.mean(resample(time, signal, begin, period, count, points)[1]))
+    return window_mean(time, signal, begin, begin + count / frequency)

@@ -1,0 +1,37 @@
+import numpy as np
+import pytest
+
+from tahbias.errors import MeasurementError
+from tahbias.waveform import net_spread, reverse_veb_max, window_mean
+
+
+def test_window_mean_of_a_ramp_with_uneven_steps():
+    time = np.array([0.0, 0.1, 0.15, 0.7, 1.0])
+    # mean of 2 t + 1 from 0.2 to 0.9 is 2.1
+    assert window_mean(time, 2 * time + 1, 0.2, 0.9) == pytest.approx(2.1)
+
+
+def test_window_mean_outside_the_record_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        window_mean(time, time, 0.5, 1.5)
+
+
+def test_net_spread_takes_vss_and_the_worst_moment():
+    data = {"a": np.array([1.2, 1.0, -0.1]), "b": np.array([0.0, 1.4, 1.2])}
+    assert net_spread(data, ["a", "b"]) == pytest.approx(1.4)
+    assert net_spread(data, ["b", "a"]) == pytest.approx(1.4)
+    assert net_spread({"a": np.array([-0.3, 0.2])}, ["a"]) == pytest.approx(0.3)
+
+
+def test_reverse_veb_is_emitter_minus_base():
+    data = {"e": np.array([0.0, 0.6]), "b": np.array([0.8, 0.1])}
+    assert reverse_veb_max(data, [("e", "b")]) == pytest.approx(0.5)
+    assert reverse_veb_max(data, [("b", "e")]) == pytest.approx(0.8)
+
+
+def test_empty_lists_fail():
+    with pytest.raises(MeasurementError):
+        net_spread({}, [])
+    with pytest.raises(MeasurementError):
+        reverse_veb_max({}, [])
