@@ -1,28 +1,68 @@
 .subckt out_pair base col ref vddb VSS
-* mirror reference 1:32
-xqref ref refb eref VSS npn13G2 Nx=1 ; one emitter against 32
-xreref eref VSS VSS rsil w=0.5u l=64u ; about 900 ohm, tracks the output degeneration
-xrref ref refb VSS rhigh w=0.5u l=23.7u ; about 64 kohm, isolates the diode from rf
+* mirror reference, one emitter against sixteen
+xqref ref ref eref VSS npn13G2 Nx=1 ; plain diode, same emitter as each output device
+xreref eref VSS VSS rppd w=2u l=1.27u ; about 200 ohm, equal to each output emitter resistor
+xrb ref base VSS rppd w=1u l=1.8u ; 500 ohm ballast, keeps the base feed pole near 1 ns
+
 * bottom devices
-xq1 mid base e1 VSS npn13G2 Nx=8 ; 32 emitters share the pc current, under 2.5 ma peak each
-xq2 mid base e2 VSS npn13G2 Nx=8 ; as xq1
-xq3 mid base e3 VSS npn13G2 Nx=8 ; as xq1
-xq4 mid base e4 VSS npn13G2 Nx=8 ; as xq1
-xre1 e1 VSS VSS rsil w=1u l=4u ; about 32 ohm, holds the gain flat as the bias rises
-xre2 e2 VSS VSS rsil w=1u l=4u ; as xre1
-xre3 e3 VSS VSS rsil w=1u l=4u ; as xre1
-xre4 e4 VSS VSS rsil w=1u l=4u ; as xre1
-* base ballast from the reference
-xrb ref base VSS rppd w=1u l=7.468u ; about 2 kohm, current-like base feed
+xqb0 mid base e0 VSS npn13G2 Nx=1 ; one emitter a device, about 0.3 ma at idle and 1.3 ma at pc
+xqb1 mid base e1 VSS npn13G2 Nx=1 ; as xqb0
+xqb2 mid base e2 VSS npn13G2 Nx=1 ; as xqb0
+xqb3 mid base e3 VSS npn13G2 Nx=1 ; as xqb0
+xqb4 mid base e4 VSS npn13G2 Nx=1 ; as xqb0
+xqb5 mid base e5 VSS npn13G2 Nx=1 ; as xqb0
+xqb6 mid base e6 VSS npn13G2 Nx=1 ; as xqb0
+xqb7 mid base e7 VSS npn13G2 Nx=1 ; as xqb0
+xqb8 mid base e8 VSS npn13G2 Nx=1 ; as xqb0
+xqb9 mid base e9 VSS npn13G2 Nx=1 ; as xqb0
+xqb10 mid base e10 VSS npn13G2 Nx=1 ; as xqb0
+xqb11 mid base e11 VSS npn13G2 Nx=1 ; as xqb0
+xqb12 mid base e12 VSS npn13G2 Nx=1 ; as xqb0
+xqb13 mid base e13 VSS npn13G2 Nx=1 ; as xqb0
+xqb14 mid base e14 VSS npn13G2 Nx=1 ; as xqb0
+xqb15 mid base e15 VSS npn13G2 Nx=1 ; as xqb0
+
+* emitter resistors
+xre0 e0 VSS VSS rppd w=2u l=1.27u ; about 200 ohm, rppd for its 1.2 ma/um and low tc
+xre1 e1 VSS VSS rppd w=2u l=1.27u ; as xre0
+xre2 e2 VSS VSS rppd w=2u l=1.27u ; as xre0
+xre3 e3 VSS VSS rppd w=2u l=1.27u ; as xre0
+xre4 e4 VSS VSS rppd w=2u l=1.27u ; as xre0
+xre5 e5 VSS VSS rppd w=2u l=1.27u ; as xre0
+xre6 e6 VSS VSS rppd w=2u l=1.27u ; as xre0
+xre7 e7 VSS VSS rppd w=2u l=1.27u ; as xre0
+xre8 e8 VSS VSS rppd w=2u l=1.27u ; as xre0
+xre9 e9 VSS VSS rppd w=2u l=1.27u ; as xre0
+xre10 e10 VSS VSS rppd w=2u l=1.27u ; as xre0
+xre11 e11 VSS VSS rppd w=2u l=1.27u ; as xre0
+xre12 e12 VSS VSS rppd w=2u l=1.27u ; as xre0
+xre13 e13 VSS VSS rppd w=2u l=1.27u ; as xre0
+xre14 e14 VSS VSS rppd w=2u l=1.27u ; as xre0
+xre15 e15 VSS VSS rppd w=2u l=1.27u ; as xre0
+
 * top devices
-xq5 col tb mid VSS npn13G2 Nx=8 ; cascode, sized as the bottom device
-xq6 col tb mid VSS npn13G2 Nx=8 ; as xq5
-xq7 col tb mid VSS npn13G2 Nx=8 ; as xq5
-xq8 col tb mid VSS npn13G2 Nx=8 ; as xq5
+xqt0 col tb mid VSS npn13G2 Nx=1 ; cascode, one emitter a device as the bottom row
+xqt1 col tb mid VSS npn13G2 Nx=1 ; as xqt0
+xqt2 col tb mid VSS npn13G2 Nx=1 ; as xqt0
+xqt3 col tb mid VSS npn13G2 Nx=1 ; as xqt0
+xqt4 col tb mid VSS npn13G2 Nx=1 ; as xqt0
+xqt5 col tb mid VSS npn13G2 Nx=1 ; as xqt0
+xqt6 col tb mid VSS npn13G2 Nx=1 ; as xqt0
+xqt7 col tb mid VSS npn13G2 Nx=1 ; as xqt0
+xqt8 col tb mid VSS npn13G2 Nx=1 ; as xqt0
+xqt9 col tb mid VSS npn13G2 Nx=1 ; as xqt0
+xqt10 col tb mid VSS npn13G2 Nx=1 ; as xqt0
+xqt11 col tb mid VSS npn13G2 Nx=1 ; as xqt0
+xqt12 col tb mid VSS npn13G2 Nx=1 ; as xqt0
+xqt13 col tb mid VSS npn13G2 Nx=1 ; as xqt0
+xqt14 col tb mid VSS npn13G2 Nx=1 ; as xqt0
+xqt15 col tb mid VSS npn13G2 Nx=1 ; as xqt0
+
 * top-base bias and swing split
-xrt1 vddb tb VSS rppd w=2u l=4u ; upper leg of the top-base divider
-xrt2 tb VSS VSS rppd w=0.5u l=13u ; lower leg of the divider
-xctb tb VSS cap_cmim w=26u l=26u ; 1 pf, with the divider evens the peak vce of both devices
+xrt1 vddb tb VSS rppd w=2u l=7.5u ; 1 kohm upper leg, 25 mv droop at the pc base current
+xrt2 tb VSS VSS rppd w=0.5u l=36u ; 19 kohm lower leg, top base near 0.95 vddb
+xctb tb VSS cap_cmim w=20u l=20u ; sized so the top base follows part of the collector swing
+
 * mid-node bleed
 xrbl mid VSS VSS rppd w=0.5u l=19u ; discharges the mid node in power-down
 .ends out_pair

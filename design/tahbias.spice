@@ -4,8 +4,8 @@ xdrv RFIN dcol vddb VDD VSS drv
 xmatch_int dcol base VSS match_int
 xout_pair base col ref vddb VSS out_pair
 xmatch_out col RFOUT VDD VSS match_out
-xbias_gen dcol nodea ref dete VBADJ vddb VSS bias_gen
-xpd_sw EN VDD_LOGIC VDD VSS vddb pd en_hv nodea ref dete pd_sw
+xbias_gen dcol nodea avep ref dete VBADJ vddb pd VDD VSS bias_gen
+xpd_sw EN VDD_LOGIC VDD VSS vddb pd nodea avep ref dete pd_sw
 
 * estimated wire loads
 xw_dcol dcol VSS cparasitic c=15f
