@@ -1,7 +1,8 @@
 """Figures of the compress bench from the tables that benches/compress.sp wrote.
 
 Power is the available source power at RFIN and the power into the 50 ohm load. Each transient
-is judged over its last 5 ns (whole carrier periods), after node A has settled.
+is judged over its last 5 ns (whole carrier periods), and the drift from the 5 ns before shows
+whether the bias has settled.
 """
 import math
 import sys
@@ -14,18 +15,35 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tahbias.compression import am_pm_deg, one_db_point  # noqa: E402
 from tahbias.errors import MeasurementError  # noqa: E402
 from tahbias.runs import figure, run_dir, run_post, table  # noqa: E402
+from tahbias.settling import drift  # noqa: E402
 from tahbias.spectrum import (available_power_dbm, harmonic_dbc, power_dbm, time_average,  # noqa: E402
                               tone)
-from tahbias.waveform import LV_NETS, net_spread  # noqa: E402
+from tahbias.waveform import LV_DEVICES, device_spread  # noqa: E402
 
 F0 = 5.8e9
 WINDOW = 5e-9
 TARGET_DBM = 4.0
-NODES = ["v(s)", "v(rfout)", "i(vdd)", "v(xdut.col)", "v(xdut.xout_pair.mid)",
-         "v(xdut.xout_pair.e1)", "v(xdut.dcol)", "v(xdut.xdrv.e)", "v(xdut.xbias_gen.p)",
-         "v(xdut.xbias_gen.ed)", "v(xdut.nodea)", "v(vdd)", "v(xdut.ref)", "v(xdut.base)",
-         "v(xdut.xout_pair.tb)", "v(vlogic)", "v(en)", "v(xdut.xpd_sw.enb_lv)",
-         "v(xdut.xpd_sw.en_lv)"]
+HEADROOM_OFFSET_DB = 6.0
+NODES = ["v(s)", "v(rfout)", "i(vdd)", "v(vdd)", "v(xdut.col)", "v(xdut.xout_pair.mid)",
+         "v(xdut.xout_pair.tb)", "v(xdut.xout_pair.e0)", "v(xdut.xout_pair.e15)", "v(xdut.base)",
+         "v(xdut.ref)", "v(xdut.xout_pair.eref)", "v(xdut.dcol)", "v(xdut.xdrv.e)", "v(xdut.xdrv.b)",
+         "v(xdut.xdrv.bref)", "v(xdut.xdrv.eb)", "v(xdut.xbias_gen.dc)", "v(xdut.xbias_gen.ed)",
+         "v(xdut.xbias_gen.et)", "v(xdut.nodea)", "v(en)", "v(vlogic)", "v(xdut.avep)",
+         "v(xdut.vddb)", "v(xdut.dete)", "v(xdut.xbias_gen.p)", "v(xdut.xbias_gen.q)",
+         "v(xdut.xpd_sw.enb)", "v(xdut.xpd_sw.en_lv)", "v(xdut.xpd_sw.pd_lv)", "v(xdut.xpd_sw.pdb)",
+         "v(xdut.xpd_sw.nor1)", "v(xdut.xpd_sw.cl_lv)"]
+
+# collector and emitter of each hbt
+VCE = {
+    "out_top": [("v(xdut.col)", "v(xdut.xout_pair.mid)")],
+    "out_bottom": [("v(xdut.xout_pair.mid)", "v(xdut.xout_pair.e0)"),
+                   ("v(xdut.xout_pair.mid)", "v(xdut.xout_pair.e15)")],
+    "mirror_ref": [("v(xdut.ref)", "v(xdut.xout_pair.eref)")],
+    "drv": [("v(xdut.dcol)", "v(xdut.xdrv.e)")],
+    "drv_mirror": [("v(xdut.xdrv.bref)", "v(xdut.xdrv.eb)")],
+    "detector": [("v(xdut.xbias_gen.dc)", "v(xdut.xbias_gen.ed)"),
+                 ("v(xdut.xbias_gen.dc)", "v(xdut.xbias_gen.et)")],
+}
 
 
 def transient(path):
@@ -36,40 +54,41 @@ def transient(path):
     vin = tone(time, data["v(s)"], F0, start=start)
     vout = tone(time, data["v(rfout)"], F0, start=start)
     window = {name: values[inside] for name, values in data.items()}
-    vce = {
-        "out_top": window["v(xdut.col)"] - window["v(xdut.xout_pair.mid)"],
-        "out_bottom": window["v(xdut.xout_pair.mid)"] - window["v(xdut.xout_pair.e1)"],
-        "drv": window["v(xdut.dcol)"] - window["v(xdut.xdrv.e)"],
-        "detector": window["v(xdut.xbias_gen.p)"] - window["v(xdut.xbias_gen.ed)"],
-    }
+    vce = {name: [window[c] - window[e] for c, e in pairs] for name, pairs in VCE.items()}
+    current, power = drift(time, -data["i(vdd)"], data["v(rfout)"], F0, WINDOW)
     return {
         "pin": available_power_dbm(vin),
         "pout": power_dbm(vout),
         "phase": math.degrees(np.angle(vout / vin)),
         "idd_ma": -1e3 * time_average(time, data["i(vdd)"], F0, start=start),
-        "vce": vce,
+        "vce_max": {name: max(float(np.max(v)) for v in values) for name, values in vce.items()},
+        "vce_min": {name: min(float(np.min(v)) for v in values) for name, values in vce.items()},
         "nodea_max": float(np.max(window["v(xdut.nodea)"])),
         "vdd": float(np.mean(window["v(vdd)"])),
-        "lv_spread": net_spread(window, LV_NETS),
+        "lv_spread": device_spread(window, LV_DEVICES)[0],
         "h2": harmonic_dbc(time, data["v(rfout)"], F0, 2, start=start),
         "h3": harmonic_dbc(time, data["v(rfout)"], F0, 3, start=start),
+        "drift": (current, power),
     }
+
+
+def small_signal(folder):
+    ac = table(folder / "compress_ac.txt", ["real(v(rfout))", "imag(v(rfout))"], scale="frequency")
+    if ac["real(v(rfout))"].size != 1:
+        raise MeasurementError(f"the ac table holds {ac['real(v(rfout))'].size} points, expected one")
+    vout = complex(ac["real(v(rfout))"][0], ac["imag(v(rfout))"][0])
+    return 20 * math.log10(2 * abs(vout)), math.degrees(np.angle(vout))
 
 
 def main():
     folder = run_dir()
-    ac = table(folder / "compress_ac.txt", ["real(v(rfout))", "imag(v(rfout))"], scale="frequency")
-    if ac["real(v(rfout))"].size != 1:
-        raise MeasurementError(f"the ac table holds {ac['real(v(rfout))'].size} points, expected one")
-    vout_ss = complex(ac["real(v(rfout))"][0], ac["imag(v(rfout))"][0])
-    gain_ss = 20 * math.log10(2 * abs(vout_ss))
-    phase_ss = math.degrees(np.angle(vout_ss))
+    gain_ss, phase_ss = small_signal(folder)
     runs = {}
     for path in folder.glob("compress_*.txt"):
         tag = path.stem.split("_", 1)[1]
         if tag != "ac":
             runs[float(tag)] = transient(path)
-    for offset in (-10.0, 0.0):
+    for offset in (-10.0, 0.0, HEADROOM_OFFSET_DB):
         if offset not in runs:
             raise MeasurementError(f"no transient at Pc {offset:+g} dB in {folder}")
     offsets = sorted(runs)
@@ -103,12 +122,17 @@ def main():
     figure("idd_ma", pc["idd_ma"])
     figure("idd_backoff_ma", backoff["idd_ma"])
     figure("backoff_pct", 100 * backoff["idd_ma"] / pc["idd_ma"])
-    figure("vce_max_v", max(float(np.max(v)) for v in pc["vce"].values()))
-    for name, values in pc["vce"].items():
-        figure(f"vce_{name}_max_v", float(np.max(values)))
-    figure("detector_vce_min_v", min(float(np.min(r["vce"]["detector"])) for r in (pc, backoff)))
+    figure("vce_max_v", max(pc["vce_max"].values()))
+    for name, value in pc["vce_max"].items():
+        figure(f"vce_{name}_max_v", value)
+    for offset in offsets:
+        figure(f"vce_max_{offset:+g}db_v".replace("+", "p").replace("-", "m"), max(runs[offset]["vce_max"].values()))
+    figure("vce_sweep_max_v", max(max(runs[o]["vce_max"].values()) for o in offsets if o <= HEADROOM_OFFSET_DB))
+    figure("detector_vce_min_v", min(r["vce_min"]["detector"] for r in (pc, backoff)))
     figure("node_a_margin_v", pc["vdd"] - pc["nodea_max"])
     figure("lv_vmax_v", max(r["lv_spread"] for r in runs.values()))
+    figure("drift_idd_pct", max(abs(r["drift"][0]) for r in runs.values()))
+    figure("drift_pout_db", max(abs(r["drift"][1]) for r in runs.values()))
     figure("h2_dbc", pc["h2"])
     figure("h3_dbc", pc["h3"])
 

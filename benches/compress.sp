@@ -1,13 +1,10 @@
 compress: small-signal gain, compression point, back-off current and headroom
-* The chain is awake (EN at the logic supply) and driven from a 50 ohm source into a 50 ohm load.
-* ac at 5.8 GHz gives the small-signal gain of this corner and sample; the compression point Pc
-* is 4 dBm less that gain. Transients then run at Pc - 10 dB, Pc and points above Pc, each long
-* enough for node A to settle; benches/compress.py reads what they wrote and prints the figures.
 .include ../design/tahbias.spice
 .param vs=0.001
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd_logic}
-ven en 0 {vdd_logic}
+ven ensrc 0 {vdd_logic}
+ren ensrc en 1k
 vsrc s 0 dc 0 ac 1 sin(0 {vs} 5.8e9)
 rsrc s rfin 50
 xdut rfin rfout en vdd vlogic 0 vbadj tahbias
@@ -26,6 +23,14 @@ print pc
 * kept as a variable, since each transient makes a new current plot
 set pcval = "$&pc"
 
+set nodes = ( v(s) v(rfout) i(vdd) v(vdd) v(xdut.col) v(xdut.xout_pair.mid) v(xdut.xout_pair.tb) )
+set nodes = ( $nodes v(xdut.xout_pair.e0) v(xdut.xout_pair.e15) v(xdut.base) v(xdut.ref) v(xdut.xout_pair.eref) )
+set nodes = ( $nodes v(xdut.dcol) v(xdut.xdrv.e) v(xdut.xdrv.b) v(xdut.xdrv.bref) v(xdut.xdrv.eb) )
+set nodes = ( $nodes v(xdut.xbias_gen.dc) v(xdut.xbias_gen.ed) v(xdut.xbias_gen.et) v(xdut.nodea) )
+set nodes = ( $nodes v(en) v(vlogic) v(xdut.avep) v(xdut.vddb) v(xdut.dete) v(xdut.xbias_gen.p) )
+set nodes = ( $nodes v(xdut.xbias_gen.q) v(xdut.xpd_sw.enb) v(xdut.xpd_sw.en_lv) v(xdut.xpd_sw.pd_lv) )
+set nodes = ( $nodes v(xdut.xpd_sw.pdb) v(xdut.xpd_sw.nor1) v(xdut.xpd_sw.cl_lv) )
+
 * offsets from Pc in dB: back-off, the compression point, then the sweep for the 1 dB point;
 * each file is named by its offset, which is all that compress.py takes from the name
 foreach offset -10 0 2 4 6 8
@@ -33,8 +38,9 @@ foreach offset -10 0 2 4 6 8
   let a = 2*sqrt(2*50*1e-3*10^(p/10))
   alterparam vs = $&a
   reset
-  tran 4p 54n 0 4p
-  wrdata compress_{$offset}.txt v(s) v(rfout) i(vdd) v(xdut.col) v(xdut.xout_pair.mid) v(xdut.xout_pair.e1) v(xdut.dcol) v(xdut.xdrv.e) v(xdut.xbias_gen.p) v(xdut.xbias_gen.ed) v(xdut.nodea) v(vdd) v(xdut.ref) v(xdut.base) v(xdut.xout_pair.tb) v(vlogic) v(en) v(xdut.xpd_sw.enb_lv) v(xdut.xpd_sw.en_lv)
+  save $nodes
+  tran 4p 40n 0 4p
+  wrdata compress_{$offset}.txt $nodes
 end
 .endc
 .end

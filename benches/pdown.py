@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tahbias.errors import MeasurementError  # noqa: E402
 from tahbias.runs import figure, run_dir, run_post, table  # noqa: E402
-from tahbias.waveform import LV_NETS, net_spread, reverse_veb_max, window_mean  # noqa: E402
+from tahbias.waveform import LV_DEVICES, device_spread, reverse_veb_max, window_mean  # noqa: E402
 
 WINDOW = 1e-6
 DRIFT = 0.1
@@ -16,9 +16,11 @@ DRIFT = 0.1
 # and ten percent of that is within a few times the solver's 1 pA current tolerance
 DRIFT_FLOOR_UA = 1e-3
 LOGIC_OFF_V = 1e-3
-NODES = ["i(vdd)", "i(vlogic)", "v(en)", "v(vlogic)", "v(xdut.xpd_sw.enb_lv)", "v(xdut.xpd_sw.en_lv)",
-         "v(xdut.vddb)", "v(xdut.xout_pair.mid)", "v(xdut.xout_pair.tb)", "v(xdut.xout_pair.e1)",
-         "v(xdut.base)"]
+NODES = ["i(vdd)", "i(vlogic)", "v(en)", "v(vlogic)", "v(xdut.vddb)", "v(xdut.nodea)", "v(xdut.avep)",
+         "v(xdut.ref)", "v(xdut.dete)", "v(xdut.xbias_gen.p)", "v(xdut.xbias_gen.q)",
+         "v(xdut.xpd_sw.enb)", "v(xdut.xpd_sw.en_lv)", "v(xdut.xpd_sw.pd_lv)", "v(xdut.xpd_sw.pdb)",
+         "v(xdut.xpd_sw.nor1)", "v(xdut.xpd_sw.cl_lv)", "v(xdut.xout_pair.mid)", "v(xdut.xout_pair.tb)",
+         "v(xdut.xout_pair.e0)", "v(xdut.base)"]
 
 
 def settled_current_ua(name, time, current):
@@ -36,10 +38,10 @@ def settled_current_ua(name, time, current):
 
 def stress(data):
     return {
-        "lv_vmax": net_spread(data, LV_NETS),
+        "lv_vmax": device_spread(data, LV_DEVICES)[0],
         "vddb_max": float(np.max(data["v(xdut.vddb)"])),
         "veb_rev_max": reverse_veb_max(data, [("v(xdut.xout_pair.mid)", "v(xdut.xout_pair.tb)"),
-                                              ("v(xdut.xout_pair.e1)", "v(xdut.base)")]),
+                                              ("v(xdut.xout_pair.e0)", "v(xdut.base)")]),
     }
 
 

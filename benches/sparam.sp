@@ -1,12 +1,10 @@
 sparam: S-parameters at idle and at the bias of the compression point
-* The second point pulls the Vb reference up through VBADJ until the output pair carries, at DC,
-* the mean current that the same corner's transient at Pc gave it, read as the mean drop across
-* one bottom emitter resistor.
 .include ../design/tahbias.spice
 .param vs=0 vpull=0
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd_logic}
-ven en 0 {vdd_logic}
+ven ensrc 0 {vdd_logic}
+ren ensrc en 1k
 vp1 rfin 0 dc 0 ac 1 sin(0 {vs} 5.8e9) portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 xdut rfin rfout en vdd vlogic 0 vbadj tahbias
@@ -39,14 +37,19 @@ let s22v = db(s_2_2)
 meas sp s11_db find s11v at=5.8e9
 meas sp s22_db find s22v at=5.8e9
 
-* compression point from the small-signal gain
+* bias at the compression point
+* the second point pulls the vb reference up through VBADJ until the output pair carries, at dc,
+* the mean current of the transient at pc, read as the drop across one bottom emitter resistor.
 set pcval = "$&gain_db"
 let pc = 4 - $pcval
 let a = 2*sqrt(2*50*1e-3*10^(pc/10))
 alterparam vs = $&a
 reset
-tran 4p 54n 0 4p
-meas tran ve_pc avg v(xdut.xout_pair.e1) from=49n to=54n
+save v(s) v(rfout) i(vdd) v(xdut.xout_pair.e0)
+tran 4p 40n 0 4p
+wrdata sparam_pc.txt v(s) v(rfout) i(vdd) v(xdut.xout_pair.e0)
+save all
+meas tran ve_pc avg v(xdut.xout_pair.e0) from=35n to=40n
 set target = "$&ve_pc"
 
 * bisect the pull voltage to that emitter drop at DC
@@ -61,7 +64,7 @@ foreach step 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   set midv = "$&m"
   alter vpull dc = $midv
   op
-  if v(xdut.xout_pair.e1) > $target
+  if v(xdut.xout_pair.e0) > $target
     set highv = $midv
   else
     set lowv = $midv
@@ -71,7 +74,7 @@ let pull = ($lowv + $highv)/2
 set pullv = "$&pull"
 alter vpull dc = $pullv
 op
-let err = 100*abs(v(xdut.xout_pair.e1)/$target - 1)
+let err = 100*abs(v(xdut.xout_pair.e0)/$target - 1)
 echo "pc_pull_v = $pullv"
 echo "pc_bias_error_pct = $&err"
 sp lin 391 0.5e9 20e9

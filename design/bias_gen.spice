@@ -59,8 +59,8 @@ xm4 q p vddb vddb sg13_lv_pmos w=40u l=0.5u ng=4 ; as xm1
 xms nodea pd q VDD sg13_hv_pmos w=160u l=0.45u ng=16 ; takes the voltage while node a starts from 0 v, 0.1 v drop at pc
 
 * averaging node
-xcave nodea VSS cap_cmim w=70u l=70u ; about 7 pf, tau near 5 ns with the reference branch
-xrave avep ref VSS rppd w=2u l=0.5u ; about 80 ohm, node a stays 0.3 v under vdd at pc
+xcave nodea VSS cap_cmim w=80u l=80u ; about 9.6 pf, tau near 3 ns with the reference branch
+xrave avep ref VSS rppd w=4u l=0.5u ; 50 ohm, keeps node a under 1.55 v in overdrive
 
 * start-up into node a
 xrst vddb st VSS rhigh w=0.5u l=70u ; about 190 kohm, pulls the follower gate up at wake

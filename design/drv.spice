@@ -19,6 +19,6 @@ xcbp bref VSS cap_cmim w=30u l=30u ; keeps rf out of the reference
 xrbb bref b VSS rppd w=0.5u l=0.5u ; 400 ohm, isolates the base and keeps its pole near 4 ns
 
 * collector feed
-xrc VDD cf VSS rppd w=2u l=1.4u ; about 200 ohm, keeps the collector near 1.35 v at ss hot
+xrc VDD cf VSS rppd w=2u l=1.8u ; about 260 ohm, centres the collector swing between saturation and 1.5 v
 xlc cf col ind l=2.2n ; raises the feed impedance at 5.8 ghz
 .ends drv

@@ -61,7 +61,7 @@ xqt15 col tb mid VSS npn13G2 Nx=1 ; as xqt0
 * top-base bias and swing split
 xrt1 vddb tb VSS rppd w=2u l=7.5u ; 1 kohm upper leg, 25 mv droop at the pc base current
 xrt2 tb VSS VSS rppd w=0.5u l=36u ; 19 kohm lower leg, top base near 0.95 vddb
-xctb tb VSS cap_cmim w=20u l=20u ; sized so the top base follows part of the collector swing
+xctb tb VSS cap_cmim w=8u l=8u ; 0.1 pf against the top cbc, so the top base follows part of the collector swing
 
 * mid-node bleed
 xrbl mid VSS VSS rppd w=0.5u l=19u ; discharges the mid node in power-down

@@ -4,7 +4,8 @@ import numpy as np
 
 from tahbias.checks import positive, series
 from tahbias.errors import MeasurementError
-from tahbias.spectrum import POINTS_PER_HARMONIC, native_points, resample, whole_periods
+from tahbias.spectrum import POINTS_PER_HARMONIC, native_points, resample, tone, whole_periods
+from tahbias.waveform import window_mean
 
 FINAL_SHARE = 0.1
 
@@ -67,3 +68,25 @@ def envelope(time, signal, frequency, start=None, harmonic=1):
     phasors = 2.0 / points * np.sum((samples * rotation).reshape(count, points), axis=1)
     centres = begin + period * (np.arange(count) + 0.5)
     return centres, np.abs(phasors)
+
+
+def drift(time, current, output, frequency, width):
+    """Change of the mean current (percent) and of the output tone (dB) from the next-to-last
+    window of whole carrier periods to the last one."""
+    time, current = series(time, current)
+    output = series(time, output)[1]
+    frequency = positive("frequency", frequency)
+    periods = round(positive("window", width) * frequency)
+    if periods < 2:
+        raise MeasurementError(f"a window of {width} s holds fewer than two carrier periods")
+    span = periods / frequency
+    last = float(time[-1]) - span
+    earlier = last - span
+    if earlier < time[0]:
+        raise MeasurementError(f"the record of {time[-1] - time[0]:.3g} s is shorter than two windows")
+
+    means = [window_mean(time, current, start, start + span) for start in (earlier, last)]
+    if means[0] == 0:
+        raise MeasurementError("the mean current of the next-to-last window is zero")
+    tones = [abs(tone(time, output, frequency, start=start, periods=periods)) for start in (earlier, last)]
+    return 100.0 * (means[1] / means[0] - 1.0), 20.0 * math.log10(tones[1] / tones[0])

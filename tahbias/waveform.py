@@ -3,8 +3,24 @@ import numpy as np
 from tahbias.checks import series
 from tahbias.errors import MeasurementError
 
-# nets of the enable input buffer, the only sg13_lv devices, besides VSS
-LV_NETS = ["v(en)", "v(xdut.xpd_sw.enb_lv)", "v(xdut.xpd_sw.en_lv)", "v(vlogic)"]
+VSS = "0"
+
+# terminals of every sg13_lv device; VSS is the ground node
+LV_DEVICES = {
+    "input inverter": ["v(en)", "v(xdut.xpd_sw.enb)", "v(vlogic)", VSS],
+    "enable inverter": ["v(xdut.xpd_sw.enb)", "v(xdut.xpd_sw.en_lv)", "v(vlogic)", VSS],
+    "pass gate inverter": ["v(xdut.xpd_sw.en_lv)", "v(xdut.xpd_sw.pd_lv)", "v(vlogic)", VSS],
+    "clamp gate inverter": ["v(xdut.xpd_sw.pd_lv)", "v(xdut.xpd_sw.pdb)", "v(vlogic)", VSS],
+    "clamp gate nor": ["v(xdut.xpd_sw.en_lv)", "v(xdut.xpd_sw.pdb)", "v(xdut.xpd_sw.nor1)",
+                       "v(xdut.xpd_sw.cl_lv)", "v(vlogic)", VSS],
+    "node a pass": ["v(xdut.avep)", "v(xdut.xpd_sw.pd_lv)", "v(xdut.nodea)"],
+    "reference clamp": ["v(xdut.ref)", "v(xdut.xpd_sw.cl_lv)", VSS],
+    "node a precharge": ["v(vlogic)", "v(xdut.xpd_sw.cl_lv)", "v(xdut.nodea)", VSS],
+    "detector switch": ["v(xdut.dete)", "v(xdut.xpd_sw.en_lv)", VSS],
+    "mirror diode": ["v(xdut.xbias_gen.p)", "v(xdut.vddb)"],
+    "mirror output": ["v(xdut.xbias_gen.q)", "v(xdut.xbias_gen.p)", "v(xdut.vddb)"],
+}
+LV_NETS = sorted({net for nets in LV_DEVICES.values() for net in nets if net != VSS})
 
 
 def window_mean(time, signal, start, stop):
@@ -27,6 +43,24 @@ def net_spread(data, names):
         raise MeasurementError("no nets given")
     nets = np.vstack([data[name] for name in names] + [np.zeros_like(data[names[0]])])
     return float(np.max(nets.max(axis=0) - nets.min(axis=0)))
+
+
+def device_spread(data, devices):
+    """Largest voltage between two terminals of any one device, and that device's name."""
+    if not devices:
+        raise MeasurementError("no devices given")
+    worst = (-np.inf, None)
+    for name, nets in devices.items():
+        named = [net for net in nets if net != VSS]
+        if not named:
+            raise MeasurementError(f"device {name} has no named terminal")
+        rows = [data[net] for net in named]
+        if VSS in nets:
+            rows.append(np.zeros_like(rows[0]))
+        terminals = np.vstack(rows)
+        spread = float(np.max(terminals.max(axis=0) - terminals.min(axis=0)))
+        worst = max(worst, (spread, name), key=lambda pair: pair[0])
+    return worst
 
 
 def reverse_veb_max(data, pairs):
