@@ -1,8 +1,11 @@
 CONFIG = signoff/tahbias.toml
 CORNER = tt
-BENCHES = sparam compress burst pdown pd_sw
+BENCHES = sparam compress burst burst_low pdown
+DRAWN = out_pair pd_sw bias_gen
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all test signoff lock lock-copy plots $(BENCHES)
+.PHONY: all test signoff lock lock-copy plots layout $(BENCHES)
 
 all: test compress
 
@@ -17,6 +20,14 @@ signoff:
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# layouts: one Magic script a block, then the resistor implant layers that Magic leaves out
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/fix_gds.py
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	$(PYTHON_EXE) layout/fix_gds.py $@
 
 # datasheet plots from the tt runs of the whole sign-off
 plots:

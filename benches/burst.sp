@@ -22,6 +22,7 @@ rload rfout 0 50
 * at 125 C the operating point from zero gives NaN in the self-heating of npn13G2; the
 * awake ac operating point still converges from here.
 .nodeset v(xdut.vddb)=0 v(xdut.pd)={vdd} v(xdut.xpd_sw.shift)={vdd} v(xdut.dcol)={vdd} v(xdut.col)={vdd}
++ v(xdut.nodea)=0 v(xdut.ref)=0
 .control
 set num_threads=1
 set wr_singlescale

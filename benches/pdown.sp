@@ -13,6 +13,7 @@ rload rfout 0 50
 * without it the operating point fails at tt and 125 C: every HBT idles at zero current, and
 * the self-heating of npn13G2 gives NaN, which neither gmin nor source stepping gets past.
 .nodeset v(xdut.vddb)=0 v(xdut.pd)={vdd} v(xdut.xpd_sw.shift)={vdd} v(xdut.dcol)={vdd} v(xdut.col)={vdd}
++ v(xdut.nodea)=0 v(xdut.ref)=0
 .control
 set num_threads=1
 set wr_singlescale

@@ -28,7 +28,7 @@ def main():
     figure("delta_max", max(delta_values))
 
     # the pc transient that sets the second bias point must have settled
-    data = table(folder / "sparam_pc.txt", ["v(s)", "v(rfout)", "i(vdd)", "v(xdut.xout_pair.e0)"])
+    data = table(folder / "sparam_pc.txt", ["v(rfin)", "v(rfout)", "i(vdd)", "v(xdut.xout_pair.e0)"])
     current, power = drift(data["time"], -data["i(vdd)"], data["v(rfout)"], F0, WINDOW)
     figure("drift_idd_pct", abs(current))
     figure("drift_pout_db", abs(power))

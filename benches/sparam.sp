@@ -18,8 +18,8 @@ vpullon pullon 0 0
 * awake state as the starting guess
 * at 125 C the operating point from zero gives NaN in the self-heating of npn13G2, and the
 * ops of the bias search then fail now and then even with gmin and source stepping.
-.nodeset v(xdut.vddb)={vdd} v(xdut.pd)=0 v(xdut.en_hv)={vdd} v(xdut.dcol)=1.2 v(xdut.col)={vdd}
-+ v(xdut.base)=0.8 v(xdut.ref)=0.8 v(xdut.nodea)=0.8 v(vbadj)=0.7 v(xdut.xout_pair.mid)=1.05
+.nodeset v(xdut.vddb)={vdd} v(xdut.pd)=0 v(xdut.dcol)=1.2 v(xdut.col)={vdd}
++ v(xdut.base)=0.8 v(xdut.ref)=0.8 v(xdut.nodea)=0.9 v(vbadj)=0.7 v(xdut.xout_pair.mid)=1.05
 .control
 set num_threads=1
 set wr_singlescale
@@ -45,9 +45,9 @@ let pc = 4 - $pcval
 let a = 2*sqrt(2*50*1e-3*10^(pc/10))
 alterparam vs = $&a
 reset
-save v(s) v(rfout) i(vdd) v(xdut.xout_pair.e0)
+save v(rfin) v(rfout) i(vdd) v(xdut.xout_pair.e0)
 tran 4p 40n 0 4p
-wrdata sparam_pc.txt v(s) v(rfout) i(vdd) v(xdut.xout_pair.e0)
+wrdata sparam_pc.txt v(rfin) v(rfout) i(vdd) v(xdut.xout_pair.e0)
 save all
 meas tran ve_pc avg v(xdut.xout_pair.e0) from=35n to=40n
 set target = "$&ve_pc"

@@ -1,17 +1,17 @@
 .subckt bias_gen sense nodea avep ref dete vbadj vddb pd VDD VSS
 * vb reference
-xrv vddb vbadj VSS rppd w=0.5u l=18.5u ; about 9.7 kohm, 130 ua into the diodes and the tap divider
-xqv0 vbadj vbadj VSS VSS npn13G2 Nx=1 ; six emitters against twelve in the law section
-xqv1 vbadj vbadj VSS VSS npn13G2 Nx=1 ; as xqv0
-xqv2 vbadj vbadj VSS VSS npn13G2 Nx=1 ; as xqv0
-xqv3 vbadj vbadj VSS VSS npn13G2 Nx=1 ; as xqv0
-xqv4 vbadj vbadj VSS VSS npn13G2 Nx=1 ; as xqv0
-xqv5 vbadj vbadj VSS VSS npn13G2 Nx=1 ; as xqv0
-xcvb vbadj VSS cap_cmim w=10u l=10u ; keeps detector base current pulses off vb
+xrv vddb vb VSS rppd w=0.5u l=18.5u ; about 9.7 kohm, 130 ua into the diodes and the tap divider
+xqv0 vb vb VSS VSS npn13G2 Nx=1 ; six emitters against twelve in the law section
+xqv1 vb vb VSS VSS npn13G2 Nx=1 ; as xqv0
+xqv2 vb vb VSS VSS npn13G2 Nx=1 ; as xqv0
+xqv3 vb vb VSS VSS npn13G2 Nx=1 ; as xqv0
+xqv4 vb vb VSS VSS npn13G2 Nx=1 ; as xqv0
+xqv5 vb vb VSS VSS npn13G2 Nx=1 ; as xqv0
+xcvb vb VSS cap_cmim w=10u l=10u ; keeps detector base current pulses off vb
 
 * law section of the detector
 xcs sense db cap_cmim w=20u l=20u ; 0.6 pf, about 0.85 of the sense swing reaches the bases
-xrdb vbadj db VSS rppd w=0.5u l=3.6u ; 1.9 kohm, dc path from vb with a short pole
+xrdb vb db VSS rppd w=0.5u l=3.6u ; 1.9 kohm, dc path from vb with a short pole
 xqd0 dc db ed VSS npn13G2 Nx=1 ; twelve copies average the area mismatch against vb
 xqd1 dc db ed VSS npn13G2 Nx=1 ; as xqd0
 xqd2 dc db ed VSS npn13G2 Nx=1 ; as xqd0
@@ -30,11 +30,12 @@ xce eb VSS cap_cmim w=30u l=30u ; 1.4 pf across the bypassed part
 
 * threshold section of the detector
 * its bases sit 0.15 v under vb, so it idles at cut-off and adds current only near full power.
-xrta vbadj vb2 VSS rppd w=0.5u l=7.6u ; 4 kohm upper leg of the threshold tap
-xrtb vb2 VSS VSS rppd w=0.5u l=30.6u ; 16 kohm lower leg, vb2 near 0.8 vb
-xcvb2 vb2 VSS cap_cmim w=15u l=15u ; keeps rf off the tap
+* the tap is the test port vbadj, which the stability bench pulls to the bias of full power.
+xrta vb vbadj VSS rppd w=0.5u l=7.6u ; 4 kohm upper leg of the threshold tap
+xrtb vbadj VSS VSS rppd w=0.5u l=30.6u ; 16 kohm lower leg, the tap near 0.8 vb
+xcvb2 vbadj VSS cap_cmim w=15u l=15u ; keeps rf off the tap
 xcsb sense dbt cap_cmim w=20u l=20u ; 0.6 pf, as xcs
-xrdbt vb2 dbt VSS rppd w=0.5u l=3.6u ; 1.9 kohm, as xrdb
+xrdbt vbadj dbt VSS rppd w=0.5u l=3.6u ; 1.9 kohm, as xrdb
 xqt0 dc dbt et VSS npn13G2 Nx=1 ; six copies set the full-power current
 xqt1 dc dbt et VSS npn13G2 Nx=1 ; as xqt0
 xqt2 dc dbt et VSS npn13G2 Nx=1 ; as xqt0
@@ -59,7 +60,8 @@ xm4 q p vddb vddb sg13_lv_pmos w=40u l=0.5u ng=4 ; as xm1
 xms nodea pd q VDD sg13_hv_pmos w=160u l=0.45u ng=16 ; takes the voltage while node a starts from 0 v, 0.1 v drop at pc
 
 * averaging node
-xcave nodea VSS cap_cmim w=80u l=80u ; about 9.6 pf, tau near 3 ns with the reference branch
+xcave0 nodea VSS cap_cmim w=40u l=80u ; two halves of 9.6 pf, tau near 3 ns with the reference branch
+xcave1 nodea VSS cap_cmim w=40u l=80u ; as xcave0, one mim may not exceed 5625 um2
 xrave avep ref VSS rppd w=4u l=0.5u ; 50 ohm, keeps node a under 1.55 v in overdrive
 
 * start-up into node a

@@ -1,0 +1,571 @@
+# device sizes from design/pd_sw.spice: total width, length, fingers (um)
+array set size {
+    mp_in    {1    0.13 1}
+    mn_in    {0.5  0.13 1}
+    mp_en    {4    0.13 1}
+    mn_en    {2    0.13 1}
+    mp_pd    {0.5  1    1}
+    mn_pd    {4    0.13 1}
+    mp_pdb   {1    0.13 1}
+    mn_pdb   {0.5  0.13 1}
+    mp_nor1  {2    0.13 1}
+    mp_nor2  {2    0.13 1}
+    mn_nor1  {1    0.13 1}
+    mn_nor2  {1    0.13 1}
+    mn_shift {2    0.45 1}
+    mp_weak  {0.3  3    1}
+    mp_c1    {2    0.4  1}
+    mn_c1    {0.5  0.45 1}
+    mp_c2    {2    0.4  1}
+    mn_c2    {4    0.45 1}
+    mp_c3    {16   0.4  2}
+    mn_c3    {4    0.45 1}
+    mp_c4    {16   0.4  2}
+    mn_c4    {40   0.45 4}
+    mp_head  {1280 0.4  128}
+    mn_rail  {2    0.45 1}
+    mp_pass  {120  0.13 24}
+    mn_ref   {4    0.13 1}
+    mn_pre   {2    0.13 1}
+    mn_dete  {20   0.13 4}
+}
+set head_rows 4
+set pass_rows 2
+
+# wiring pitches
+set track_pitch 0.65
+set bar_offset 0.5
+set bar_track 0.75
+set rail_height 1.6
+
+# helpers
+
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# vias are painted last, over their metal
+set cuts {}
+proc cut {level x1 y1 x2 y2} {
+    global cuts
+    set metals {m1 m2 m3 m4 m5}
+    foreach metal [lrange $metals [expr {$level - 1}] $level] {
+        rect $metal [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    }
+    lappend cuts [list via$level $x1 $y1 $x2 $y2]
+}
+
+proc via {level x y} {
+    cut $level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# via stack, pads sized for the area rules
+proc stack {x y low high} {
+    for {set level $low} {$level < $high} {incr level} {
+        via $level $x $y
+    }
+    set metals {m1 m2 m3 m4 m5}
+    for {set level [expr {$low + 1}]} {$level < $high} {incr level} {
+        rect [lindex $metals [expr {$level - 1}]] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+proc track {y x1 x2} {
+    hwire m3 [expr {$x1 - 0.16}] [expr {$x2 + 0.16}] $y 0.3
+}
+
+proc tap {kind x1 y1 x2 y2} {
+    array set contact {psd psc nsd nsc hvpsd hvpsc hvnsd hvnsc}
+    rect $kind $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    rect $contact($kind) [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+}
+
+# devices
+
+proc finger {name} {
+    global size
+    lassign $size($name) width length fingers
+    return [expr {double($width) / $fingers}]
+}
+
+proc pitch {name} {
+    global size
+    return [expr {[lindex $size($name) 1] + 0.38}]
+}
+
+proc span {name} {
+    global size geometry
+    set per_row [expr {[lindex $size($name) 2] / [dict get $geometry($name) rows]}]
+    return [expr {$per_row * [pitch $name] / 2.0}]
+}
+
+proc stripe {name index} {
+    global geometry
+    return [expr {[dict get $geometry($name) x] - [span $name] + $index * [pitch $name]}]
+}
+
+proc stripes {name} {
+    global size geometry
+    return [expr {[lindex $size($name) 2] / [dict get $geometry($name) rows]}]
+}
+
+# multi-row devices share gate rows
+proc height {name {rows 1}} {
+    return [expr {$rows * [finger $name] + ($rows - 1) * 0.44}]
+}
+
+proc top {name} {
+    global geometry
+    return [expr {[dict get $geometry($name) y] + [height $name [dict get $geometry($name) rows]] / 2.0}]
+}
+
+proc bottom {name} {
+    global geometry
+    return [expr {[dict get $geometry($name) y] - [height $name [dict get $geometry($name) rows]] / 2.0}]
+}
+
+proc center {name} {
+    global geometry
+    return [dict get $geometry($name) x]
+}
+
+proc record {name x y {rows 1}} {
+    global geometry
+    set geometry($name) [dict create x $x y $y rows $rows]
+}
+
+proc place {name type x y gate {rows 1}} {
+    global size
+    record $name $x $y $rows
+    lassign $size($name) width length fingers
+    set per_row [expr {$fingers / $rows}]
+    set topc [expr {$gate eq "top" || $gate eq "both"}]
+    set botc [expr {$gate eq "bottom" || $gate eq "both"}]
+    set parameters [magic::gencell_defaults $type sg13g2 [list w [finger $name] l $length nf $per_row m $rows \
+        guard 0 viagate 0 topc $topc botc $botc conn_gates 1 poverlap [expr {$rows > 1}] doports 0]]
+
+    # one cell per device: the toolkit's hash of the parameters can give two sizes one cell name
+    set cell pd_sw_$name
+    cellname create $cell
+    pushstack $cell
+    sg13g2::${type}_draw $parameters
+    popstack
+    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+    identify $name
+}
+
+# source or drain stripes carried to y
+# The other metal is lengthened too, because narrow fingers leave it under the area rules.
+# On a multi-row device metal2 starts in the farthest row and crosses the gate rows.
+proc extend {name parity y layer} {
+    global geometry
+    set middle [dict get $geometry($name) y]
+    set toward [expr {$y > $middle ? 1 : -1}]
+    set middle [expr {$middle - $toward * ([height $name [dict get $geometry($name) rows]] - [finger $name]) / 2.0}]
+    for {set index $parity} {$index <= [stripes $name]} {incr index 2} {
+        set x [stripe $name $index]
+        if {$layer eq "m1"} {
+            vwire m1 $x $middle $y 0.26
+            vwire m2 $x $middle [expr {$middle + $toward * min(0.8, abs($y - $middle))}] 0.2
+        } else {
+            vwire m2 $x $middle $y 0.2
+            vwire m1 $x $middle [expr {$middle - $toward * 0.3}] 0.3
+        }
+    }
+}
+
+# drain bar in metal2
+proc bar {name parity y {x ""}} {
+    extend $name $parity $y m2
+    set x1 [expr {[stripe $name $parity] - 0.15}]
+    set last [expr {[stripes $name] - ([stripes $name] - $parity) % 2}]
+    set x2 [expr {[stripe $name $last] + 0.15}]
+    if {$x ne ""} {
+        set x1 [expr {min($x1, $x - 0.15)}]
+        set x2 [expr {max($x2, $x + 0.15)}]
+    }
+    hwire m2 $x1 $x2 $y 0.3
+}
+
+# gate row out in metal1
+proc gate_out {name y x} {
+    hwire m1 [center $name] $x $y 0.16
+}
+
+proc widest {names} {
+    set most 0
+    foreach name $names {
+        set most [expr {max($most, [finger $name])}]
+    }
+    return $most
+}
+
+# column on one center line, drain joiner left, gate riser right
+proc column {cursor names {rows 1}} {
+    set half 0
+    foreach name $names {
+        set half [expr {max($half, [lindex $::size($name) 2] / $rows * [pitch $name] / 2.0)}]
+    }
+    set x [expr {$cursor + $half + 0.15}]
+    return [dict create x $x left [expr {$x - $half}] right [expr {$x + $half + 0.6}] \
+        next [expr {$x + $half + 0.6 + 0.2 + 0.5}]]
+}
+
+# column gates tied in metal1
+proc gates {lower upper col} {
+    set lower_gate [expr {[top $lower] + 0.22}]
+    set upper_gate [expr {[bottom $upper] - 0.22}]
+    set right [dict get $col right]
+    gate_out $lower $lower_gate [expr {$right + 0.15}]
+    gate_out $upper $upper_gate [expr {$right + 0.15}]
+    vwire m1 $right $lower_gate $upper_gate 0.3
+}
+
+# inverter across a channel
+proc pair {lower upper col lower_rail upper_rail} {
+    set lower_bar [expr {[top $lower] + 0.22 + $::bar_offset}]
+    set upper_bar [expr {[bottom $upper] - 0.22 - $::bar_offset}]
+    set left [dict get $col left]
+    bar $lower 0 $lower_bar $left
+    bar $upper 0 $upper_bar $left
+    vwire m2 $left $lower_bar $upper_bar 0.3
+    extend $lower 1 $lower_rail m1
+    extend $upper 1 $upper_rail m1
+    gates $lower $upper $col
+}
+
+file delete -force build/gds/pd_sw.gds
+drc off
+cellname create pd_sw
+load pd_sw
+
+# rows, bottom to top: VDD_LOGIC rail, lv pmos, lv channel, lv nmos, VSS rail,
+# hv nmos, hv channel, hv pmos, VDD rail; the header is on the right
+
+set logic_rail {0.4 1.6}
+set lvp_top [expr {max([lindex $logic_rail 1] + 0.3 + [widest {mp_in mp_en mp_pd mp_pdb mp_nor1 mp_nor2}], 1.0 + [height mp_pass $pass_rows])}]
+set lv_pgate [expr {$lvp_top + 0.22}]
+set lv_pbar [expr {$lv_pgate + $bar_offset}]
+set lv_t1 [expr {$lv_pbar + $bar_track}]
+set lv_t2 [expr {$lv_t1 + $track_pitch}]
+set lv_t3 [expr {$lv_t2 + $track_pitch}]
+set lv_t4 [expr {$lv_t3 + $track_pitch}]
+set lv_nbar [expr {$lv_t4 + $bar_track}]
+set lv_ngate [expr {$lv_nbar + $bar_offset}]
+set lvn_bottom [expr {$lv_ngate + 0.22}]
+set vss_bottom [expr {$lvn_bottom + [widest {mn_in mn_en mn_pd mn_pdb mn_nor1 mn_nor2 mn_ref mn_pre mn_dete}] + 0.4}]
+set vss_top [expr {$vss_bottom + $rail_height}]
+set hvn_top [expr {$vss_top + 0.4 + [widest {mn_shift mn_c1 mn_c2 mn_c3 mn_c4 mn_rail}]}]
+set hv_ngate [expr {$hvn_top + 0.22}]
+set hv_nbar [expr {$hv_ngate + $bar_offset}]
+set hv_t1 [expr {$hv_nbar + $bar_track}]
+set hv_t2 [expr {$hv_t1 + $track_pitch}]
+set hv_pbar [expr {$hv_t2 + $bar_track}]
+set hv_pgate [expr {$hv_pbar + $bar_offset}]
+set hvp_bottom [expr {$hv_pgate + 0.22}]
+set vdd_bottom [expr {$hvp_bottom + [widest {mp_weak mp_c1 mp_c2 mp_c3 mp_c4}] + 0.4}]
+set vdd_top [expr {$vdd_bottom + 1.2}]
+
+# hv columns
+set cursor 2.4
+foreach {label nmos pmos} {sh mn_shift mp_weak c1 mn_c1 mp_c1 c2 mn_c2 mp_c2 c3 mn_c3 mp_c3 c4 mn_c4 mp_c4} {
+    set col($label) [column $cursor [list $nmos $pmos]]
+    set x [dict get $col($label) x]
+    place $nmos sg13_hv_nmos $x [expr {$hvn_top - [finger $nmos] / 2.0}] top
+    place $pmos sg13_hv_pmos $x [expr {$hvp_bottom + [finger $pmos] / 2.0}] bottom
+    set cursor [dict get $col($label) next]
+}
+set col(rail) [column $cursor mn_rail]
+place mn_rail sg13_hv_nmos [dict get $col(rail) x] [expr {$hvn_top - [finger mn_rail] / 2.0}] top
+
+# lv columns
+set cursor 1.4
+foreach {label nmos pmos} {in mn_in mp_in en mn_en mp_en pd mn_pd mp_pd pdb mn_pdb mp_pdb \
+        nor1 mn_nor1 mp_nor1 nor2 mn_nor2 mp_nor2} {
+    set col($label) [column $cursor [list $nmos $pmos]]
+    set x [dict get $col($label) x]
+    place $pmos sg13_lv_pmos $x [expr {$lvp_top - [finger $pmos] / 2.0}] top
+    place $nmos sg13_lv_nmos $x [expr {$lvn_bottom + [finger $nmos] / 2.0}] bottom
+    set cursor [dict get $col($label) next]
+}
+set logic_well_right 0
+foreach name {mp_in mp_en mp_pd mp_pdb mp_nor1 mp_nor2} {
+    set logic_well_right [expr {max($logic_well_right, [center $name] + [span $name] + 0.15 + 0.35)}]
+}
+set logic_drop [expr {$logic_well_right + 1.0}]
+set nodea_well_left [expr {$logic_well_right + 2.0}]
+set nodea_tie [expr {$nodea_well_left + 0.5}]
+set col(pass) [column [expr {$nodea_well_left + 1.3}] mp_pass $pass_rows]
+place mp_pass sg13_lv_pmos [dict get $col(pass) x] [expr {$lvp_top - [height mp_pass $pass_rows] / 2.0}] top $pass_rows
+set nodea_well_right [expr {[dict get $col(pass) x] + [span mp_pass] + 0.15 + 0.4}]
+
+foreach name {dete ref} {
+    set col($name) [column $cursor mn_$name]
+    place mn_$name sg13_lv_nmos [dict get $col($name) x] [expr {$lvn_bottom + [finger mn_$name] / 2.0}] bottom
+    set cursor [dict get $col($name) next]
+}
+# precharge switch over the pass switch, clear of its gate riser
+set col(pre) [column $cursor mn_pre]
+if {abs([dict get $col(pre) x] + [pitch mn_pre] / 2.0 - [dict get $col(pass) right]) < 0.7} {
+    set col(pre) [column [expr {[dict get $col(pass) right] + 0.7}] mn_pre]
+}
+place mn_pre sg13_lv_nmos [dict get $col(pre) x] [expr {$lvn_bottom + [finger mn_pre] / 2.0}] bottom
+
+# header on the right
+set transfer [expr {[dict get $col(rail) right] + 0.9}]
+set rail_drop [expr {$transfer + 0.8}]
+set head_x [expr {max($rail_drop + 0.6, $nodea_well_right + 2.0, [dict get $col(pre) right] + 0.8) + 2.9}]
+set head_finger [finger mp_head]
+set head_pitch [expr {$head_finger + 0.44}]
+set head_y [expr {0.9 + 1.0 + $head_finger / 2.0 + 0.22}]
+set head_span [expr {[lindex $size(mp_head) 2] / $head_rows * [pitch mp_head] / 2.0}]
+place mp_head sg13_hv_pmos [expr {$head_x + $head_span}] \
+    [expr {$head_y + ($head_rows - 1) * $head_pitch / 2.0}] both $head_rows
+set head_end [expr {$head_x + 2 * $head_span}]
+set strap_low [expr {$head_y - $head_finger / 2.0 - 0.22}]
+set strap_high [expr {$strap_low + $head_rows * $head_pitch}]
+set ring_low [expr {$strap_low - 1.0}]
+set ring_high [expr {$strap_high + 1.0}]
+set block_top [expr {max($ring_high + 0.2 + 0.7, $vdd_top + 0.3)}]
+set block_right [expr {$head_end + 2.25}]
+
+# header wells, ties and gate bar
+rect nwell [expr {$head_x - 2.9}] 0 $block_right $block_top
+foreach {x1 y1 x2 y2} [list \
+        [expr {$head_x - 2.2}] [expr {$ring_low - 0.2}] [expr {$head_x - 1.8}] [expr {$ring_high + 0.2}] \
+        [expr {$head_end + 1.15}] [expr {$ring_low - 0.2}] [expr {$head_end + 1.55}] [expr {$ring_high + 0.2}] \
+        [expr {$head_x - 2.2}] [expr {$ring_low - 0.2}] [expr {$head_end + 1.55}] [expr {$ring_low + 0.2}] \
+        [expr {$head_x - 2.2}] [expr {$ring_high - 0.2}] [expr {$head_end + 1.55}] [expr {$ring_high + 0.2}]] {
+    tap hvnsd $x1 $y1 $x2 $y2
+}
+for {set row 0} {$row <= $head_rows} {incr row} {
+    hwire m1 [expr {$head_x - 0.85}] [expr {$head_x + 0.1}] [expr {$strap_low + $row * $head_pitch}] 0.16
+}
+vwire m1 [expr {$head_x - 0.85}] [expr {$strap_low - 0.08}] [expr {$strap_high + 0.08}] 0.4
+
+# header bands in metal3, VDD below each row center, vddb above
+set vdd_trunk [list [expr {$head_x - 2.75}] [expr {$head_x - 0.8}]]
+set vddb_trunk [list $head_end [expr {$head_end + 2.0}]]
+for {set row 0} {$row < $head_rows} {incr row} {
+    set middle [expr {$head_y + $row * $head_pitch}]
+    set low [expr {$middle - $head_finger / 2.0 + 0.35}]
+    set high [expr {$middle + $head_finger / 2.0 - 0.35}]
+    rect m3 [lindex $vdd_trunk 0] $low [expr {$head_end - [pitch mp_head] + 0.16}] [expr {$middle - 0.35}]
+    rect m3 [expr {$head_x - 0.16}] [expr {$middle + 0.35}] [lindex $vddb_trunk 1] $high
+    for {set index 0} {$index <= [stripes mp_head]} {incr index} {
+        set x [expr {$head_x + $index * [pitch mp_head]}]
+        if {$index % 2} {
+            cut 2 [expr {$x - 0.1}] [expr {$low + 0.06}] [expr {$x + 0.1}] [expr {$middle - 0.41}]
+        } else {
+            cut 2 [expr {$x - 0.1}] [expr {$middle + 0.41}] [expr {$x + 0.1}] [expr {$high - 0.06}]
+        }
+    }
+}
+rect m3 [lindex $vdd_trunk 0] 0 [lindex $vdd_trunk 1] $block_top
+rect m3 [lindex $vddb_trunk 0] 0 [lindex $vddb_trunk 1] $block_top
+foreach {y1 y2} [list [expr {$ring_low + 0.5}] [expr {$ring_low + 2.5}] [expr {$ring_high - 2.5}] [expr {$ring_high - 0.5}] \
+        [expr {$vdd_bottom + 0.2}] [expr {$vdd_top - 0.2}]] {
+    foreach level {1 2} {
+        cut $level [expr {$head_x - 2.1}] $y1 [expr {$head_x - 1.9}] $y2
+    }
+}
+
+# hv wells and rails
+vwire m1 [expr {$head_x - 2.0}] $ring_low [expr {max($ring_high, $vdd_top)}] 0.4
+set hv_well_left [expr {[dict get $col(sh) x] - [span mp_weak] - 0.15 - 0.7}]
+rect nwell $hv_well_left [expr {$hvp_bottom - 0.7}] [expr {$head_x - 2.9}] [expr {$vdd_top + 0.3}]
+rect m1 [expr {$hv_well_left + 0.1}] $vdd_bottom [expr {$head_x - 1.9}] $vdd_top
+tap hvnsd [expr {$hv_well_left + 0.75}] [expr {$vdd_bottom + 0.4}] [expr {$head_x - 1.9}] [expr {$vdd_bottom + 0.8}]
+set vss_right [expr {$head_x - 3.4}]
+rect m1 0 $vss_bottom $vss_right $vss_top
+rect m2 0 $vss_bottom $vss_right $vss_top
+tap psd 0.3 [expr {$vss_bottom + 0.6}] [expr {$vss_right - 0.3}] [expr {$vss_bottom + 1.0}]
+cut 1 0.4 [expr {$vss_bottom + 0.2}] [expr {$vss_right - 0.4}] [expr {$vss_bottom + 0.4}]
+cut 1 0.4 [expr {$vss_top - 0.4}] [expr {$vss_right - 0.4}] [expr {$vss_top - 0.2}]
+set vss_mid [expr {($vss_bottom + $vss_top) / 2.0}]
+set vdd_mid [expr {($vdd_bottom + $vdd_top) / 2.0}]
+
+# hv inverters
+foreach name {c1 c2 c3 c4} {
+    pair mn_$name mp_$name $col($name) $vss_mid $vdd_mid
+}
+set sh_left [dict get $col(sh) left]
+set sh_right [dict get $col(sh) right]
+bar mn_shift 0 $hv_nbar $sh_left
+bar mp_weak 0 $hv_pbar $sh_left
+vwire m2 $sh_left $hv_nbar $hv_pbar 0.3
+extend mn_shift 1 $vss_mid m1
+extend mp_weak 1 $vdd_mid m1
+gate_out mn_shift $hv_ngate [expr {$sh_right + 0.15}]
+vwire m1 $sh_right $hv_ngate $hv_t1 0.3
+
+# weak pull-up gate to VSS
+set vss_line [expr {$sh_left - 0.15 - 0.6}]
+hwire m1 [expr {$vss_line - 0.15}] [center mp_weak] $hv_pgate 0.16
+vwire m1 $vss_line $hv_pgate $vss_mid 0.3
+
+set rail_right [dict get $col(rail) right]
+extend mn_rail 0 $hv_t1 m2
+extend mn_rail 1 $vss_mid m1
+gate_out mn_rail $hv_ngate [expr {$rail_right + 0.15}]
+vwire m1 $rail_right $hv_ngate $hv_t2 0.3
+
+# hv channel tracks
+foreach {name track} {sh t2 c1 t1 c2 t2 c3 t1 c4 t2} {
+    stack [dict get $col($name) left] [set hv_$track] 2 3
+}
+foreach {name track} {sh t1 c1 t2 c2 t1 c3 t2 c4 t1 rail t2} {
+    stack [dict get $col($name) right] [set hv_$track] 1 3
+}
+stack [stripe mn_rail 0] $hv_t1 2 3
+track $hv_t1 0.4 $sh_right
+track $hv_t2 $sh_left [dict get $col(c1) right]
+track $hv_t1 [dict get $col(c1) left] [dict get $col(c2) right]
+track $hv_t2 [dict get $col(c2) left] [dict get $col(c3) right]
+track $hv_t1 [dict get $col(c3) left] [dict get $col(c4) right]
+track $hv_t2 [dict get $col(c4) left] $transfer
+track $hv_t1 [stripe mn_rail 0] $rail_drop
+
+# pd to the header and top edge, vddb to its trunk
+via 2 $transfer $hv_t2
+via 3 $transfer $hv_t2
+hwire m2 [expr {$transfer - 0.16}] [expr {$head_x - 0.85}] $hv_t2 0.3
+stack [expr {$head_x - 0.85}] $hv_t2 1 2
+vwire m4 $transfer $hv_t2 $block_top 0.3
+set vddb_x [expr {[lindex $vddb_trunk 0] + 1.0}]
+via 3 $rail_drop $hv_t1
+hwire m4 [expr {$rail_drop - 0.16}] [expr {$vddb_x + 0.16}] $hv_t1 0.32
+via 3 $vddb_x $hv_t1
+
+# lv wells and rails
+rect nwell 0 0 $logic_well_right [expr {$lvp_top + 0.4}]
+rect m1 0 [lindex $logic_rail 0] [expr {$logic_drop + 0.3}] [lindex $logic_rail 1]
+rect m2 0 [lindex $logic_rail 0] [expr {$logic_drop + 0.3}] [lindex $logic_rail 1]
+tap nsd 0.3 0.6 [expr {$logic_well_right - 0.3}] 1.0
+cut 1 0.4 1.2 [expr {$logic_drop + 0.1}] 1.4
+set logic_mid 1.0
+
+# lv gates
+foreach name {in en pd pdb} {
+    pair mp_$name mn_$name $col($name) $logic_mid $vss_mid
+}
+foreach {name track} {in t2 en t3 pd t1 pdb t2} {
+    stack [dict get $col($name) left] [set lv_$track] 2 3
+}
+foreach {name track} {in t1 en t2 pd t3 pdb t1 nor1 t3 nor2 t2} {
+    stack [dict get $col($name) right] [set lv_$track] 1 3
+}
+
+# nor of en_lv and pdb, nor1 on the second pmos left stripe
+gates mp_nor1 mn_nor1 $col(nor1)
+gates mp_nor2 mn_nor2 $col(nor2)
+extend mp_nor1 1 $logic_mid m1
+extend mn_nor1 1 $vss_mid m1
+extend mn_nor2 1 $vss_mid m1
+bar mp_nor1 0 $lv_pbar [stripe mp_nor2 0]
+extend mp_nor2 0 $lv_pbar m2
+set nor_out [stripe mp_nor2 1]
+bar mn_nor1 0 $lv_nbar $nor_out
+bar mn_nor2 0 $lv_nbar $nor_out
+vwire m2 $nor_out [dict get $geometry(mp_nor2) y] $lv_nbar 0.2
+stack $nor_out $lv_t4 2 3
+
+# lv switches
+bar mn_dete 0 $lv_nbar
+extend mn_dete 1 $vss_mid m1
+gate_out mn_dete $lv_ngate [expr {[dict get $col(dete) right] + 0.15}]
+vwire m1 [dict get $col(dete) right] $lv_ngate $lv_t3 0.3
+stack [dict get $col(dete) right] $lv_t3 1 3
+
+extend mn_ref 0 $lv_nbar m2
+extend mn_ref 1 $vss_mid m1
+gate_out mn_ref $lv_ngate [expr {[dict get $col(ref) right] + 0.15}]
+vwire m1 [dict get $col(ref) right] $lv_ngate $lv_t4 0.3
+stack [dict get $col(ref) right] $lv_t4 1 3
+
+extend mn_pre 0 $lv_t2 m2
+stack [stripe mn_pre 0] $lv_t2 2 3
+extend mn_pre 1 $lv_pbar m2
+gate_out mn_pre $lv_ngate [expr {[dict get $col(pre) right] + 0.15}]
+vwire m1 [dict get $col(pre) right] $lv_ngate $lv_t4 0.3
+stack [dict get $col(pre) right] $lv_t4 1 3
+
+# pass switch in its own well on nodea
+set pass_bottom [bottom mp_pass]
+rect nwell $nodea_well_left [expr {$pass_bottom - 0.4}] $nodea_well_right [expr {$lvp_top + 0.4}]
+tap nsd [expr {$nodea_tie - 0.2}] $pass_bottom [expr {$nodea_tie + 0.2}] $lvp_top
+vwire m1 $nodea_tie $lvp_top $lv_pbar 0.4
+bar mp_pass 1 $lv_pbar $nodea_tie
+hwire m2 $nodea_tie [expr {[stripe mn_pre 1] + 0.1}] $lv_pbar 0.3
+set avep_y [expr {$pass_bottom - 0.7}]
+bar mp_pass 0 $avep_y
+vwire m2 [stripe mp_pass 0] $avep_y 0 0.3
+gate_out mp_pass $lv_pgate [expr {[dict get $col(pass) right] + 0.15}]
+vwire m1 [dict get $col(pass) right] $lv_pgate $lv_t1 0.3
+stack [dict get $col(pass) right] $lv_t1 1 3
+
+# lv channel tracks
+track $lv_t1 0.16 [dict get $col(in) right]
+track $lv_t1 [dict get $col(pd) left] [dict get $col(pass) right]
+track $lv_t2 [dict get $col(in) left] [dict get $col(en) right]
+track $lv_t2 [dict get $col(pdb) left] [dict get $col(nor2) right]
+track $lv_t2 $logic_drop [stripe mn_pre 0]
+track $lv_t3 0.4 [dict get $col(dete) right]
+track $lv_t4 $nor_out [dict get $col(pre) right]
+stack $logic_drop $lv_t2 2 3
+vwire m2 $logic_drop $lv_t2 $logic_mid 0.3
+
+# en_lv riser, port lines to the bottom edge
+set riser 0.55
+via 3 $riser $lv_t3
+via 3 $riser $hv_t1
+vwire m4 $riser $lv_t3 $hv_t1 0.3
+foreach {name x y} [list dete [stripe mn_dete 0] $lv_nbar ref [stripe mn_ref 0] $lv_nbar nodea $nodea_tie $lv_pbar] {
+    stack $x $y [expr {$name eq "nodea" ? 1 : 2}] 4
+    vwire m4 $x $y 0 0.3
+    set port_x($name) $x
+}
+
+# vias
+foreach entry $cuts {
+    lassign $entry type x1 y1 x2 y2
+    rect $type $x1 $y1 $x2 $y2
+}
+
+# ports
+proc port_label {name layer x y} {
+    box values [snap [expr {$x - 0.05}]]um [snap [expr {$y - 0.05}]]um [snap [expr {$x + 0.05}]]um [snap [expr {$y + 0.05}]]um
+    label $name c $layer
+}
+port_label EN m3 0.15 $lv_t1
+port_label VDD_LOGIC m2 0.15 1.0
+port_label VSS m2 0.15 $vss_mid
+port_label VDD m3 [expr {[lindex $vdd_trunk 0] + 1.0}] [expr {$block_top - 0.3}]
+port_label vddb m3 [expr {[lindex $vddb_trunk 0] + 1.0}] [expr {$block_top - 0.3}]
+port_label pd m4 $transfer [expr {$block_top - 0.3}]
+port_label avep m2 [stripe mp_pass 0] 0.15
+foreach name {dete ref nodea} {
+    port_label $name m4 $port_x($name) 0.15
+}
+
+select top cell
+puts "pd_sw size [snap $block_right] x [snap $block_top] um"
+file mkdir build/gds
+gds write build/gds/pd_sw.gds
+quit -noprompt
