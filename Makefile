@@ -6,6 +6,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
 .PHONY: all test signoff lock lock-copy plots layout $(BENCHES)
+.SECONDARY:
 
 all: test compress
 
@@ -21,8 +22,14 @@ signoff:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# layouts: one Magic script a block, then the resistor implant layers that Magic leaves out
-layout: $(DRAWN:%=build/gds/%.gds)
+# layouts: one Magic script a block, then the resistor implant layers that Magic leaves out;
+# the extraction is then written with the fingers of each MOS merged, for simulation speed
+layout: $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds layout/merge_fingers.py
+	mkdir -p build/merged
+	signoff extract -j 2 layout/extract.toml $*
+	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/$*.spice $@
 
 build/gds/%.gds: layout/%.tcl layout/fix_gds.py
 	mkdir -p build/gds

@@ -262,6 +262,15 @@ set pad [expr {$rt1_w / 2.0 - 0.07}]
 rect m2 [expr {$end + 0.055}] [expr {$strip_y - $pad}] [expr {$end + 0.425}] [expr {$strip_y + $pad}]
 port_label vddb m2 [expr {$end + 0.24}] $strip_y
 
+# emitter net names, for probes in the benches
+set number 0
+for {set index 1} {$index < $count - 1} {incr index} {
+    if {$index != $centre} {
+        port_label e$number m2 [x_at $index] [expr {($res_body_top - 0.585) / 2.0}]
+        incr number
+    }
+}
+
 select top cell
 file mkdir [file dirname $gds_out]
 gds write $gds_out
