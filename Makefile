@@ -5,7 +5,7 @@ DRAWN = out_pair pd_sw bias_gen
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all test signoff lock lock-copy plots layout $(BENCHES)
+.PHONY: all test signoff lock lock-copy plots layout crossings $(BENCHES)
 .SECONDARY:
 
 all: test compress
@@ -35,6 +35,11 @@ build/gds/%.gds: layout/%.tcl layout/fix_gds.py
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 	$(PYTHON_EXE) layout/fix_gds.py $@
+
+# crossings of the ranges, outside CI, recorded in doc/notes/crossings.md
+CROSSINGS = ss_cold,ff_hot_low,ss_bcs_hot,ff_wcs_cold
+crossings: layout
+	signoff sim benches/crossings.toml out_pair bias_gen pd_sw sparam compress --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # datasheet plots from the tt runs of the whole sign-off
 plots:

@@ -24,7 +24,7 @@ xqd8 dc db ed VSS npn13G2 Nx=1 ; as xqd0
 xqd9 dc db ed VSS npn13G2 Nx=1 ; as xqd0
 xqd10 dc db ed VSS npn13G2 Nx=1 ; as xqd0
 xqd11 dc db ed VSS npn13G2 Nx=1 ; as xqd0
-xreu ed eb VSS rppd w=1u l=1.3u ; unbypassed part of re, keeps the law flat at back-off
+xreu ed eb VSS rppd w=1u l=1.9u ; unbypassed part of re, keeps the law flat at back-off
 xre eb dete VSS rppd w=1u l=0.5u ; bypassed part of re, about 165 ohm
 xce eb VSS cap_cmim w=30u l=30u ; 1.4 pf across the bypassed part
 
@@ -42,7 +42,7 @@ xqt2 dc dbt et VSS npn13G2 Nx=1 ; as xqt0
 xqt3 dc dbt et VSS npn13G2 Nx=1 ; as xqt0
 xqt4 dc dbt et VSS npn13G2 Nx=1 ; as xqt0
 xqt5 dc dbt et VSS npn13G2 Nx=1 ; as xqt0
-xret et dete VSS rppd w=1u l=0.7u ; about 220 ohm, sets the slope of the full-power current
+xret et dete VSS rppd w=1u l=0.5u ; about 165 ohm, sets the slope of the full-power current
 xcet et VSS cap_cmim w=25u l=25u ; 0.95 pf, lets the threshold junctions rectify
 
 * detector cascode

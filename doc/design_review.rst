@@ -1,11 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before design, and a second reading of the plan added two cases. The
-first-cut schematics were then simulated. The table keeps each failing case, how serious it is,
-what was done, and the test or run that covers it. Numbers 1 to 10 are the findings of the plan
-review, R1 and R2 the cases of the second reading, and S1 onward what the first simulations showed.
-A bench named in the last column runs in ``signoff run signoff/tahbias.toml`` at every corner.
+The plan was reviewed twice before design work: the first round on the first plan, the second
+on the first cut of the whole chain and the second plan. The schematics and layouts were then
+simulated at five corners and in ten mismatch samples. The tables keep each failing case, how
+serious it is, what was done, and the test or run that covers it. Numbers 1 to 10 are the first
+round, B1 to B13 the second, and S1 onward what the simulations of the design showed. A bench
+named in the last column runs in ``signoff run signoff/tahbias.toml`` at every corner, on the
+extracted netlists of out_pair, bias_gen and pd_sw, unless the column says otherwise.
+
+First round
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -20,46 +25,46 @@ A bench named in the last column runs in ``signoff run signoff/tahbias.toml`` at
      - A beta helper lifts the mirror reference to two Vbe and node A above VDD, so the loop
        cannot reach the Pc current.
      - high
-     - Plain diode-connected reference (1:32), R_ave of 600 Ω.
-     - compress prints node_a_margin_v (row node_a_margin, at least 0.3 V) and vce_max_v
+     - Plain diode-connected reference (1:16 with the output devices), 50 Ω of R_ave and a
+       25 Ω pass device.
+     - compress prints node_a_margin_v (row node_a_margin) and vce_max_v, which holds the
+       reference
    * - 2
      - A detector on RFIN sees too little swing to raise the output current seven times.
      - high
-     - The detector senses the driver collector through 10x10 µm cap_cmim, and the output-pair
-       base is fed through a 2 kΩ ballast from the reference.
-     - rows backoff_current, compression and their mismatch rows
+     - The detector senses the driver collector through 0.6 pF, and its threshold section adds
+       current near full power (S5).
+     - rows backoff_current, compression and their mismatch rows; bias_gen row current_rise
    * - 3
      - The driver compresses first when it carries the gain.
      - high
-     - The gain is in the output pair. The driver runs at 2.2 mA, not the planned 3 mA, because
-       its swing at Pc stays near 0.22 V.
+     - The gain sits in the output pair and in a high-impedance interstage. The driver runs at
+       2.8 mA with its collector centred between saturation and 1.5 V (S8).
      - row compression at every corner
    * - 4
      - Gain expands and phase turns as the output bias rises.
      - medium
-     - Low-Q interstage swamped by about 100 Ω, 32 Ω of emitter degeneration in each output
-       device, and an idle current that no longer comes from the detector (S2). The gain still
-       rises 0.63 dB at tt and 1.37 dB at slow_cold, so the case stays open.
-     - compress prints gain_peak_db (row gain_flatness, at most 0.5 dB, pending) and ampm_deg
+     - 200 Ω in each output emitter and an unbypassed part of the law resistor. The gain still
+       rises up to 2 dB before it compresses, which the specification allows but the row
+       gain_flatness does not (S2).
+     - compress prints gain_peak_db (row gain_flatness, pending) and ampm_deg
    * - 5
      - A tuned output-pair input loses 3 to 4 dB at slow_hot.
      - medium
-     - Gain budget kept, interstage loaded to a low Q.
+     - The tank sits on the driver side and is swamped by 670 Ω.
      - row gain at slow_hot
    * - 6
-     - The cascode mid node is left charged when EN falls, reverse-biasing the top emitter-base
-       junction through the sleep.
+     - The cascode mid node is left charged when EN falls, reverse-biasing the top
+       emitter-base junction through the sleep.
      - high
-     - A 0.5/19 µm rppd bleed from the mid node to VSS, which needs no logic supply.
-     - burst prints veb_rev_max_v over the EN fall and gap (row veb_reverse, at most 1.0 V)
+     - A 10 kΩ rppd bleed from the mid node to VSS, which needs no logic supply.
+     - burst prints veb_rev_max_v over the EN fall and gap (row veb_reverse)
    * - 7
      - The detector collector one PMOS Vsg below VDD exceeds BVCEO.
      - medium
-     - The PMOS mirror is sg13_hv with its sources on vddb, which removes the overstress, and
-       the detector Vce stays between 0.48 and 1.05 V over the corners without a cascode. The
-       0.48 V at slow_cold is below the plan's 0.5 V and stays open.
-     - compress prints detector_vce_min_v (row detector_vce, at least 0.5 V) and the detector
-       Vce within vce_max_v
+     - An sg13_hv NMOS cascode with its gate on vddb (B11).
+     - compress prints detector_vce_min_v (row detector_vce) and the detector Vce within
+       vce_max_v
    * - 8
      - A cross-coupled shifter is undefined with VDD_LOGIC at 0 V and may leave the header on.
      - medium
@@ -67,78 +72,244 @@ A bench named in the last column runs in ``signoff run signoff/tahbias.toml`` at
        high.
      - pdown prints idd_nologic_ua (row pd_nologic)
    * - 9
-     - A wide sg13_lv mirror with VDD across it leaks above the 2 µA stretch row at 125 °C.
+     - A wide sg13_lv PMOS mirror with VDD across it leaks above the 2 µA stretch row at 125 °C.
      - low
-     - Mirror on the vddb rail, and sg13_hv devices for every switch that holds VDD.
+     - The mirror's sources and wells hang from vddb, which is at VSS in power-down.
      - row pd_current at every corner at 125 °C
    * - 10
      - The burst bench needs 150,000 steps of 4 ps.
      - low
-     - The burst bench simulates 450 ns, which is needed for the second burst to settle. It
-       took 131 s of CPU at tt and 153 s at slow_cold, within the 180 s budget.
+     - The benches are sized against the CI time (S10). burst takes about 3 minutes of CPU a
+       corner on the schematic.
      - CI time recorded in the README
-   * - R1
-     - Node A cannot be precharged with vddb at VSS, an sg13_lv mirror would hold 2.1 V after
-       each wake, and at low input the idle current needs about 90 ns to lift C_ave.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - The idle came from a resistor into the mirror reference, not from the detector law, and
+       rose 1.5 times from 27 to 125 °C.
      - high
-     - The mirror is sg13_hv, node A is clamped to VSS in power-down, and the burst bench fails
-       when any sg13_lv device sees more than 1.65 V. In place of a precharge pulse, 2 pF of
-       C_ave goes to vddb, which lifts node A by about 0.8 V as vddb rises, with no logic and no
-       power-down current. The output-pair idle current now comes from a resistor into the
-       reference, not from node A. See doc/notes/wake.md.
-     - burst prints lv_vmax_v (row burst_lv_vmax) and settle_ns (row wake); the wake at low
-       input was run once by hand, see doc/notes/wake.md
-   * - R2
-     - A bench parameter of the Vb reference cannot set the Pc bias once bias_gen is extracted,
-       so the second stability point would repeat idle.
+     - The idle is n·m·(Vb − Vbe)/Re with n = 16 and m = 4. Vb comes from six diodes at about
+       three times the current density of the twelve law devices, so Vb − Vbe is about
+       Vt·ln 3 and the idle rises with absolute temperature and holds gm. Re is rppd. The
+       threshold section idles at cut-off and adds no idle (S5).
+     - backoff_current at every corner; bias_gen row current_rise
+   * - B2
+     - The gain was gm-limited in both stages, 8.9 dB at slow_hot, with 4.8 dB of input return
+       loss.
+     - high
+     - A series input inductor (S9 below −11 dB at every corner), sixteen output devices at
+       about 0.2 mA each at idle instead of 32 at 60 µA, a PTAT idle and a swamped interstage
+       of about 670 Ω. 14.3 dB at slow_hot.
+     - rows gain and gain_mismatch
+   * - B3
+     - Too little current at Pc for the back-off share, 42% at tt with 16.8 mA.
+     - high
+     - The threshold section raises the current at Pc to about 25 mA at tt (S5).
+     - rows backoff_current and backoff_mismatch
+   * - B4
+     - sg13_hv mirror and switches, and node A lifted by a capacitor instead of a precharge.
+     - high
+     - sg13_lv mirror and switches. Node A is precharged from VDD_LOGIC through an sg13_lv
+       NMOS, and after a burst it relaxes toward its idle level before it is cut off (S7).
+     - burst_low and row wake_low_level; rows burst_lv_vmax, burst_low_lv_vmax and
+       compress_lv_vmax
+   * - B5
+     - The burst bench drove EN from an ideal source.
+     - low
+     - Every bench drives EN through 1 kΩ with 100 ps edges.
+     - burst, burst_low, pdown, compress, sparam, pd_sw
+   * - B6
+     - The second harmonic at RFOUT is only 8 to 14 dB below the carrier at Pc.
      - medium
-     - bias_gen has a drawn port, VBADJ, on the Vb diode. sparam runs the chain at Pc, then
-       pulls VBADJ through 1 kΩ, bisecting the pull voltage until the mean drop across a
-       bottom emitter resistor equals that of the Pc transient.
-     - sparam prints pc_bias_error_pct (row pc_bias_match, at most 2%) and k_min_pc
+     - None. No row bounds it. It is printed and stated in the datasheet.
+     - compress prints h2_dbc and h3_dbc
+   * - B7
+     - Ten mismatch samples spread the gain over 1.9 dB, and the detector law adds the Vbe
+       mismatch of detector and Vb diode.
+     - medium
+     - Six Vb diodes and twelve law devices interleaved in one row. With the kit's 10% area
+       sigma a device, the two groups differ by 1.3 mV at one sigma, 4% of the 34 mV of
+       Vb − Vbe at tt. The samples spread the gain over 1.2 dB.
+     - gain_mismatch, backoff_mismatch
+   * - B8
+     - The core blocks were not drawn.
+     - high
+     - out_pair, bias_gen and pd_sw are drawn by Magic scripts and extracted, and every
+       whole-chain row runs on the extracted netlists.
+     - configurations signoff/out_pair.toml, signoff/bias_gen.toml and signoff/pd_sw.toml (DRC,
+       LVS and one row each); layout keys in signoff/tahbias.toml
+   * - B9
+     - In power-down the precharged node A would drain back through the sg13_lv mirror output.
+     - high
+     - xms, an sg13_hv PMOS in series between the mirror output and node A, well on VDD, gate on
+       pd, is off in power-down.
+     - pdown idd_ua and idd_nologic_ua; lv_vmax_v in pdown and burst
+   * - B10
+     - At the first enable node A starts from 0 V, the mirror output would hold VDD, and at
+       −30 dBm the idle current alone charges node A slowly.
+     - medium
+     - xms takes the voltage. A start-up follower (xmst) from vddb charges node A until node A
+       itself turns on xmkill, which pulls the follower gate down.
+     - burst_low wakes once from node A at 0 V (row wake_low_level, worst 64 ns); burst_low
+       lv_vmax_v
+   * - B11
+     - Without a cascode the detector Vce is about 1.5 V at fast_hot.
+     - medium
+     - sg13_hv NMOS cascode with its gate on vddb: the detector Vce stays between 0.6 and
+       1.3 V.
+     - compress detector_vce_min_v (row detector_vce) and vce_detector_max_v
+   * - B12
+     - The compress records ended before the bias settled, and the slow pole was not found.
+     - high
+     - The slow pole was the driver base: its 2 kΩ bias resistor drove the feedback DC block,
+       whose capacitance the driver's DC gain multiplied about 15 times (12 ns). The output-pair
+       base held the interstage tank capacitors behind a 2 kΩ ballast. Now 400 Ω feed the driver
+       base, the tank capacitors sit on the driver side and a 500 Ω ballast feeds the base
+       (doc/notes/slow_pole.md).
+     - rows compress_settled_current and compress_settled_output (and those of burst, burst_low
+       and sparam): at most 1% and 0.05 dB between the last two 5 ns windows
+   * - B13
+     - The top base was AC-grounded, so the top device took the whole collector swing.
+     - medium
+     - The top-base capacitor is cut to 0.1 pF, so the top base follows part of the swing. Up
+       to Pc + 6 dB the largest Vce is 1.58 V at fast_hot, because the mid node moves with Vbe
+       while the swing is largest at the fast corners (doc/notes/top_base.md).
+     - compress prints the Vce of each sweep point; row vce_sweep (pending)
+
+Simulation of the design
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
    * - S1
-     - The second harmonic at RFOUT is only 8 to 14 dB below the carrier at Pc (10.3 dB at
-       tt), because the low-pass match passes 11.6 GHz with little loss and the output pair is
-       driven hard at its base.
+     - The second harmonic at RFOUT is 9 to 14 dB below the carrier at Pc.
      - medium
-     - None yet. No row of the specification bounds it.
+     - None. No row bounds it (B6).
      - compress prints h2_dbc and h3_dbc
    * - S2
-     - The adaptive bias raises the output-pair gm faster than the interstage loading lowers
-       it, so the first cut's gain rose 2.8 dB at typical before it compressed.
+     - The output-pair transconductance follows its bias, which rises four to five times from
+       idle to Pc, so the gain rises 0.5 to 2 dB before it compresses. Flat gain needs an
+       effective emitter resistance near 50 Ω or about 10 mA at back-off, which costs the gain
+       row or the share row.
      - medium
-     - 32 Ω emitters, idle current from a resistor, detector at cut-off: 0.63 dB at tt, still
-       1.37 dB at slow_cold. See doc/notes/gain_expansion.md.
+     - None that keeps the specification's rows (doc/notes/gain_expansion.md).
      - row gain_flatness (pending)
    * - S3
-     - The r3_cmc resistor model warns that the current density of the rsil emitter resistors
-       exceeds its jmax default. The kit's model sets no jmax, so the warning comes from the
-       model's own default, not from a kit rule.
+     - rsil emitter resistors exceeded their contact current rating.
      - low
-     - None. The current density is to be checked against the kit's rules in layout.
-     - not covered; listed in signoff/pending
+     - Every emitter resistor is rppd, at most 0.75 mA/µm against 1.2 mA/µm.
+     - layout note out_pair_layout.md
    * - S4
-     - The compress transients were read before node A settled: with 10 pF and about 900 Ω in
-       the reference emitter the averaging time constant was near 17 ns, a third of the record.
-     - medium
-     - C_ave cut to 5 pF, time constant near 9 ns, so the 54 ns record holds six.
-     - compress at every corner
-   * - S5
-     - At 125 °C the operating point from zero gives NaN in the self-heating of npn13G2, and
-       sparam and burst stopped at fast_hot.
+     - At 125 °C the operating point from zero gives NaN in the self-heating of npn13G2.
      - low
-     - The benches give the awake state (sparam) or the power-down state (burst, pdown) as a
-       .nodeset.
-     - sparam, burst and pdown at fast_hot
-   * - S6
-     - The gain spreads from 8.9 dB at slow_hot to 22.2 dB at fast_cold. At slow_hot the chain
-       compresses 3.1 dB at Pc and misses the gain row, and at fast_hot and fast_cold the
-       back-off share is above 45%.
+     - The power-down benches give node A and the reference as 0 V in their .nodeset, the awake
+       ones the awake state.
+     - sparam, burst, burst_low and pdown at the hot corners
+   * - S5
+     - The detector law alone cannot give the back-off share: an emitter-bypassed detector with
+       Vb − Vbe of 30 to 60 mV raises its current 2 to 2.5 times from Pc − 10 dB to Pc,
+       while about 3.5 times is needed.
      - high
-     - None yet. Corners are the next step of the design; the rows are listed in
-       signoff/pending with their figures. A scratch operating-point and ac run put about half
-       of the loss in each stage (RFIN to the driver collector 4.5 dB at tt and 1.6 dB at
-       slow_hot, output-pair base to collector 3.0 and −1.2 dB). The output pair idles near
-       60 µA an emitter, far below the current of peak fT, which is the likely cause; this is
-       not yet confirmed.
-     - rows gain, compression and backoff_current at every corner
+     - A threshold section of six devices whose bases sit 0.15 V under Vb idles at cut-off and
+       adds current only near full power. The law section is mostly unbypassed, so it stays
+       flat at back-off (doc/notes/backoff_share.md).
+     - row backoff_current (worst 43.4%) and backoff_mismatch
+   * - S6
+     - At slow_hot the mirror output ran out of headroom at Pc: the series device dropped
+       0.65 V and the pass device 0.2 V.
+     - high
+     - xms widened to 160 µm, the pass to 120 µm, the mirror devices to 40 µm, the cascode to
+       80 µm (doc/notes/mirror_headroom.md).
+     - row detector_vce; idd_ma at slow_hot
+   * - S7
+     - When EN fell, the pass opened before the mirror stopped, and the mirror charged the
+       isolated node A to 1.69 V, above the 1.65 V of the sg13_lv pass device.
+     - high
+     - The detector is cut first, and the pass gate rises over about 5 ns through a weak
+       pull-up, so node A relaxes toward its idle level before it is cut off. The clamp and
+       the precharge follow a NOR of en_lv and the pass gate (doc/notes/power_down.md).
+     - rows burst_lv_vmax and burst_low_lv_vmax
+   * - S8
+     - The driver Vce reached 1.52 V at Pc at tt.
+     - high
+     - The collector feed resistor raised to 260 Ω, which centres the collector swing.
+     - row vce_max
+   * - S9
+     - In overdrive node A reached 1.6 V through 150 Ω of pass and R_ave.
+     - medium
+     - 75 Ω in all. Node A stays under 1.51 V up to Pc + 8 dB.
+     - row compress_lv_vmax
+   * - S10
+     - Magic extracts every MOS finger as a device of its own, so the 128-finger header made
+       the extracted chain run about twice as long.
+     - medium
+     - layout/merge_fingers.py writes each multi-finger device as one, and the configurations
+       name that netlist as the extracted one. signoff matches it to the schematic.
+     - LVS of the merged netlists in every configuration
+   * - S11
+     - The stability bench could not pull the Vb diodes far enough through VBADJ to set the Pc
+       bias.
+     - medium
+     - VBADJ is now the threshold tap, 3.2 kΩ, which the bench pulls through 1 kΩ.
+     - row pc_bias_match
+   * - S12
+     - The top-base capacitor of 0.1 pF left a TopMetal1 neck under 1.64 µm (TM1.a).
+     - low
+     - Wider strap to the top plate.
+     - DRC in signoff/out_pair.toml
+
+sg13_hv devices
+---------------
+
+Every sg13_hv device holds more than 1.65 V in some state. Every other MOS device is sg13_lv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Device
+     - Voltage held
+     - State
+   * - pd_sw xmn_shift, xmp_weak
+     - shift swings from VSS to VDD (2.1 V)
+     - every transition of EN
+   * - pd_sw xmp_c1 to xmn_c4
+     - inverter chain on VDD
+     - always
+   * - pd_sw xmp_head
+     - VDD from source to drain
+     - power-down
+   * - pd_sw xmn_rail
+     - VDD from drain to source
+     - awake
+   * - bias_gen xms
+     - VDD from gate to well; up to VDD − 0.7 V from source to drain when node A starts from
+       0 V
+     - power-down, first wake
+   * - bias_gen xmc
+     - vddb (2.1 V) from gate to bulk
+     - awake
+   * - bias_gen xmst
+     - vddb from drain to source while node A is at 0 V
+     - first wake
+   * - bias_gen xmkill
+     - its drain st rises to vddb
+     - first wake

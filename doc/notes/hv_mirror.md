@@ -2,18 +2,20 @@
 
 ## Failure
 
-The plan's sg13_lv PMOS mirror, fed from vddb, has its drain at node A. Node A is clamped to VSS
-in power-down, and vddb rises to VDD within a few nanoseconds of EN, so each wake puts up to
-2.1 V from drain to source across an sg13_lv device, against its 1.65 V limit. Precharging node A
-instead, with vddb still at VSS, forward-biases the drain-to-well junction of the mirror.
+An sg13_lv PMOS mirror fed from vddb has its drain at node A. With node A clamped to VSS in
+power-down, each wake put up to 2.1 V across an sg13_lv device, and precharging node A instead
+forward-biased the mirror's drain junction while vddb was at VSS.
+
+## First fix, since replaced
+
+The first cut made the mirror and every switch sg13_hv, which the specification's Design section
+does not allow.
 
 ## Fix
 
-The mirror is sg13_hv_pmos (10/1 µm, two fingers each), with its sources and wells on vddb. It
-holds VDD in every state, and its drop leaves the detector with 0.5 to 1.05 V of Vce, so the
-cascode of the plan is left out. The least figure, 0.48 V at slow_cold, is an open item. Node A is clamped to VSS in power-down by an sg13_hv NMOS in pd_sw.
-Every switch that meets VDD is sg13_hv, and the only sg13_lv devices left are the enable input
-buffer on VDD_LOGIC.
-
-The burst bench prints lv_vmax_v, the largest spread of any sg13_lv net over a burst, and the
-project row burst_lv_vmax fails it above 1.65 V.
+The mirror is sg13_lv again, with its sources and wells on vddb. xms, an sg13_hv PMOS with its
+well on VDD and its gate on pd, sits in series between the mirror output and node A. It is off in
+power-down, so the precharged node A cannot drain back, and while node A starts from 0 V its
+source cannot fall below one threshold above its gate, so it takes the voltage and the mirror
+output holds at most about 1.4 V. The burst, burst_low, compress and pdown benches print the
+largest voltage between two terminals of any sg13_lv device, and four own rows hold it at 1.65 V.
