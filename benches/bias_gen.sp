@@ -1,4 +1,8 @@
 bias_gen: reference current at idle and with a full-power swing on the sense input
+* the undrawn neighbours are simulated from their schematics
+.include ../design/ind.spice
+.include ../design/match_int.spice
+.include ../design/match_out.spice
 .param amp=0
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd_logic}

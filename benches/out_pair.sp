@@ -1,4 +1,8 @@
 out_pair: mirror ratio at the idle reference current, loaded by the interstage and output match
+* the undrawn neighbours are simulated from their schematics
+.include ../design/ind.spice
+.include ../design/match_int.spice
+.include ../design/match_out.spice
 vdd vdd 0 {vdd}
 
 * reference current of about 250 ua, as the detector law sets it at idle

@@ -1,5 +1,10 @@
 pd_sw: switched rail and bias nodes at the enable edge, with the whole chain as the load
 .include ../design/tahbias.spice
+* the undrawn blocks are simulated from their schematics
+.include ../design/ind.spice
+.include ../design/drv.spice
+.include ../design/match_int.spice
+.include ../design/match_out.spice
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd_logic}
 ven ensrc 0 pwl(0 0 10n 0 10.1n {vdd_logic})

@@ -54,6 +54,9 @@ def device_spread(data, devices):
         named = [net for net in nets if net != VSS]
         if not named:
             raise MeasurementError(f"device {name} has no named terminal")
+        missing = [net for net in named if net not in data]
+        if missing:
+            raise MeasurementError(f"device {name}: no record of {', '.join(missing)}")
         rows = [data[net] for net in named]
         if VSS in nets:
             rows.append(np.zeros_like(rows[0]))

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from tahbias.errors import MeasurementError
-from tahbias.settling import envelope, settle_time
+from tahbias.settling import drift, envelope, settle_time
 
 FREQUENCY = 5.8e9
 OMEGA = 2 * math.pi * FREQUENCY
@@ -78,3 +78,38 @@ def test_envelope_needs_a_whole_period():
     time = np.linspace(0.0, 0.5 / FREQUENCY, 50)
     with pytest.raises(MeasurementError, match="no whole period"):
         envelope(time, np.cos(OMEGA * time), FREQUENCY)
+
+
+def drift_record(current_step, amplitude_step, frequency=FREQUENCY, window=5e-9, periods=3):
+    """A record whose last window differs from the one before by known steps."""
+    span = round(window * frequency) / frequency
+    stop = periods * span
+    time = uneven_time(stop, 2e-12)
+    last = time >= stop - span
+    current = np.where(last, 10e-3 * (1 + current_step), 10e-3)
+    amplitude = np.where(last, 0.5 * amplitude_step, 0.5)
+    return time, current, amplitude * np.sin(2 * math.pi * frequency * time)
+
+
+def test_drift_reads_known_steps_with_their_signs():
+    time, current, output = drift_record(0.02, 10 ** (0.1 / 20))
+    assert drift(time, current, output, FREQUENCY, 5e-9) == (pytest.approx(2.0, abs=0.01),
+                                                            pytest.approx(0.1, abs=0.002))
+    time, current, output = drift_record(-0.02, 10 ** (-0.1 / 20))
+    assert drift(time, current, output, FREQUENCY, 5e-9) == (pytest.approx(-2.0, abs=0.01),
+                                                            pytest.approx(-0.1, abs=0.002))
+
+
+def test_drift_of_a_settled_record_is_zero():
+    time, current, output = drift_record(0.0, 1.0)
+    current_pct, power_db = drift(time, current, output, FREQUENCY, 5e-9)
+    assert abs(current_pct) < 1e-9 and abs(power_db) < 1e-3
+
+
+def test_drift_fails_on_a_short_record_or_no_current():
+    time, current, output = drift_record(0.0, 1.0, periods=1)
+    with pytest.raises(MeasurementError, match="shorter than two windows"):
+        drift(time, current, output, FREQUENCY, 5e-9)
+    time, current, output = drift_record(0.0, 1.0)
+    with pytest.raises(MeasurementError, match="zero"):
+        drift(time, 0 * current, output, FREQUENCY, 5e-9)

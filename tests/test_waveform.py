@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tahbias.errors import MeasurementError
-from tahbias.waveform import net_spread, reverse_veb_max, window_mean
+from tahbias.waveform import VSS, device_spread, net_spread, reverse_veb_max, window_mean
 
 
 def test_window_mean_of_a_ramp_with_uneven_steps():
@@ -35,3 +35,24 @@ def test_empty_lists_fail():
         net_spread({}, [])
     with pytest.raises(MeasurementError):
         reverse_veb_max({}, [])
+
+
+def test_device_spread_picks_the_worst_device_in_either_order():
+    data = {"g": np.array([0.0, 1.2]), "d": np.array([1.5, 0.1]), "s": np.array([0.2, 0.3])}
+    first = {"a": ["g", "s"], "b": ["d", VSS]}
+    second = {"b": ["d", VSS], "a": ["g", "s"]}
+    assert device_spread(data, first) == (pytest.approx(1.5), "b")
+    assert device_spread(data, second) == (pytest.approx(1.5), "b")
+
+
+def test_device_spread_counts_vss_as_a_terminal():
+    data = {"g": np.array([-0.4, 0.3])}
+    assert device_spread(data, {"a": ["g", VSS]})[0] == pytest.approx(0.4)
+    assert device_spread(data, {"a": ["g"]})[0] == pytest.approx(0.0)
+
+
+def test_device_spread_fails_on_a_missing_net():
+    with pytest.raises(MeasurementError, match="no record of d"):
+        device_spread({"g": np.zeros(2)}, {"a": ["g", "d"]})
+    with pytest.raises(MeasurementError):
+        device_spread({}, {})

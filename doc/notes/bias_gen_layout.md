@@ -12,7 +12,7 @@ Above the capacitors, from bottom to top, are:
 
 1. a line of rppd resistors (xrv, xrta, xrtb and xrdb on the left, xreu, xre and xret under xce) with the db and ed tracks in Metal3 over it,
 2. the law row of twenty npn13G2,
-3. the dc, vbadj and vb2 tracks,
+3. the dc, vb and vbadj tracks (vbadj is the tap of the threshold section),
 4. the transistor row (xmkill, xmst, xms, the mirror and xmc from left to right) beside the threshold row,
 5. xrst along the top edge.
 
@@ -27,7 +27,7 @@ The top plates of the lower capacitors leave in TopMetal1 to small Metal5 island
 | avep | Metal3 | right edge (144.3, 84.2) |
 | ref | Metal3 | right edge (144.3, 86.8) |
 | dete | Metal3 | joint of xre and xret (89.4, 82.9) |
-| vbadj | Metal3 | vbadj track (15.0, 94.6) |
+| vbadj | Metal3 | track of the threshold tap |
 | vddb | Metal3 | left edge (0.3, 100.5) |
 | pd | Metal4 | top edge (15.6, 109.9) |
 | VDD | Metal4 | top edge (6.1, 109.9) |
@@ -76,4 +76,4 @@ signoff runs no density or antenna rules on this block.
 
 ## Open points
 
-The sense bridge crosses the Metal4 lines of vbadj and dc, so the extracted netlist will show a small coupling from sense to both. A strip 12.8 µm high under the two capacitor columns is empty and can take more devices.
+The sense bridge crosses the Metal4 lines of vb and dc, so the extracted netlist will show a small coupling from sense to both. A strip 12.8 µm high under the two capacitor columns is empty and can take more devices.

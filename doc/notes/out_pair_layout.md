@@ -2,7 +2,7 @@
 
 ## Floorplan
 
-The block is 133.2 by 24.1 µm (3206 µm²) and is drawn by one Magic script, layout/out_pair.tcl.
+The block is 133.2 by 24.1 µm and is drawn by one Magic script, layout/out_pair.tcl.
 Every npn13G2 is the kit's one-emitter cell from sg13g2_pr.gds, placed at a pitch of 5.8 µm so that
 neighbouring substrate rings share a bar (npnG2.f). The resistors are rppd from the kit's Magic
 generator (bar 0, no guard ring) and the capacitor is a cap_cmim from the same generator.
@@ -20,7 +20,7 @@ From bottom to top the block holds:
   that holds the ballast resistor xrb
 - the col trunk on TopMetal1, over the upper collectors
 
-xctb stands at the right end. Its top plate joins tb on TopMetal1 and its bottom plate joins the VSS
+xctb, 8 by 8 µm, stands at the right end. Its top plate joins tb on a TopMetal1 strap at least 2.8 µm wide (TM1.a) and its bottom plate joins the VSS
 trunk through Metal5. The sizes are set at the top of the script, and the placement follows them,
 so small changes of any resistor length or of the capacitor need no other edit.
 
@@ -41,6 +41,9 @@ resistors are the same cell, each under its own device. The reference is diode-c
 Metal1 loop inside its own ring, and the base bus passes under it.
 
 ## Wiring
+
+Each emitter net carries a label, e0 to e15, so that the benches can probe it on the extracted
+netlist.
 
 The lower collector of each pair feeds the upper emitter above it on a short Metal2 strap, so the
 mid current of a pair never runs along the row. A Metal3 line joins the 16 straps and carries only
