@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 .PHONY: all test signoff lock lock-copy plots layout crossings $(BENCHES)
 .SECONDARY:
 
-all: test compress
+all: test layout
 
 # one bench at one corner, schematic, no mismatch samples
 $(BENCHES):

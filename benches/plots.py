@@ -101,9 +101,9 @@ def main():
         sys.exit(__doc__)
     compress_dir, burst_dir, out_dir = (Path(arg) for arg in sys.argv[1:])
     out_dir.mkdir(parents=True, exist_ok=True)
-    compression_plot(compress_dir, out_dir / "compress_tt.png", "tt, schematic")
-    collector_plot(compress_dir, out_dir / "collectors_tt.png", "tt, schematic")
-    burst_plot(burst_dir, out_dir / "burst_tt.png", "tt, schematic")
+    compression_plot(compress_dir, out_dir / "compress_tt.png", "tt, drawn blocks extracted")
+    collector_plot(compress_dir, out_dir / "collectors_tt.png", "tt, drawn blocks extracted")
+    burst_plot(burst_dir, out_dir / "burst_tt.png", "tt, drawn blocks extracted")
 
 
 if __name__ == "__main__":

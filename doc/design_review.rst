@@ -130,9 +130,10 @@ Second round
      - Every bench drives EN through 1 kΩ with 100 ps edges.
      - burst, burst_low, pdown, compress, sparam, pd_sw
    * - B6
-     - The second harmonic at RFOUT is only 8 to 14 dB below the carrier at Pc.
+     - The second harmonic at RFOUT was only 8 to 14 dB below the carrier at Pc.
      - medium
-     - None. No row bounds it. It is printed and stated in the datasheet.
+     - More current at Pc and a 200 Ω emitter in each output device: 21.5 to 28.2 dB below the
+       carrier now. No row bounds it.
      - compress prints h2_dbc and h3_dbc
    * - B7
      - Ten mismatch samples spread the gain over 1.9 dB, and the detector law adds the Vbe
@@ -200,8 +201,9 @@ Simulation of the design
      - Fix, or reason for none
      - Covered by
    * - S1
-     - The second harmonic at RFOUT is 9 to 14 dB below the carrier at Pc.
-     - medium
+     - The second harmonic at RFOUT is 21.5 dB below the carrier at Pc at fast_cold, the least
+       of the corners.
+     - low
      - None. No row bounds it (B6).
      - compress prints h2_dbc and h3_dbc
    * - S2

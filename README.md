@@ -14,22 +14,33 @@ current, and it wakes from power-down within 150 ns. Inductors are lumped models
                  |      |    +----------+  node A      |
                  |      +----| bias_gen |--------------+
                  |           +----------+
-                 |  vddb          ^ vddb, dete, clamps
+                 |  vddb          ^ vddb, pd, pass, clamps
                  |           +----------+
   EN, VDD_LOGIC -+-----------|  pd_sw   |
                              +----------+
 ```
 
-The driver (drv) is a common-emitter npn13G2 stage with shunt feedback and a 1:10 mirror bias.
-A resistively loaded interstage (match_int) feeds a stacked npn13G2 cascode (out_pair) whose
-output current is set through a 1:32 mirror. A two-section low-pass L-C network (match_out)
-matches the collector to 50 Ω. The adaptive bias generator (bias_gen) rectifies the driver
-collector swing in a degenerated npn13G2 detector, mirrors that current four times into node A,
-averages it there, and feeds it to the output-pair mirror reference. The idle current of the
-output pair comes from a resistor into that reference, and the detector idles near cut-off, so
-the current rises mainly near full power. pd_sw switches the bias rail
-vddb, clamps the bias nodes and cuts the detector in power-down, which is also its state when
-VDD_LOGIC is absent.
+The driver (drv) is a common-emitter npn13G2 stage with shunt feedback, a series input inductor
+and a resistor-set 1:10 mirror bias. A DC block with a shunt L-C and a 670 Ω swamping resistor on
+the driver side (match_int) feeds a stacked npn13G2 cascode of sixteen one-emitter devices a level
+(out_pair), each bottom emitter on its own 200 Ω rppd, biased through a 1:16 mirror. A two-section
+low-pass L-C network (match_out) presents about 28 Ω to the collector.
+
+The adaptive bias generator (bias_gen) follows the bias law of the thesis Biasing Techniques for
+Linear Power Amplifiers (section 4.4, Adaptive Biasing). A degenerated npn13G2 detector senses the
+driver collector, an sg13_lv PMOS mirror of ratio 4 feeds node A (9.6 pF of cap_cmim and 50 Ω of
+rppd), and the 1:16 HBT mirror sets the output bias, so the idle current is n·m·(Vb − Vbe)/Re. Vb
+comes from six diodes at about three times the current density of the twelve devices of the law
+section. A threshold section of six devices, biased 0.15 V under Vb, idles at cut-off and adds
+current only near full power, so the current at Pc rises about four times while the back-off
+current stays close to idle. An sg13_hv cascode holds the detector Vce, an sg13_hv PMOS in series
+with the mirror output is off in power-down, and a start-up follower charges node A when it
+starts from 0 V.
+
+pd_sw switches the bias rail vddb from VDD through a level shifter that rests in power-down
+whenever EN is low or VDD_LOGIC is absent. Its sg13_lv switches cut the detector, open node A from
+the HBT mirror, clamp the reference and precharge node A from VDD_LOGIC. doc/design_review.rst
+keeps the review of the plan and of the design, with the test or run that covers each finding.
 
 ## Ports
 
@@ -39,45 +50,64 @@ VDD_LOGIC is absent.
 | RFOUT | output | 50 Ω | RF output, AC-coupled |
 | EN | input | 0 to VDD_LOGIC | high wakes the driver |
 | VDD | supply | 1.9 to 2.1 V | every RF and bias current |
-| VDD_LOGIC | supply | 1.08 to 1.32 V | enable input only |
+| VDD_LOGIC | supply | 1.08 to 1.32 V | enable input and switch gates, leakage only in power-down |
 | VSS | ground | | |
-| VBADJ | test | | Vb reference of bias_gen, left open in use |
+| VBADJ | test | | tap of the threshold section, left open in use |
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), run by
-`signoff run signoff/tahbias.toml` with the options method=gear and reltol=1e-4. The typical
-corner is tt, 2.0 V, 27 °C. The other corners are slow_cold (ss, 1.9 V, −40 °C), slow_hot
-(ss, 1.9 V, 125 °C), fast_cold (ff, 2.1 V, −40 °C) and fast_hot (ff, 2.1 V, 125 °C), with the
-kit's worst-speed or best-speed passives and HBTs. The mismatch column is ten samples at tt.
-Figures in bold miss their limit and are listed in signoff/pending.
+The figures below come from `signoff run signoff/tahbias.toml`, with out_pair, bias_gen and pd_sw
+simulated from their extracted layouts and drv, match_int and match_out from their schematics,
+under the options method=gear and reltol=1e-4. The typical corner is tt, 2.0 V, 27 °C. The other
+corners are slow_cold (ss, 1.9 V, −40 °C), slow_hot (ss, 1.9 V, 125 °C), fast_cold (ff, 2.1 V,
+−40 °C) and fast_hot (ff, 2.1 V, 125 °C), with the kit's worst-speed or best-speed passives and
+HBTs. The mismatch column is ten samples at tt. Power-down figures are taken at 125 °C at each
+corner. Figures in bold miss their limit and are listed in signoff/pending.
 
 | Figure | Bench | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | mismatch |
 |---|---|---|---|---|---|---|---|---|
-| Output 1 dB compression point (dBm) | compress | ≥ 4, tt | 8.54 | | | | | |
-| Small-signal gain at 5.8 GHz (dB) | sparam | ≥ 12 | 15.99 | 15.36 | **8.93** | 22.15 | 16.14 | 14.43 to 16.34 |
-| Gain compression at Pc (dB) | compress | ≤ 1 | −0.48 | −1.37 | **3.08** | −1.13 | 0.12 | −0.94 to −0.13 |
-| Largest HBT Vce at Pc (V) | compress | ≤ 1.5 | 1.19 | 1.34 | 1.18 | 1.24 | 1.34 | |
-| Back-off current share (%) | compress | ≤ 45 | 42.1 | 34.8 | **46.7** | **47.9** | **58.6** | 38.1 to 43.8 |
-| Supply current at Pc (mA) | compress | ≤ 40, tt | 16.8 | 18.0 | 13.2 | 17.2 | 17.5 | |
-| Least Rollett K, 0.5 to 20 GHz | sparam | > 1 | 7.22 | 6.20 | 12.37 | 4.92 | 8.51 | |
-| Largest \|Δ\|, 0.5 to 20 GHz | sparam | < 1 | 0.61 | 0.57 | 0.60 | 0.69 | 0.66 | |
-| Wake, −10 dBm input (ns) | burst | ≤ 150 | 108.7 | 120.5 | 129.4 | 76.5 | 87.7 | |
-| Output at Pc after power-down (dBm) | burst | ≥ 3 | 5.51 | 7.29 | **1.77** | 5.45 | 4.23 | |
-| Power-down current at 125 °C (µA) | pdown | ≤ 2, stretch | 0.053 | 0.022 | 0.022 | 0.157 | 0.157 | |
-| Supply current without VDD_LOGIC, 125 °C (µA) | pdown | ≤ 2, own row | 0.053 | 0.022 | 0.022 | 0.157 | 0.157 | |
-| Gain rise above small-signal (dB) | compress | ≤ 0.5, own row | **0.63** | **1.37** | 0 | **1.34** | 0 | |
-| Transistor AM-PM to P1dB (°) | compress | | 7.3 | 13.0 | 14.2 | 12.2 | 2.6 | |
-| Node A below VDD at Pc (V) | compress | ≥ 0.3, own row | 0.94 | 0.72 | 0.89 | 1.07 | 1.14 | |
-| Least detector Vce (V) | compress | ≥ 0.5, own row | 0.76 | **0.48** | 0.65 | 1.00 | 1.05 | |
-| Largest sg13_lv voltage in a burst (V) | burst | ≤ 1.65, own row | 1.22 | 1.13 | 1.10 | 1.33 | 1.33 | |
-| Largest reverse Veb of any HBT (V) | burst | ≤ 1.0, own row | 0.34 | 0.40 | 0.31 | 0.39 | 0.26 | |
-| Second harmonic at Pc (dBc) | compress | | −10.3 | −9.5 | −7.8 | −14.3 | −12.5 | |
+| Output 1 dB compression point (dBm) | compress | ≥ 4, tt | 7.65 | 5.21 | 5.17 | 9.38 | 9.82 | |
+| Small-signal gain at 5.8 GHz (dB) | sparam | ≥ 12 | 16.79 | 15.67 | 13.53 | 19.34 | 17.77 | 16.17 to 17.21 |
+| Input return loss at 5.8 GHz (dB) | sparam | | 12.6 | 11.4 | 10.3 | 15.0 | 13.8 | |
+| Gain compression at Pc (dB) | compress | ≤ 1 | −1.96 | −0.70 | −0.62 | −1.90 | −2.10 | −2.00 to −1.74 |
+| Largest HBT Vce at Pc (V) | compress | ≤ 1.5 | 1.36 | 1.29 | 1.21 | 1.42 | 1.39 | |
+| Back-off current share (%) | compress | ≤ 45 | 35.9 | 35.7 | 40.7 | 41.1 | 43.0 | 35.5 to 37.1 |
+| Supply current at Pc (mA) | compress | ≤ 40, tt | 23.4 | 19.7 | 20.6 | 21.7 | 25.6 | |
+| Supply current at Pc − 10 dB (mA) | compress | | 8.42 | 7.02 | 8.37 | 8.91 | 11.0 | |
+| Least Rollett K, 0.5 to 20 GHz | sparam | > 1 | 4.35 | 4.72 | 5.31 | 3.77 | 4.06 | |
+| Largest \|Δ\|, 0.5 to 20 GHz | sparam | < 1 | 0.60 | 0.58 | 0.56 | 0.66 | 0.64 | |
+| Wake, −10 dBm input (ns) | burst | ≤ 150 | 31.4 | 39.5 | 42.2 | 24.0 | 25.1 | |
+| Wake, −30 dBm input, node A from 0 V and after a gap (ns) | burst_low | ≤ 150, own row | 52.1 | 68.2 | 58.2 | 46.9 | 39.7 | |
+| Output at Pc after power-down (dBm) | burst | ≥ 3 | 5.96 | 4.71 | 4.63 | 5.89 | 6.09 | |
+| Power-down current at 125 °C (µA) | pdown | ≤ 2, stretch | 0.053 | 0.022 | 0.022 | 0.154 | 0.154 | |
+| Supply current without VDD_LOGIC, 125 °C (µA) | pdown | ≤ 2, own row | 0.053 | 0.022 | 0.022 | 0.154 | 0.154 | |
+| Gain rise above small-signal (dB) | compress | ≤ 0.5, own row | **1.96** | **0.70** | **0.62** | **2.05** | **2.10** | |
+| Largest HBT Vce, Pc − 10 dB to Pc + 6 dB (V) | compress | ≤ 1.5, own row | 1.36 | 1.30 | 1.26 | **1.54** | **1.55** | |
+| Transistor AM-PM to P1dB (°) | compress | | 11.2 | 6.6 | 6.5 | 17.7 | 14.8 | |
+| Second harmonic at Pc (dBc) | compress | | −28.2 | −27.4 | −26.1 | −21.5 | −24.9 | |
+| Node A below VDD at Pc (V) | compress | ≥ 0.3, own row | 0.80 | 0.68 | 0.74 | 0.95 | 1.01 | |
+| Least detector Vce (V) | compress | ≥ 0.5, own row | 0.76 | 0.62 | 0.61 | 0.94 | 0.94 | |
+| Largest sg13_lv voltage, burst (V) | burst | ≤ 1.65, own row | 1.34 | 1.29 | 1.22 | 1.45 | 1.42 | |
+| Largest sg13_lv voltage, to Pc + 8 dB (V) | compress | ≤ 1.65, own row | 1.40 | 1.34 | 1.27 | 1.46 | 1.42 | |
+| Largest reverse Veb of any HBT (V) | burst | ≤ 1.0, own row | 0.21 | 0.17 | 0.17 | 0.23 | 0.29 | |
+| Pc bias of the stability point against the Pc transient (%) | sparam | ≤ 2, own row | 0.003 | 0.004 | 0.001 | 0.004 | 0.002 | |
+| Drift of supply current, last two 5 ns windows of compress (%) | compress | ≤ 1, own row | 0.42 | 0.75 | 0.65 | 0.25 | 0.20 | |
 
-The supply current at Pc − 10 dB is 7.1 mA at tt. At slow_hot the chain is already compressed
-1 dB at Pc − 10 dB, and at fast_cold it is not compressed 1 dB within Pc + 8 dB, so the
-1 dB point is given only at the corners where the sweep brackets it. The model rows are not
-measured because the Verilog-A model is not built yet.
+Every transient bench prints the drift of its mean supply current and of its output between its
+last two 5 ns windows, and own rows hold them under 1% and 0.05 dB. The model rows are not
+measured, because the Verilog-A model is not built yet.
+
+The drawn blocks have their own configurations, each with the kit's DRC, an LVS match and one row
+on the extracted block loaded by its neighbours, run by `signoff run signoff/NAME.toml`:
+
+| Block | Size (µm) | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|---|---|
+| out_pair | 133 × 24 | mirror ratio at 250 µA of reference | 13.6 to 18.4 | 15.68 | 15.58 | 14.29 | 16.33 | 15.98 |
+| bias_gen | 145 × 110 | reference current rise, 0.6 V sense tone | ≥ 3 | 4.97 | 5.95 | 4.11 | 5.23 | 3.90 |
+| pd_sw | 55 × 47 | EN edge to vddb at 98% (ns) | ≤ 8 | 1.06 | 1.33 | 1.71 | 0.73 | 1.00 |
+
+signoff/out_pair.toml also plants one layout fault, a collector-to-base strap of the mirror
+reference drawn short (tests/faults/out_pair_reference_strap.patch), which its LVS catches.
 
 ![Gain and supply current against output power at tt](doc/img/compress_tt.png)
 
@@ -85,8 +115,15 @@ measured because the Verilog-A model is not built yet.
 
 ![Collector, mid-node and base voltages at Pc at tt](doc/img/collectors_tt.png)
 
-The plots are drawn by `python3 benches/plots.py` from the tt run folders of compress and burst
-(`make plots` after `make signoff`).
+![out_pair layout](doc/img/out_pair_layout.png)
+
+![bias_gen layout](doc/img/bias_gen_layout.png)
+
+![pd_sw layout](doc/img/pd_sw_layout.png)
+
+The plots of curves are drawn by `python3 benches/plots.py` from the tt run folders of compress and
+burst (`make plots` after `make signoff`), the layout pictures by `layout/snapshot.py` from the GDS
+of `make layout`.
 
 ## Running it
 
@@ -94,27 +131,36 @@ signoff, the project's sign-off command, must be installed; the project needs it
 carry it. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failing item is on the list of open items in signoff/pending, which CI prints.
 
-The benches need ngspice and the IHP SG13G2 kit under `$PDK_ROOT`, and the measurement code needs
-numpy, scipy and scikit-rf (`python3 -m pip install numpy scipy scikit-rf pytest matplotlib`).
-Then:
+The benches need ngspice and the IHP SG13G2 kit under `$PDK_ROOT`, the layouts Magic, Netgen and
+KLayout with its Python module, and the measurement code numpy, scipy and scikit-rf
+(`python3 -m pip install numpy scipy scikit-rf pytest matplotlib`). Then:
 
 ```
+make                 # the measurement code's tests, then the layouts and their extraction
 make compress        # the whole chain at typical: gain, compression point, back-off current
-make test            # the measurement code's tests
 ```
 
-`make sparam`, `make burst`, `make pdown` and `make pd_sw` run the other benches at one corner
-(`CORNER=slow_cold`, for example). `make signoff` runs the whole sign-off at every corner with the
-mismatch samples, and `.ci/run` installs the Python packages, runs the tests and the whole
-sign-off, and prints the open items. On 8 cores `.ci/run` on a clean clone took 431 s, of which the tests and the sign-off took 427 s.
+`make sparam`, `make burst`, `make burst_low` and `make pdown` run the other benches at one corner
+(`CORNER=slow_cold`, for example). They run on the extracted blocks, so `make layout` comes first.
+A bench target prints its figures and ends with the exit status of `signoff sim`, which is 1 when
+a row of that bench is missed at that corner, whether or not signoff/pending lists it, and 0 when
+every row is met. At tt `make compress` therefore ends with an error while the own row
+gain_flatness stays open. `make crossings` runs the block benches, sparam and compress at the
+crossings of the ranges that the five corners do not hold (doc/notes/crossings.md). `make signoff`
+runs the whole sign-off of the chain at every corner with the mismatch samples, and `.ci/run`
+installs the tools and packages, runs the tests, builds the layouts, runs the four configurations
+and prints the open items. On 8 cores `.ci/run` on a clean clone took TIME s.
+
+The IP has no logic, so it has no OpenROAD flow and no logic fault.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | design/ | one SPICE subcircuit a block, and tahbias.spice with the instances only |
+| layout/ | one Magic script a drawn block, the resistor-layer fix, the finger merge and the picture script |
 | benches/ | ngspice decks and the Python scripts that print their figures |
-| tahbias/ | measurement code: tones, compression, stability, settling |
-| tests/ | tests of the measurement code |
-| signoff/ | the sign-off configuration, the locked rows and corners, and the open items |
-| doc/ | design review table and design notes |
+| tahbias/ | measurement code: tones, compression, stability, settling, device stress |
+| tests/ | tests of the measurement code, their cases, and the planted faults |
+| signoff/ | the sign-off configurations, the locked rows and corners, and the open items |
+| doc/ | design review table, design notes and pictures |
