@@ -234,33 +234,24 @@ for {set part 0} {$part < $cave_parts} {incr part} {
 }
 rect m6 0.8 0.8 [expr {$cave_right - 0.8}] [expr {$band - 0.8}]
 
-set left_col [expr {$cave_right + $gap}]
-set ce_span [cap_span $ce_side]
-set ce_x [expr {$left_col + $ce_span / 2.0}]
-set ce_y [expr {$band - $ce_span / 2.0}]
-place $cell(ce) $ce_x $ce_y
-set cs_span [cap_span $cs_side]
-set cs_x [expr {$left_col + $cs_span / 2.0}]
-set cs_y [expr {$band - $ce_span - $gap - $cs_span / 2.0}]
-place $cell(cs) $cs_x $cs_y
-set cvb_span [cap_span $cvb_side]
-set cvb_x [expr {$left_col + $cvb_span / 2.0}]
-set cvb_y [expr {$cs_y - $cs_span / 2.0 - $gap - $cvb_span / 2.0}]
-place $cell(cvb) $cvb_x $cvb_y
+# a column of capacitors from the band down, each at the column's left edge
+proc place_column {left names} {
+    global band gap cell
+    set top $band
+    foreach name $names {
+        set span [cap_span [set ::${name}_side]]
+        set ::${name}_span $span
+        set ::${name}_x [expr {$left + $span / 2.0}]
+        set ::${name}_y [expr {$top - $span / 2.0}]
+        place $cell($name) [set ::${name}_x] [set ::${name}_y]
+        set top [expr {$top - $span - $gap}]
+    }
+}
 
+set left_col [expr {$cave_right + $gap}]
+place_column $left_col {ce cs cvb}
 set right_col [expr {$left_col + $ce_span + $gap}]
-set cet_span [cap_span $cet_side]
-set cet_x [expr {$right_col + $cet_span / 2.0}]
-set cet_y [expr {$band - $cet_span / 2.0}]
-place $cell(cet) $cet_x $cet_y
-set csb_span [cap_span $csb_side]
-set csb_x [expr {$right_col + $csb_span / 2.0}]
-set csb_y [expr {$band - $cet_span - $gap - $csb_span / 2.0}]
-place $cell(csb) $csb_x $csb_y
-set cdc_span [cap_span $cdc_side]
-set cdc_x [expr {$right_col + $cdc_span / 2.0}]
-set cdc_y [expr {$csb_y - $csb_span / 2.0 - $gap - $cdc_span / 2.0}]
-place $cell(cdc) $cdc_x $cdc_y
+place_column $right_col {cet csb cdc}
 set block_right [expr {$right_col + $cet_span}]
 
 set cvb2_span [cap_span $cvb2_side]
