@@ -9,6 +9,11 @@ vsrc s 0 dc 0 ac 1 sin(0 {vs} 5.8e9)
 rsrc s rfin 50
 xdut rfin rfout en vdd vlogic 0 vbadj tahbias
 rload rfout 0 50
+
+* awake state as the starting guess
+* at ff, 1.9 V and 125 C the operating point from zero fails in the self-heating of npn13G2.
+.nodeset v(xdut.vddb)={vdd} v(xdut.pd)=0 v(xdut.dcol)=1.2 v(xdut.col)={vdd}
++ v(xdut.base)=0.8 v(xdut.ref)=0.8 v(xdut.nodea)=0.9 v(vbadj)=0.5 v(xdut.xout_pair.mid)=1.05
 .control
 set num_threads=1
 set wr_singlescale
@@ -39,7 +44,7 @@ foreach offset -10 0 2 4 6 8
   alterparam vs = $&a
   reset
   save $nodes
-  tran 4p 40n 0 4p
+  tran 4p 45n 0 4p
   wrdata compress_{$offset}.txt $nodes
 end
 .endc

@@ -19,7 +19,7 @@ vpullon pullon 0 0
 * at 125 C the operating point from zero gives NaN in the self-heating of npn13G2, and the
 * ops of the bias search then fail now and then even with gmin and source stepping.
 .nodeset v(xdut.vddb)={vdd} v(xdut.pd)=0 v(xdut.dcol)=1.2 v(xdut.col)={vdd}
-+ v(xdut.base)=0.8 v(xdut.ref)=0.8 v(xdut.nodea)=0.9 v(vbadj)=0.7 v(xdut.xout_pair.mid)=1.05
++ v(xdut.base)=0.8 v(xdut.ref)=0.8 v(xdut.nodea)=0.9 v(vbadj)=0.5 v(xdut.xout_pair.mid)=1.05
 .control
 set num_threads=1
 set wr_singlescale

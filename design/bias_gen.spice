@@ -42,7 +42,7 @@ xqt2 dc dbt et VSS npn13G2 Nx=1 ; as xqt0
 xqt3 dc dbt et VSS npn13G2 Nx=1 ; as xqt0
 xqt4 dc dbt et VSS npn13G2 Nx=1 ; as xqt0
 xqt5 dc dbt et VSS npn13G2 Nx=1 ; as xqt0
-xret et dete VSS rppd w=1u l=0.5u ; about 165 ohm, sets the slope of the full-power current
+xret et dete VSS rppd w=2u l=0.5u ; 100 ohm, sets the slope of the full-power current
 xcet et VSS cap_cmim w=25u l=25u ; 0.95 pf, lets the threshold junctions rectify
 
 * detector cascode

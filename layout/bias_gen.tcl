@@ -23,7 +23,7 @@ array set res {
     rdbt  {0.5 3.6}
     reu   {1.0 1.9}
     re    {1.0 0.5}
-    ret   {1.0 0.5}
+    ret   {2.0 0.5}
     rave  {4.0 0.5}
     rst   {0.5 70.0}
 }
@@ -602,7 +602,8 @@ cut via2 [expr {$x - 0.12}] [expr {$db_y - 0.24}] [expr {$x + 0.12}] [expr {$db_
 # emitter chain: ed, xreu, eb, xre, dete, xret, et
 set res_x(reu) [expr {[law_x 14] + [head reu]}]
 set res_x(re) [expr {$res_x(reu) + [poly_half reu] + 1.0 + [poly_half re]}]
-set res_x(ret) [expr {$res_x(re) + [poly_half re] + 1.0 + [poly_half ret]}]
+# xret sits between two law collector straps, clear of both with its 2 um heads
+set res_x(ret) [expr {max($res_x(re) + [poly_half re] + 1.0 + [poly_half ret], ([law_x 15] + [law_x 16]) / 2.0)}]
 foreach name {reu re ret} {
     place $cell($name) $res_x($name) $line_y 90
 }
