@@ -277,6 +277,19 @@ Simulation of the design
      - low
      - Wider strap to the top plate.
      - DRC in signoff/out_pair.toml
+   * - S13
+     - At the crossing ss transistors, 125 °C, 1.9 V with best-case passives the back-off share
+       reached 45.0%, and the compress operating point failed at ff, 1.9 V, 125 °C.
+     - high
+     - Threshold resistor cut from 165 to 100 Ω (43.1% there), and compress starts from the
+       awake state.
+     - make crossings, recorded in doc/notes/crossings.md
+   * - S14
+     - With the extracted blocks the share at fast_hot rose from 43.4 to 46.4%, because the
+       wiring capacitance on the detector bases cuts their swing.
+     - high
+     - Stronger threshold section and less law idle (doc/notes/backoff_share.md).
+     - row backoff_current
 
 sg13_hv devices
 ---------------

@@ -30,9 +30,19 @@ the design with the change named.
 | 4 | as 2, part of Re unbypassed | 49 to 51% | 13.6 to 15.2 mA |
 | 5 | as 4, with a threshold section of six devices at 0.8 Vb | 28 to 34% | 25 to 27 mA |
 
+Attempt 5 met the row on the schematics at every corner, 43.4% at worst (fast_hot). With the drawn
+blocks extracted, the wiring capacitance on the detector bases cut their swing, and the share at
+fast_hot rose to 46.4%. The crossing of ss transistors with best-case passives at 1.9 V and 125 °C
+then gave 45.0%. Two more hand runs at fast_hot on the schematic:
+
+| Attempt | Change | Share at fast_hot | Share at tt |
+|---|---|---|---|
+| 6 | threshold resistor 165 Ω, a larger unbypassed part of the law resistor | 40.0% | 34.7% |
+| 7 | as 6, threshold resistor 100 Ω | 36.6% | 32.4% |
+
 ## Fix
 
-Attempt 5 is the design. The detector has two sections on one collector. The law section sets
+Attempt 7 is the design. The detector has two sections on one collector. The law section sets
 the idle, n·m·(Vb − Vbe)/Re with most of Re unbypassed, so it stays nearly flat at back-off. The
 threshold section, six devices whose bases sit at 0.8 Vb through a divider, idles at cut-off and
 adds current only near full power. It adds nothing to the idle, which still comes from the law
