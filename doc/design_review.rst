@@ -132,7 +132,7 @@ Second round
    * - B6
      - The second harmonic at RFOUT was only 8 to 14 dB below the carrier at Pc.
      - medium
-     - More current at Pc and a 200 Ω emitter in each output device: 21.5 to 28.2 dB below the
+     - More current at Pc and a 200 Ω emitter in each output device: 20.0 to 27.7 dB below the
        carrier now. No row bounds it.
      - compress prints h2_dbc and h3_dbc
    * - B7
@@ -184,7 +184,7 @@ Second round
      - The top base was AC-grounded, so the top device took the whole collector swing.
      - medium
      - The top-base capacitor is cut to 0.1 pF, so the top base follows part of the swing. Up
-       to Pc + 6 dB the largest Vce is 1.58 V at fast_hot, because the mid node moves with Vbe
+       to Pc + 6 dB the largest Vce is 1.58 V at fast_cold, because the mid node moves with Vbe
        while the swing is largest at the fast corners (doc/notes/top_base.md).
      - compress prints the Vce of each sweep point; row vce_sweep (pending)
 
@@ -201,7 +201,7 @@ Simulation of the design
      - Fix, or reason for none
      - Covered by
    * - S1
-     - The second harmonic at RFOUT is 21.5 dB below the carrier at Pc at fast_cold, the least
+     - The second harmonic at RFOUT is 20.0 dB below the carrier at Pc at slow_cold, the least
        of the corners.
      - low
      - None. No row bounds it (B6).
@@ -233,7 +233,7 @@ Simulation of the design
      - A threshold section of six devices whose bases sit 0.15 V under Vb idles at cut-off and
        adds current only near full power. The law section is mostly unbypassed, so it stays
        flat at back-off (doc/notes/backoff_share.md).
-     - row backoff_current (worst 43.4%) and backoff_mismatch
+     - row backoff_current (worst 39.4%) and backoff_mismatch
    * - S6
      - At slow_hot the mirror output ran out of headroom at Pc: the series device dropped
        0.65 V and the pass device 0.2 V.

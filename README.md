@@ -56,7 +56,7 @@ keeps the review of the plan and of the design, with the test or run that covers
 
 ## Results
 
-The figures below come from `signoff run signoff/tahbias.toml`, with out_pair, bias_gen and pd_sw
+The figures below come from `signoff run signoff/tahbias.toml` in `.ci/run` on a clean clone, with out_pair, bias_gen and pd_sw
 simulated from their extracted layouts and drv, match_int and match_out from their schematics,
 under the options method=gear and reltol=1e-4. The typical corner is tt, 2.0 V, 27 °C. The other
 corners are slow_cold (ss, 1.9 V, −40 °C), slow_hot (ss, 1.9 V, 125 °C), fast_cold (ff, 2.1 V,
@@ -66,44 +66,44 @@ corner. Figures in bold miss their limit and are listed in signoff/pending.
 
 | Figure | Bench | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | mismatch |
 |---|---|---|---|---|---|---|---|---|
-| Output 1 dB compression point (dBm) | compress | ≥ 4, tt | 7.65 | 5.21 | 5.17 | 9.38 | 9.82 | |
-| Small-signal gain at 5.8 GHz (dB) | sparam | ≥ 12 | 16.79 | 15.67 | 13.53 | 19.34 | 17.77 | 16.17 to 17.21 |
-| Input return loss at 5.8 GHz (dB) | sparam | | 12.6 | 11.4 | 10.3 | 15.0 | 13.8 | |
-| Gain compression at Pc (dB) | compress | ≤ 1 | −1.96 | −0.70 | −0.62 | −1.90 | −2.10 | −2.00 to −1.74 |
-| Largest HBT Vce at Pc (V) | compress | ≤ 1.5 | 1.36 | 1.29 | 1.21 | 1.42 | 1.39 | |
-| Back-off current share (%) | compress | ≤ 45 | 35.9 | 35.7 | 40.7 | 41.1 | 43.0 | 35.5 to 37.1 |
-| Supply current at Pc (mA) | compress | ≤ 40, tt | 23.4 | 19.7 | 20.6 | 21.7 | 25.6 | |
-| Supply current at Pc − 10 dB (mA) | compress | | 8.42 | 7.02 | 8.37 | 8.91 | 11.0 | |
-| Least Rollett K, 0.5 to 20 GHz | sparam | > 1 | 4.35 | 4.72 | 5.31 | 3.77 | 4.06 | |
+| Output 1 dB compression point (dBm) | compress | ≥ 4, tt | 7.48 | 5.16 | 5.17 | 8.93 | 9.55 | |
+| Small-signal gain at 5.8 GHz (dB) | sparam | ≥ 12 | 16.79 | 15.67 | 13.53 | 19.34 | 17.77 | 16.21 to 17.19 |
+| Input return loss at 5.8 GHz (dB) | sparam | | 12.5 | 11.4 | 10.3 | 15.0 | 13.8 | |
+| Gain compression at Pc (dB) | compress | ≤ 1 | −2.04 | −0.74 | −0.66 | −2.18 | −2.31 | −2.09 to −1.84 |
+| Largest HBT Vce at Pc (V) | compress | ≤ 1.5 | 1.35 | 1.27 | 1.20 | 1.42 | 1.36 | |
+| Back-off current share (%) | compress | ≤ 45 | 33.3 | 34.0 | 38.9 | 37.6 | 39.4 | 32.7 to 34.3 |
+| Supply current at Pc (mA) | compress | ≤ 40, tt | 25.3 | 20.7 | 21.6 | 23.7 | 28.0 | |
+| Supply current at Pc − 10 dB (mA) | compress | | 8.42 | 7.03 | 8.41 | 8.91 | 11.0 | |
+| Least Rollett K, 0.5 to 20 GHz | sparam | > 1 | 4.30 | 4.69 | 5.22 | 3.74 | 3.99 | |
 | Largest \|Δ\|, 0.5 to 20 GHz | sparam | < 1 | 0.60 | 0.58 | 0.56 | 0.66 | 0.64 | |
-| Wake, −10 dBm input (ns) | burst | ≤ 150 | 31.4 | 39.5 | 42.2 | 24.0 | 25.1 | |
+| Wake, −10 dBm input (ns) | burst | ≤ 150 | 30.0 | 38.4 | 40.6 | 22.8 | 23.8 | |
 | Wake, −30 dBm input, node A from 0 V and after a gap (ns) | burst_low | ≤ 150, own row | 52.1 | 68.2 | 58.2 | 46.9 | 39.7 | |
-| Output at Pc after power-down (dBm) | burst | ≥ 3 | 5.96 | 4.71 | 4.63 | 5.89 | 6.09 | |
+| Output at Pc after power-down (dBm) | burst | ≥ 3 | 6.02 | 4.74 | 4.65 | 6.17 | 6.30 | |
 | Power-down current at 125 °C (µA) | pdown | ≤ 2, stretch | 0.053 | 0.022 | 0.022 | 0.154 | 0.154 | |
 | Supply current without VDD_LOGIC, 125 °C (µA) | pdown | ≤ 2, own row | 0.053 | 0.022 | 0.022 | 0.154 | 0.154 | |
-| Gain rise above small-signal (dB) | compress | ≤ 0.5, own row | **1.96** | **0.70** | **0.62** | **2.05** | **2.10** | |
-| Largest HBT Vce, Pc − 10 dB to Pc + 6 dB (V) | compress | ≤ 1.5, own row | 1.36 | 1.30 | 1.26 | **1.54** | **1.55** | |
-| Transistor AM-PM to P1dB (°) | compress | | 11.2 | 6.6 | 6.5 | 17.7 | 14.8 | |
-| Second harmonic at Pc (dBc) | compress | | −28.2 | −27.4 | −26.1 | −21.5 | −24.9 | |
-| Node A below VDD at Pc (V) | compress | ≥ 0.3, own row | 0.80 | 0.68 | 0.74 | 0.95 | 1.01 | |
-| Least detector Vce (V) | compress | ≥ 0.5, own row | 0.76 | 0.62 | 0.61 | 0.94 | 0.94 | |
-| Largest sg13_lv voltage, burst (V) | burst | ≤ 1.65, own row | 1.34 | 1.29 | 1.22 | 1.45 | 1.42 | |
-| Largest sg13_lv voltage, to Pc + 8 dB (V) | compress | ≤ 1.65, own row | 1.40 | 1.34 | 1.27 | 1.46 | 1.42 | |
+| Gain rise above small-signal (dB) | compress | ≤ 0.5, own row | **2.04** | **0.74** | **0.66** | **2.18** | **2.31** | |
+| Largest HBT Vce, Pc − 10 dB to Pc + 6 dB (V) | compress | ≤ 1.5, own row | 1.35 | 1.30 | 1.26 | **1.58** | **1.51** | |
+| Transistor AM-PM to P1dB (°) | compress | | 12.8 | 8.6 | 7.7 | 12.2 | 16.9 | |
+| Second harmonic at Pc (dBc) | compress | | −26.0 | −20.0 | −21.7 | −24.3 | −27.7 | |
+| Node A below VDD at Pc (V) | compress | ≥ 0.3, own row | 0.76 | 0.65 | 0.69 | 0.91 | 0.96 | |
+| Least detector Vce (V) | compress | ≥ 0.5, own row | 0.75 | 0.62 | 0.60 | 0.93 | 0.93 | |
+| Largest sg13_lv voltage, burst (V) | burst | ≤ 1.65, own row | 1.39 | 1.33 | 1.22 | 1.48 | 1.42 | |
+| Largest sg13_lv voltage, to Pc + 8 dB (V) | compress | ≤ 1.65, own row | 1.47 | 1.39 | 1.32 | 1.52 | 1.49 | |
 | Largest reverse Veb of any HBT (V) | burst | ≤ 1.0, own row | 0.21 | 0.17 | 0.17 | 0.23 | 0.29 | |
-| Pc bias of the stability point against the Pc transient (%) | sparam | ≤ 2, own row | 0.003 | 0.004 | 0.001 | 0.004 | 0.002 | |
-| Drift of supply current, last two 5 ns windows of compress (%) | compress | ≤ 1, own row | 0.42 | 0.75 | 0.65 | 0.25 | 0.20 | |
+| Pc bias of the stability point against the Pc transient (%) | sparam | ≤ 2, own row | 0.003 | 0.002 | 0.004 | 0.003 | 0.003 | |
+| Drift of supply current, last two 5 ns windows of compress (%) | compress | ≤ 1, own row | 0.22 | 0.51 | 0.37 | 0.17 | 0.09 | |
 
 Every transient bench prints the drift of its mean supply current and of its output between its
 last two 5 ns windows, and own rows hold them under 1% and 0.05 dB. The model rows are not
 measured, because the Verilog-A model is not built yet.
 
 The drawn blocks have their own configurations, each with the kit's DRC, an LVS match and one row
-on the extracted block loaded by its neighbours, run by `signoff run signoff/NAME.toml`:
+on the extracted block loaded by its neighbours, run by `signoff run signoff/NAME.toml` in the same `.ci/run`:
 
 | Block | Size (µm) | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
 | out_pair | 133 × 24 | mirror ratio at 250 µA of reference | 13.6 to 18.4 | 15.68 | 15.58 | 14.29 | 16.33 | 15.98 |
-| bias_gen | 145 × 110 | reference current rise, 0.6 V sense tone | ≥ 3 | 4.97 | 5.95 | 4.11 | 5.23 | 3.90 |
+| bias_gen | 145 × 110 | reference current rise, 0.6 V sense tone | ≥ 3 | 5.62 | 6.56 | 4.55 | 5.96 | 4.38 |
 | pd_sw | 55 × 47 | EN edge to vddb at 98% (ns) | ≤ 8 | 1.06 | 1.33 | 1.71 | 0.73 | 1.00 |
 
 signoff/out_pair.toml also plants one layout fault, a collector-to-base strap of the mirror
@@ -149,7 +149,8 @@ gain_flatness stays open. `make crossings` runs the block benches, sparam and co
 crossings of the ranges that the five corners do not hold (doc/notes/crossings.md). `make signoff`
 runs the whole sign-off of the chain at every corner with the mismatch samples, and `.ci/run`
 installs the tools and packages, runs the tests, builds the layouts, runs the four configurations
-and prints the open items. On 8 cores `.ci/run` on a clean clone took TIME s.
+and prints the open items. On 8 cores `.ci/run` on a clean clone with an empty HOME took 20 minutes, of which the tests,
+layouts and sign-off took 1196 s.
 
 The IP has no logic, so it has no OpenROAD flow and no logic fault.
 

@@ -48,6 +48,7 @@ threshold section, six devices whose bases sit at 0.8 Vb through a divider, idle
 adds current only near full power. It adds nothing to the idle, which still comes from the law
 alone, with no other path into the mirror reference.
 
-The whole run (`signoff run signoff/tahbias.toml`, extracted blocks) gives the share in the
-README's results table. The aim of 38% is met at tt and slow_cold and missed at the other corners,
-where the row limit of 45% is met.
+In `.ci/run` on a clean clone (`signoff run signoff/tahbias.toml`, drawn blocks extracted) the
+share is 33.3% at tt, 34.0% at slow_cold, 38.9% at slow_hot, 37.6% at fast_cold and 39.4% at
+fast_hot, and 32.7 to 34.3% in the ten mismatch samples. The aim of 38% is missed at slow_hot and
+fast_hot, where the limit of 45% is met.

@@ -66,6 +66,8 @@ python3 layout/fix_gds.py build/gds/bias_gen.gds
 
 Magic writes build/gds/bias_gen.gds, and fix_gds.py adds EXTBlock to the eight rppd cells and EXTBlock and nSD to the rhigh cell. The checks use signoff/bias_gen.toml.
 
+`make layout` runs these steps for every drawn block, then extracts each with signoff and writes the extraction with the fingers of each MOS merged to build/merged/bias_gen.spice, which the configurations simulate (see the note on the run time of the extracted blocks).
+
 | Check | Command | Result |
 |-------|---------|--------|
 | LVS match | `signoff extract signoff/bias_gen.toml bias_gen` | match, build/extracted/bias_gen.spice written |

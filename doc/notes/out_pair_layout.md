@@ -93,6 +93,8 @@ resistors, so the script must never be skipped.
 The picture is drawn with
 `klayout -zz -r layout/snapshot.py -rd gds=build/gds/out_pair.gds -rd png=doc/img/out_pair_layout.png -rd width=1400`.
 
+`make layout` runs these steps for every drawn block, then extracts each with signoff and writes the extraction with the fingers of each MOS merged to build/merged/out_pair.spice, which the configurations simulate (see the note on the run time of the extracted blocks).
+
 ## Results
 
 | Check | Command | Result |

@@ -84,6 +84,8 @@ resistor.
 
 The first writes build/gds/pd_sw.gds, and the second writes build/extracted/pd_sw.spice.
 
+`make layout` runs these steps for every drawn block, then extracts each with signoff and writes the extraction with the fingers of each MOS merged to build/merged/pd_sw.spice, which the configurations simulate (see the note on the run time of the extracted blocks).
+
 | Check | Command | Result |
 |---|---|---|
 | LVS match | `signoff extract signoff/pd_sw.toml pd_sw` | wrote build/extracted/pd_sw.spice |
