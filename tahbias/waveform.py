@@ -20,7 +20,6 @@ LV_DEVICES = {
     "mirror diode": ["v(xdut.xbias_gen.p)", "v(xdut.vddb)"],
     "mirror output": ["v(xdut.xbias_gen.q)", "v(xdut.xbias_gen.p)", "v(xdut.vddb)"],
 }
-LV_NETS = sorted({net for nets in LV_DEVICES.values() for net in nets if net != VSS})
 
 
 def window_mean(time, signal, start, stop):
@@ -35,14 +34,6 @@ def window_mean(time, signal, start, stop):
     t = np.concatenate(([start], time[inside], [stop]))
     v = np.concatenate(([edges[0]], signal[inside], [edges[1]]))
     return float(np.sum(np.diff(t) * (v[1:] + v[:-1])) / 2 / (stop - start))
-
-
-def net_spread(data, names):
-    """Largest difference between any two of the named nets and VSS at any one time."""
-    if not names:
-        raise MeasurementError("no nets given")
-    nets = np.vstack([data[name] for name in names] + [np.zeros_like(data[names[0]])])
-    return float(np.max(nets.max(axis=0) - nets.min(axis=0)))
 
 
 def device_spread(data, devices):

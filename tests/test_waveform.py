@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tahbias.errors import MeasurementError
-from tahbias.waveform import VSS, device_spread, net_spread, reverse_veb_max, window_mean
+from tahbias.waveform import VSS, device_spread, reverse_veb_max, window_mean
 
 
 def test_window_mean_of_a_ramp_with_uneven_steps():
@@ -17,13 +17,6 @@ def test_window_mean_outside_the_record_fails():
         window_mean(time, time, 0.5, 1.5)
 
 
-def test_net_spread_takes_vss_and_the_worst_moment():
-    data = {"a": np.array([1.2, 1.0, -0.1]), "b": np.array([0.0, 1.4, 1.2])}
-    assert net_spread(data, ["a", "b"]) == pytest.approx(1.4)
-    assert net_spread(data, ["b", "a"]) == pytest.approx(1.4)
-    assert net_spread({"a": np.array([-0.3, 0.2])}, ["a"]) == pytest.approx(0.3)
-
-
 def test_reverse_veb_is_emitter_minus_base():
     data = {"e": np.array([0.0, 0.6]), "b": np.array([0.8, 0.1])}
     assert reverse_veb_max(data, [("e", "b")]) == pytest.approx(0.5)
@@ -31,8 +24,6 @@ def test_reverse_veb_is_emitter_minus_base():
 
 
 def test_empty_lists_fail():
-    with pytest.raises(MeasurementError):
-        net_spread({}, [])
     with pytest.raises(MeasurementError):
         reverse_veb_max({}, [])
 
