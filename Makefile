@@ -5,10 +5,10 @@ DRAWN = out_pair pd_sw bias_gen
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all test signoff lock lock-copy plots layout crossings $(BENCHES)
+.PHONY: all test signoff lock lock-copy plots layout crossings model $(BENCHES)
 .SECONDARY:
 
-all: test layout
+all: test model layout
 
 # one bench at one corner, schematic, no mismatch samples
 $(BENCHES):
@@ -21,6 +21,13 @@ signoff:
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# behavioural model, compiled with OpenVAF
+model: build/model/tahbias_pa.osdi
+
+build/model/tahbias_pa.osdi: model/tahbias_pa.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # layouts: one Magic script a block, then the resistor implant layers that Magic leaves out;
 # the extraction is then written with the fingers of each MOS merged, for simulation speed

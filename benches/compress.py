@@ -1,9 +1,4 @@
-"""Figures of the compress bench from the tables that benches/compress.sp wrote.
-
-Power is the available source power at RFIN and the power into the 50 ohm load. Each transient
-is judged over its last 5 ns (whole carrier periods), and the drift from the 5 ns before shows
-whether the bias has settled.
-"""
+"""Figures of the compress bench from the tables that benches/compress.sp wrote."""
 import math
 import sys
 from pathlib import Path

@@ -20,7 +20,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* small-signal gain: available power vs^2/400, load power vout^2/100, so G = |2 vout/vs|^2
+* small-signal gain
 ac lin 1 5.8e9 5.8e9
 wrdata compress_ac.txt real(v(rfout)) imag(v(rfout))
 let pc = 4 - db(2*v(rfout))
@@ -36,8 +36,7 @@ set nodes = ( $nodes v(en) v(vlogic) v(xdut.avep) v(xdut.vddb) v(xdut.dete) v(xd
 set nodes = ( $nodes v(xdut.xbias_gen.q) v(xdut.xpd_sw.enb) v(xdut.xpd_sw.en_lv) v(xdut.xpd_sw.pd_lv) )
 set nodes = ( $nodes v(xdut.xpd_sw.pdb) v(xdut.xpd_sw.nor1) v(xdut.xpd_sw.cl_lv) )
 
-* offsets from Pc in dB: back-off, the compression point, then the sweep for the 1 dB point;
-* each file is named by its offset, which is all that compress.py takes from the name
+* back-off, Pc and past the 1 dB point
 foreach offset -10 0 2 4 6 8
   let p = $pcval + ($offset)
   let a = 2*sqrt(2*50*1e-3*10^(p/10))

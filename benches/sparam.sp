@@ -38,8 +38,9 @@ meas sp s11_db find s11v at=5.8e9
 meas sp s22_db find s22v at=5.8e9
 
 * bias at the compression point
-* the second point pulls the vb reference up through VBADJ until the output pair carries, at dc,
-* the mean current of the transient at pc, read as the drop across one bottom emitter resistor.
+* VBADJ is pulled until the output pair carries at DC the mean current of the Pc transient, read
+* across one bottom emitter resistor, because an sp analysis cannot hold the bias that the
+* detector sets at full power.
 set pcval = "$&gain_db"
 let pc = 4 - $pcval
 let a = 2*sqrt(2*50*1e-3*10^(pc/10))

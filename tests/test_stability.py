@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 import skrf
@@ -10,13 +12,7 @@ REACTIVE = [[0.5j, 0.5], [0.5, 0.5j]]
 UNSTABLE = [[0.8, 0.1], [3.0, 0.7]]
 BEYOND = [[0.95, 0.2], [0.2, 0.95]]
 
-TOUCHSTONE = """! hand-written two-port, S11 S21 S12 S22
-# GHz S RI R 50
-0.5  0.0 0.0  0.5 0.0  0.5 0.0  0.0 0.0
-5.8  0.0 0.5  0.5 0.0  0.5 0.0  0.0 0.5
-20   0.8 0.0  3.0 0.0  0.1 0.0  0.7 0.0
-25   0.95 0.0 0.2 0.0  0.2 0.0  0.95 0.0
-"""
+CASES = Path(__file__).parent / "cases" / "touchstone"
 
 
 def test_rollett_by_hand():
@@ -32,9 +28,7 @@ def test_unilateral_two_port_is_infinitely_stable():
 
 
 def test_touchstone_band_is_inclusive(tmp_path):
-    path = tmp_path / "amplifier.s2p"
-    path.write_text(TOUCHSTONE)
-
+    path = CASES / "amplifier.s2p"
     assert stability_from_touchstone(path, 0.5e9, 20e9) == pytest.approx((-0.104, 0.5))
     assert stability_from_touchstone(path, 0.5e9, 5.8e9) == pytest.approx((1.5, 0.5))
     assert stability_from_touchstone(path, 0.5e9, 0.5e9) == pytest.approx((2.125, 0.25))
@@ -54,25 +48,14 @@ def test_bad_touchstone_raises(tmp_path):
     with pytest.raises(MeasurementError, match="cannot read"):
         stability_from_touchstone(tmp_path / "missing.s2p", 0.5e9, 20e9)
 
-    empty = tmp_path / "empty.s2p"
-    empty.write_text("")
     with pytest.raises(MeasurementError, match="no data"):
-        stability_from_touchstone(empty, 0.5e9, 20e9)
-
-    garbled = tmp_path / "garbled.s2p"
-    garbled.write_text("# GHz S RI R 50\n1.0 0.1 0.0 oops 0.0 0.5 0.0 0.1 0.0\n")
+        stability_from_touchstone(CASES / "empty.s2p", 0.5e9, 20e9)
     with pytest.raises(MeasurementError, match="not a readable"):
-        stability_from_touchstone(garbled, 0.5e9, 20e9)
-
-    one_port = tmp_path / "load.s1p"
-    one_port.write_text("# GHz S RI R 50\n1.0 0.1 0.0\n")
+        stability_from_touchstone(CASES / "garbled.s2p", 0.5e9, 20e9)
     with pytest.raises(MeasurementError, match="1-port"):
-        stability_from_touchstone(one_port, 0.5e9, 20e9)
-
-    path = tmp_path / "amplifier.s2p"
-    path.write_text(TOUCHSTONE)
+        stability_from_touchstone(CASES / "load.s1p", 0.5e9, 20e9)
     with pytest.raises(MeasurementError, match="no points"):
-        stability_from_touchstone(path, 1e9, 5e9)
+        stability_from_touchstone(CASES / "amplifier.s2p", 1e9, 5e9)
 
 
 def test_bad_matrices_raise():

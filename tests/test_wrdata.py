@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,6 +7,8 @@ import pytest
 from tahbias.errors import MeasurementError
 from tahbias.spectrum import tone
 from tahbias.wrdata import read_wrdata
+
+CASES = Path(__file__).parent / "cases" / "wrdata"
 
 
 def table(rows):
@@ -24,32 +27,27 @@ def test_paired_columns(tmp_path):
     assert abs(tone(data["time"], data["v(a)"], 5.8e9)) == pytest.approx(1.0, rel=1e-3)
 
 
-def test_single_scale_with_names(tmp_path):
-    path = tmp_path / "out.txt"
-    path.write_text(" frequency v(a) v(b)\n" + table([[1e9, 1.0, 2.0], [2e9, 3.0, 4.0]]))
-
-    data = read_wrdata(path, ["v(a)", "v(b)"], singlescale=True, scale="frequency", vecnames=True)
+def test_single_scale_with_names():
+    data = read_wrdata(CASES / "single_scale.txt", ["v(a)", "v(b)"], singlescale=True, scale="frequency", vecnames=True)
     assert np.array_equal(data["frequency"], [1e9, 2e9])
     assert np.array_equal(data["v(b)"], [2.0, 4.0])
 
 
 @pytest.mark.parametrize(
-    "text, match",
+    "case, match",
     [
-        ("", "no data"),
-        ("\n  \n", "no data"),
-        (" 0.0 1.0 0.0 2.0\n 1.0 abc 1.0 2.0\n", "non-numeric"),
-        (" 0.0 1.0 0.0 2.0\n 1.0 1.0 1.0\n", "3 columns"),
-        (" 0.0 1.0 0.0\n 1.0 1.0 1.0\n", "expected 4"),
-        (" 0.0 1.0 0.0 2.0\n 1.0 nan 1.0 2.0\n", "NaN"),
-        (" 0.0 1.0 0.0 2.0\n 1.0 1.0 1.5 2.0\n", "scale columns differ"),
+        ("empty.txt", "no data"),
+        ("blank.txt", "no data"),
+        ("non_numeric.txt", "non-numeric"),
+        ("short_row.txt", "3 columns"),
+        ("short_first_row.txt", "expected 4"),
+        ("nan.txt", "NaN"),
+        ("scales_differ.txt", "scale columns differ"),
     ],
 )
-def test_garbled_files_raise(tmp_path, text, match):
-    path = tmp_path / "out.txt"
-    path.write_text(text)
+def test_garbled_files_raise(case, match):
     with pytest.raises(MeasurementError, match=match):
-        read_wrdata(path, ["v(a)", "v(b)"])
+        read_wrdata(CASES / case, ["v(a)", "v(b)"])
 
 
 def test_missing_file_raises(tmp_path):
@@ -64,9 +62,6 @@ def test_single_scale_column_count(tmp_path):
         read_wrdata(path, ["v(a)", "v(b)"], singlescale=True)
 
 
-def test_header_in_another_order_fails(tmp_path):
-    path = tmp_path / "out.txt"
-    path.write_text(" time v(b) v(a)\n" + table([[0.0, 1.0, 2.0], [1e-9, 3.0, 4.0]]))
-
+def test_header_in_another_order_fails():
     with pytest.raises(MeasurementError, match="header names"):
-        read_wrdata(path, ["v(a)", "v(b)"], singlescale=True, vecnames=True)
+        read_wrdata(CASES / "header_order.txt", ["v(a)", "v(b)"], singlescale=True, vecnames=True)

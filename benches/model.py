@@ -1,0 +1,389 @@
+"""Figures of the model bench: block runs of the corner, the fit, and the model against the chain."""
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tahbias import fit  # noqa: E402
+from tahbias.compression import am_pm_deg, one_db_point, small_signal_gain  # noqa: E402
+from tahbias.errors import MeasurementError  # noqa: E402
+from tahbias.runs import figure, table  # noqa: E402
+from tahbias.settling import drift  # noqa: E402
+from tahbias.spectrum import available_power_dbm, power_dbm, source_amplitude, tone  # noqa: E402
+from tahbias.waveform import window_mean  # noqa: E402
+
+F0 = 5.8e9
+TARGET_DBM = 4.0
+WINDOW = 5e-9
+OSDI = ROOT / "build" / "model" / "tahbias_pa.osdi"
+
+NODE_A_V = [0.8, 0.84, 0.88, 0.93, 0.98, 1.04, 1.1, 1.16, 1.22, 1.28, 1.34, 1.4]
+FIXED_OFFSETS_DB = [-20, -10, -5, -2, 0, 2, 4, 6]
+FIXED_NS = 20
+PC_NS = 45
+SENSE_STEP_V = 0.7
+SENSE_LEVELS_V = [0.3, 0.5, 0.6, 0.8, 0.9, 1.0]
+SENSE_LEVEL_NS = 20
+SENSE_STEP_AT_NS = 10
+SENSE_STEP_NS = 45
+MODEL_NS = 40
+SWEEP_FROM_DBM = -20.0
+SWEEP_PAST_PC_DB = 9.0
+
+CHAIN_NODESET = """.nodeset v(xdut.vddb)={vdd} v(xdut.pd)=0 v(xdut.dcol)=1.2 v(xdut.col)={vdd}
++ v(xdut.base)=0.8 v(refop)=0.8 v(xdut.nodea)=0.9 v(vbadj)=0.5 v(xdut.xout_pair.mid)=1.05
+"""
+CONTROL = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+"""
+
+
+def split_chain(text):
+    """design/tahbias.spice with the output-pair reference (REFOP) parted from the bias_gen
+    output (REFBG), both brought out as ports, and node A brought out too."""
+    out = []
+    seen = set()
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens[:2] == [".subckt", "tahbias"]:
+            line = " ".join([".subckt", "tahbias_split"] + tokens[2:] + ["REFOP", "REFBG", "nodea"])
+            seen.add("subckt")
+        elif tokens[:2] == [".ends", "tahbias"]:
+            line = ".ends tahbias_split"
+            seen.add("ends")
+        elif tokens and tokens[0] in ("xout_pair", "xpd_sw", "xw_ref", "xbias_gen"):
+            if "ref" not in tokens:
+                raise MeasurementError(f"{tokens[0]} has no ref pin in design/tahbias.spice")
+            name = "REFBG" if tokens[0] == "xbias_gen" else "REFOP"
+            line = " ".join(name if token == "ref" else token for token in tokens)
+            seen.add(tokens[0])
+        out.append(line)
+    missing = {"subckt", "ends", "xout_pair", "xpd_sw", "xw_ref", "xbias_gen"} - seen
+    if missing:
+        raise MeasurementError(f"design/tahbias.spice lacks {sorted(missing)}")
+    return "\n".join(out) + "\n"
+
+
+class Runner:
+    def __init__(self, folder):
+        self.folder = folder
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.env = dict(os.environ, PDK="ihp-sg13g2")
+
+        # the kit's OSDI models and the behavioural model, beside the decks
+        kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+        if not OSDI.is_file():
+            raise MeasurementError(f"{OSDI} is missing: run make model")
+        init = kit.read_text() + f"\nosdi '{OSDI}'\n"
+        (folder / ".spiceinit").write_text(init)
+        (folder / "chain.spice").write_text(split_chain((ROOT / "design" / "tahbias.spice").read_text()))
+
+    def run(self, name, body, kit=True):
+        includes = f".include {self.header}\n.include {self.netlist}\n.include chain.spice\n" if kit else ""
+        deck = f"{name}\n{includes}{body}.end\n"
+        (self.folder / f"{name}.sp").write_text(deck)
+        with open(self.folder / f"{name}.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, env=self.env,
+                                    stdout=log, stderr=subprocess.STDOUT).returncode
+        text = (self.folder / f"{name}.log").read_text()
+        if status != 0 or "rror" in text.replace("gmin", ""):
+            lines = [line for line in text.splitlines() if "rror" in line]
+            raise MeasurementError(f"ngspice run {name} failed (status {status}): {lines[:3]}")
+        return text
+
+
+def chain_source(extra):
+    return f""".param vs=0.001
+vdd vdd 0 {{vdd}}
+vlogic vlogic 0 {{vdd_logic}}
+ven ensrc 0 {{vdd_logic}}
+ren ensrc en 1k
+vsrc s 0 dc 0 ac 1 sin(0 {{vs}} {F0:g})
+rsrc s rfin 50
+xdut rfin rfout en vdd vlogic 0 vbadj refop refbg nodea tahbias_split\nvprobe refbg refop dc 0
+rload rfout 0 50
+{extra}{CHAIN_NODESET}"""
+
+
+def adaptive(runner):
+    """Whole chain as designed, with a zero-volt probe in the reference: gain and Pc."""
+    body = chain_source("") + CONTROL + f"""op
+let idle = i(vprobe)
+echo "idle_bias $&idle"
+ac lin 1 {F0:g} {F0:g}
+let gre = real(2*v(rfout))
+let gim = imag(2*v(rfout))
+echo "small_signal $&gre $&gim"
+let pc = 4 - db(2*v(rfout))
+let a = 2*sqrt(2*50*1e-3*10^(pc/10))
+alterparam vs = $&a
+reset
+save v(s) v(rfout) i(vdd) i(vprobe) v(nodea)
+tran 4p {PC_NS}n 0 4p
+wrdata adaptive_pc.txt v(s) v(rfout) i(vdd) i(vprobe) v(nodea)
+.endc
+"""
+    log = runner.run("adaptive", body)
+    small = fit.records(log, "small_signal", ["re", "im"])
+    idle = fit.records(log, "idle_bias", ["current"])
+    gain = complex(small["re"][0], small["im"][0])
+    data = table(runner.folder / "adaptive_pc.txt", ["v(s)", "v(rfout)", "i(vdd)", "i(vprobe)", "v(nodea)"])
+    return gain, 1e3 * float(idle["current"][0]), data
+
+
+def bias_sweep(runner):
+    """Chain with node A held by a source: gain, sense and supply against the reference current.
+
+    The supply current is counted as if the mirror gave exactly the reference current, as it
+    does once node A has settled.
+    """
+    steps = "".join(f"""alterparam va = {volts:.6g}
+reset
+op
+let bias = 1e3*i(vprobe)
+let idd = -i(vdd) - i(vhold)
+echo "bias_supply $&bias $&idd"
+ac lin 1 {F0:g} {F0:g}
+let gre = real(2*v(rfout))
+let gim = imag(2*v(rfout))
+let sense = abs(2*v(xdut.dcol))
+echo "bias_point $&gre $&gim $&sense"
+""" for volts in NODE_A_V)
+    body = chain_source("vhold nodea 0 dc {va}\n").replace(".param vs=0.001", ".param vs=0.001 va=1.0")
+    log = runner.run("bias_sweep", body + CONTROL + steps + ".endc\n")
+    points = fit.records(log, "bias_point", ["re", "im", "sense"])
+    points.update(fit.records(log, "bias_supply", ["bias_ma", "idd"]))
+    if points["re"].size != points["bias_ma"].size:
+        raise MeasurementError("bias sweep gives gain and supply at different points")
+    return points
+
+
+def detector(runner):
+    """bias_gen loaded by pd_sw and the output pair, its sense input driven through 200 ohm."""
+    levels = [0.0] + SENSE_LEVELS_V
+    ramp = 0.1
+    pwl = ["0 0"]
+    for i, level in enumerate(levels[1:], 1):
+        start = SENSE_LEVEL_NS * i
+        pwl += [f"{start}n {levels[i - 1]}", f"{start + ramp}n {level}"]
+    staircase = " ".join(pwl)
+    body = f""".param amp_step=0 stair=0
+vdd vdd 0 {{vdd}}
+vlogic vlogic 0 {{vdd_logic}}
+ven ensrc 0 {{vdd_logic}}
+ren ensrc en 1k
+vstep am1 0 pwl(0 0 {SENSE_STEP_AT_NS}n 0 {SENSE_STEP_AT_NS + ramp}n {{amp_step}})
+vstair am2 0 pwl({staircase})
+bsense senser 0 v = 1.2 + (v(am1) + {{stair}} * v(am2)) * sin({2 * math.pi * F0:.9g} * time)
+rsense senser sense 200
+xbias_gen sense nodea avep refbg dete vbadj vddb pd vdd 0 bias_gen
+vprobe refbg ref dc 0
+xpd_sw en vlogic vdd 0 vddb pd nodea avep ref dete pd_sw
+xmatch_int sense base 0 match_int
+xout_pair base col ref vddb 0 out_pair
+xmatch_out col rfout vdd 0 match_out
+rload rfout 0 50
+{CONTROL}alterparam amp_step = {SENSE_STEP_V}
+reset
+save v(sense) i(vprobe) v(am2)
+tran 4p {SENSE_STEP_NS}n 0 4p
+wrdata detector_step.txt v(sense) i(vprobe) v(am2)
+alterparam amp_step = 0
+alterparam stair = 1
+reset
+save v(sense) i(vprobe) v(am2)
+tran 4p {SENSE_LEVEL_NS * len(levels)}n 0 4p
+wrdata detector_levels.txt v(sense) i(vprobe) v(am2)
+.endc
+"""
+    runner.run("detector", body)
+    names = ["v(sense)", "i(vprobe)", "v(am2)"]
+    step = table(runner.folder / "detector_step.txt", names)
+    stair = table(runner.folder / "detector_levels.txt", names)
+
+    tau = fit.step_time_constant(step["time"], step["i(vprobe)"], F0, SENSE_STEP_AT_NS * 1e-9,
+                                 SENSE_STEP_NS * 1e-9)
+    step_time = SENSE_STEP_AT_NS * 1e-9
+    windows = [(step_time, step, False), (SENSE_STEP_NS * 1e-9, step, True)]
+    windows += [(SENSE_LEVEL_NS * 1e-9 * (i + 1), stair, True) for i in range(1, len(levels))]
+    sense, bias = [], []
+    for end, data, driven in windows:
+        end = min(end, float(data["time"][-1]))
+        start = end - 3e-9
+        bias.append(1e3 * window_mean(data["time"], data["i(vprobe)"], start, end))
+        sense.append(abs(tone(data["time"], data["v(sense)"], F0, start=start,
+                              periods=int(3e-9 * F0))) if driven else 0.0)
+    return np.array(sense), np.array(bias), tau
+
+
+def fixed(runner, pc_dbm, node_a_v):
+    """Chain with node A held at its level of Pc: AM-AM, AM-PM and sense."""
+    extra = f"vhold nodea 0 dc {node_a_v:.6g}\n"
+    steps = ""
+    for offset in FIXED_OFFSETS_DB:
+        amplitude = source_amplitude(pc_dbm + offset)
+        steps += f"""alterparam vs = {amplitude:.9g}
+reset
+save v(s) v(rfout) v(xdut.dcol) i(vdd) i(vhold) i(vprobe)
+tran 4p {FIXED_NS}n 0 4p
+wrdata fixed_{offset}.txt v(s) v(rfout) v(xdut.dcol) i(vdd) i(vhold) i(vprobe)
+"""
+    runner.run("fixed", chain_source(extra) + CONTROL + steps + ".endc\n")
+    rows = []
+    for offset in FIXED_OFFSETS_DB:
+        data = table(runner.folder / f"fixed_{offset}.txt",
+                     ["v(s)", "v(rfout)", "v(xdut.dcol)", "i(vdd)", "i(vhold)", "i(vprobe)"])
+        time = data["time"]
+        start = time[-1] - WINDOW
+        supply = -data["i(vdd)"] - data["i(vhold)"]
+        vin = tone(time, data["v(s)"], F0, start=start) / 2.0
+        rows.append({
+            "offset": offset,
+            "amplitude": abs(vin),
+            "fundamental": tone(time, data["v(rfout)"], F0, start=start) * abs(vin) / vin,
+            "second": abs(tone(time, data["v(rfout)"], F0, harmonic=2, start=start)),
+            "sense": abs(tone(time, data["v(xdut.dcol)"], F0, start=start)),
+            "idd": window_mean(time, supply, start, time[-1]),
+            "bias_ma": 1e3 * window_mean(time, data["i(vprobe)"], start, time[-1]),
+            "drift": drift(time, supply, data["v(rfout)"], F0, WINDOW),
+        })
+    return rows
+
+
+def model_runs(runner, parameters, pc_dbm):
+    """The model alone: small-signal gain, Pc, and a sweep from -20 dBm past P1dB."""
+    levels = np.arange(SWEEP_FROM_DBM, pc_dbm + SWEEP_PAST_PC_DB + 0.01, 1.0)
+    levels = np.sort(np.append(levels, [pc_dbm, pc_dbm - 10]))
+    steps = ""
+    for i, level in enumerate(levels):
+        steps += f"""alterparam vs = {source_amplitude(level):.9g}
+reset
+save v(s) v(rfout) i(vdd) v(bias)
+tran 4p {MODEL_NS}n 0 4p
+wrdata model_{i}.txt v(s) v(rfout) i(vdd)
+"""
+    body = f""".param vs=0.001
+vdd vdd 0 {{vdd}}
+ven ensrc 0 1.2
+ren ensrc en 1k
+vsrc s 0 dc 0 ac 1 sin(0 {{vs}} {F0:g})
+rsrc s rfin 50
+n1 rfin rfout en vdd 0 pa
+{parameters.model_card()}
+rload rfout 0 50
+.param vdd={os.environ.get('SIGNOFF_VDD', '2.0')}
+{CONTROL}ac lin 1 {F0:g} {F0:g}
+let gre = real(2*v(rfout))
+let gim = imag(2*v(rfout))
+echo "model_small_signal $&gre $&gim"
+{steps}.endc
+"""
+    log = runner.run("model", body, kit=False)
+    small = fit.records(log, "model_small_signal", ["re", "im"])
+    rows = []
+    for i, level in enumerate(levels):
+        data = table(runner.folder / f"model_{i}.txt", ["v(s)", "v(rfout)", "i(vdd)"])
+        time = data["time"]
+        start = time[-1] - WINDOW
+        vin = tone(time, data["v(s)"], F0, start=start)
+        vout = tone(time, data["v(rfout)"], F0, start=start)
+        rows.append({
+            "pin": available_power_dbm(vin),
+            "pout": power_dbm(vout),
+            "phase": float(np.angle(vout / vin)),
+            "idd": window_mean(time, -data["i(vdd)"], start, time[-1]),
+            "drift": drift(time, -data["i(vdd)"], data["v(rfout)"], F0, WINDOW),
+        })
+    return complex(small["re"][0], small["im"][0]), levels, rows
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    runner = Runner(folder)
+
+    # transistor chain as designed
+    small_gain, idle_ma, pc_run = adaptive(runner)
+    gain_ss_db = 20 * math.log10(abs(small_gain))
+    pc_dbm = TARGET_DBM - gain_ss_db
+    time = pc_run["time"]
+    start = time[-1] - WINDOW
+    vin = tone(time, pc_run["v(s)"], F0, start=start)
+    vout = tone(time, pc_run["v(rfout)"], F0, start=start)
+    gain_pc_db = power_dbm(vout) - available_power_dbm(vin)
+    transistor_compression = gain_ss_db - gain_pc_db
+    bias_pc_ma = 1e3 * window_mean(time, pc_run["i(vprobe)"], start, time[-1])
+    drifts = [drift(time, -pc_run["i(vdd)"], pc_run["v(rfout)"], F0, WINDOW)]
+
+    # block runs
+    sweep = bias_sweep(runner)
+    sense_levels, law_bias, tau = detector(runner)
+    node_a_pc = window_mean(time, pc_run["v(nodea)"], start, time[-1])
+    rows = fixed(runner, pc_dbm, node_a_pc)
+    drifts += [row["drift"] for row in rows]
+
+    # fit
+    gain_coefficients, (theta1, theta2) = fit.gain_law(sweep["bias_ma"], sweep["re"] + 1j * sweep["im"])
+    g_pc = 10 ** (fit.gain_db(gain_coefficients, bias_pc_ma) / 20)
+    u_pc = math.log(bias_pc_ma)
+    theta_pc = theta1 * u_pc + theta2 * u_pc**2
+    amplitude = np.array([row["amplitude"] for row in rows])
+    a2, a3, a4, a5, p2, p4 = fit.polynomial(amplitude, [row["fundamental"] for row in rows],
+                                            [row["second"] for row in rows], g_pc, theta_pc)
+    s1, s_sat, s_smooth = fit.sense_law(amplitude, [row["sense"] for row in rows])
+    # the block run gives the rise of the law, the chain's own operating point its idle
+    law, sense_max = fit.detector_law(sense_levels, law_bias - law_bias[0] + idle_ma)
+    d0, d1, d2 = fit.supply_law(sweep["bias_ma"], sweep["idd"], amplitude,
+                                [row["idd"] for row in rows], bias_pc_ma)
+    parameters = fit.ModelParameters(
+        *gain_coefficients, theta1, theta2, sweep["bias_ma"].min(), sweep["bias_ma"].max(), a2, a3, a4, a5, p2, p4,
+        s1, s_sat, s_smooth, *law, sense_max, tau, d0, d1, d2)
+    (folder / "model_parameters.json").write_text(json.dumps(
+        {"corner": os.environ.get("SIGNOFF_CORNER"), "pc_dbm": pc_dbm, "bias_pc_ma": bias_pc_ma,
+         "parameters": parameters.__dict__}, indent=1) + "\n")
+
+    # model against transistors
+    model_small, levels, model_rows = model_runs(runner, parameters, pc_dbm)
+    drifts += [row["drift"] for row in model_rows]
+    model_ss_db = 20 * math.log10(abs(model_small))
+    at_pc = int(np.argmin(np.abs(levels - pc_dbm)))
+    model_compression = model_ss_db - (model_rows[at_pc]["pout"] - model_rows[at_pc]["pin"])
+    pin = np.array([row["pin"] for row in model_rows])
+    pout = np.array([row["pout"] for row in model_rows])
+    input_p1db, output_p1db = one_db_point(pin, pout, model_ss_db)
+    upto = pin <= input_p1db
+    ampm = am_pm_deg([row["phase"] for row, keep in zip(model_rows, upto) if keep])
+    idd_pc = model_rows[at_pc]["idd"]
+    backoff = int(np.argmin(np.abs(levels - (pc_dbm - 10))))
+
+    figure("compression_error_db", abs(model_compression - transistor_compression))
+    figure("compression_db", model_compression)
+    figure("transistor_compression_db", transistor_compression)
+    figure("ampm_deg", ampm)
+    figure("tau_ns", tau * 1e9)
+    figure("gain_db", model_ss_db)
+    figure("op1db_dbm", output_p1db)
+    figure("idd_pc_ma", idd_pc * 1e3)
+    figure("backoff_current_pct", 100 * model_rows[backoff]["idd"] / idd_pc)
+    figure("bias_pc_ma", bias_pc_ma)
+    figure("drift_idd_pct", max(abs(d[0]) for d in drifts))
+    figure("drift_pout_db", max(abs(d[1]) for d in drifts))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, KeyError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
