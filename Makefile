@@ -5,7 +5,7 @@ DRAWN = out_pair pd_sw bias_gen
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all test signoff lock lock-copy plots layout crossings model $(BENCHES)
+.PHONY: all test signoff lock lock-copy layout crossings model model-bench records datasheet schematic $(BENCHES)
 .SECONDARY:
 
 all: test model layout
@@ -29,6 +29,16 @@ build/model/tahbias_pa.osdi: model/tahbias_pa.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
+# the model bench at one corner
+model-bench: model
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+# long records on the model at every corner, with the transistor runs at tt, outside CI
+RECORD_CORNERS = tt,slow_cold,slow_hot,fast_cold,fast_hot
+records: model layout
+	-signoff sim benches/records.toml records --corner $(RECORD_CORNERS) --samples 0 --out build/records
+	python3 benches/records_doc.py build/records/spec/records doc/records
+
 # layouts: one Magic script a block, then the resistor implant layers that Magic leaves out;
 # the extraction is then written with the fingers of each MOS merged, for simulation speed
 layout: $(DRAWN:%=build/merged/%.spice)
@@ -48,9 +58,15 @@ CROSSINGS = ss_cold,ff_hot_low,ss_bcs_hot,ff_wcs_cold
 crossings: layout
 	signoff sim benches/crossings.toml out_pair bias_gen pd_sw sparam compress --corner $(CROSSINGS) --samples 0 --out build/crossings
 
-# datasheet plots from the tt runs of the whole sign-off
-plots:
-	python3 benches/plots.py build/signoff/tahbias/spec/compress/tt build/signoff/tahbias/spec/burst/tt doc/img
+# datasheet plots and tables from the last whole sign-off (make signoff) and a schematic run
+SCHEMATIC = build/schematic/spec
+datasheet:
+	python3 benches/plots.py build/signoff/tahbias/spec doc/img
+	python3 benches/datasheet.py build/signoff/tahbias/spec $(SCHEMATIC) doc/datasheet.md
+
+# the same benches on the schematics, for the datasheet's schematic column
+schematic:
+	signoff sim $(CONFIG) sparam compress burst burst_low pdown --schematic --samples 10 --out build/schematic
 
 # the locked rows and corners are copied in from beside the project, never edited, and committed
 lock-copy:

@@ -2,7 +2,6 @@
 import json
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tahbias import fit  # noqa: E402
-from tahbias.compression import am_pm_deg, one_db_point, small_signal_gain  # noqa: E402
+from tahbias.compression import am_pm_deg, one_db_point  # noqa: E402
 from tahbias.errors import MeasurementError  # noqa: E402
 from tahbias.runs import figure, table  # noqa: E402
 from tahbias.settling import drift  # noqa: E402
@@ -98,9 +97,9 @@ class Runner:
             status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, env=self.env,
                                     stdout=log, stderr=subprocess.STDOUT).returncode
         text = (self.folder / f"{name}.log").read_text()
-        if status != 0 or "rror" in text.replace("gmin", ""):
-            lines = [line for line in text.splitlines() if "rror" in line]
-            raise MeasurementError(f"ngspice run {name} failed (status {status}): {lines[:3]}")
+        errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+        if status != 0 or errors:
+            raise MeasurementError(f"ngspice run {name} failed (status {status}): {errors[:3]}")
         return text
 
 
@@ -262,17 +261,15 @@ wrdata fixed_{offset}.txt v(s) v(rfout) v(xdut.dcol) i(vdd) i(vhold) i(vprobe)
     return rows
 
 
-def model_runs(runner, parameters, pc_dbm):
-    """The model alone: small-signal gain, Pc, and a sweep from -20 dBm past P1dB."""
-    levels = np.arange(SWEEP_FROM_DBM, pc_dbm + SWEEP_PAST_PC_DB + 0.01, 1.0)
-    levels = np.sort(np.append(levels, [pc_dbm, pc_dbm - 10]))
+def model_runs(runner, parameters, levels, name="model"):
+    """The model alone: small-signal gain, and one transient at each input level (dBm)."""
     steps = ""
     for i, level in enumerate(levels):
         steps += f"""alterparam vs = {source_amplitude(level):.9g}
 reset
-save v(s) v(rfout) i(vdd) v(bias)
+save v(s) v(rfout) i(vdd)
 tran 4p {MODEL_NS}n 0 4p
-wrdata model_{i}.txt v(s) v(rfout) i(vdd)
+wrdata {name}_{i}.txt v(s) v(rfout) i(vdd)
 """
     body = f""".param vs=0.001
 vdd vdd 0 {{vdd}}
@@ -290,11 +287,11 @@ let gim = imag(2*v(rfout))
 echo "model_small_signal $&gre $&gim"
 {steps}.endc
 """
-    log = runner.run("model", body, kit=False)
+    log = runner.run(name, body, kit=False)
     small = fit.records(log, "model_small_signal", ["re", "im"])
     rows = []
     for i, level in enumerate(levels):
-        data = table(runner.folder / f"model_{i}.txt", ["v(s)", "v(rfout)", "i(vdd)"])
+        data = table(runner.folder / f"{name}_{i}.txt", ["v(s)", "v(rfout)", "i(vdd)"])
         time = data["time"]
         start = time[-1] - WINDOW
         vin = tone(time, data["v(s)"], F0, start=start)
@@ -306,12 +303,12 @@ echo "model_small_signal $&gre $&gim"
             "idd": window_mean(time, -data["i(vdd)"], start, time[-1]),
             "drift": drift(time, -data["i(vdd)"], data["v(rfout)"], F0, WINDOW),
         })
-    return complex(small["re"][0], small["im"][0]), levels, rows
+    return complex(small["re"][0], small["im"][0]), rows
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    runner = Runner(folder)
+def fit_corner(runner):
+    """Block runs of this corner and the fit; returns the parameters and the chain's figures."""
+    folder = runner.folder
 
     # transistor chain as designed
     small_gain, idle_ma, pc_run = adaptive(runner)
@@ -353,8 +350,22 @@ def main():
         {"corner": os.environ.get("SIGNOFF_CORNER"), "pc_dbm": pc_dbm, "bias_pc_ma": bias_pc_ma,
          "parameters": parameters.__dict__}, indent=1) + "\n")
 
+    chain = {"pc_dbm": pc_dbm, "gain_ss_db": gain_ss_db, "compression_db": transistor_compression,
+             "bias_pc_ma": bias_pc_ma, "drifts": drifts}
+    return parameters, chain
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    runner = Runner(folder)
+    parameters, chain = fit_corner(runner)
+    pc_dbm, transistor_compression = chain["pc_dbm"], chain["compression_db"]
+    bias_pc_ma, drifts = chain["bias_pc_ma"], chain["drifts"]
+
     # model against transistors
-    model_small, levels, model_rows = model_runs(runner, parameters, pc_dbm)
+    levels = np.arange(SWEEP_FROM_DBM, pc_dbm + SWEEP_PAST_PC_DB + 0.01, 1.0)
+    levels = np.sort(np.append(levels, [pc_dbm, pc_dbm - 10]))
+    model_small, model_rows = model_runs(runner, parameters, levels)
     drifts += [row["drift"] for row in model_rows]
     model_ss_db = 20 * math.log10(abs(model_small))
     at_pc = int(np.argmin(np.abs(levels - pc_dbm)))
@@ -371,7 +382,7 @@ def main():
     figure("compression_db", model_compression)
     figure("transistor_compression_db", transistor_compression)
     figure("ampm_deg", ampm)
-    figure("tau_ns", tau * 1e9)
+    figure("tau_ns", parameters.tau_ave * 1e9)
     figure("gain_db", model_ss_db)
     figure("op1db_dbm", output_p1db)
     figure("idd_pc_ma", idd_pc * 1e3)

@@ -1,6 +1,6 @@
-"""Draws the datasheet plots from the run folders of compress and burst.
+"""Draws the datasheet plots from the tt run folders of a whole sign-off.
 
-Usage: python3 benches/plots.py COMPRESS_RUN_DIR BURST_RUN_DIR OUT_DIR
+Usage: python3 benches/plots.py SPEC_DIR OUT_DIR, where SPEC_DIR is build/signoff/tahbias/spec.
 The PNG files it writes are generated; they are committed beside this script.
 """
 import sys
@@ -17,9 +17,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import burst  # noqa: E402
 import compress  # noqa: E402
+import skrf  # noqa: E402
 from tahbias.runs import table  # noqa: E402
 from tahbias.settling import envelope  # noqa: E402
-from tahbias.spectrum import power_dbm  # noqa: E402
+from tahbias.spectrum import available_power_dbm, power_dbm, tone  # noqa: E402
+from tahbias.stability import rollett  # noqa: E402
 
 
 def compression_plot(folder, out, label):
@@ -96,14 +98,72 @@ def burst_plot(folder, out, label):
     finish(figure, out)
 
 
+def ampm_plot(compress_dir, model_dir, out, label):
+    runs = sorted((compress.transient(path) for path in compress_dir.glob("compress_*.txt")
+                   if path.stem != "compress_ac"), key=lambda run: run["pin"])
+    model = []
+    for path in sorted(model_dir.glob("model_*.txt"), key=lambda p: int(p.stem.split("_")[1])):
+        data = table(path, ["v(s)", "v(rfout)", "i(vdd)"])
+        start = data["time"][-1] - compress.WINDOW
+        vin = tone(data["time"], data["v(s)"], compress.F0, start=start)
+        vout = tone(data["time"], data["v(rfout)"], compress.F0, start=start)
+        model.append((available_power_dbm(vin), power_dbm(vout), np.degrees(np.angle(vout / vin))))
+    if not runs or not model:
+        sys.exit(f"no compress or model transients in {compress_dir} and {model_dir}")
+    model.sort()
+    phase_model = np.unwrap(np.radians([m[2] for m in model]))
+    phase_model = np.degrees(phase_model - phase_model[0])
+    phase_chain = np.unwrap(np.radians([run["phase"] for run in runs]))
+    phase_chain = np.degrees(phase_chain - phase_chain[0])
+
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
+    gain_axis.plot([m[0] for m in model], [m[1] - m[0] for m in model], "-", label="model")
+    gain_axis.plot([r["pin"] for r in runs], [r["pout"] - r["pin"] for r in runs], "o", label="transistors")
+    gain_axis.set_ylabel("gain (dB)")
+    gain_axis.set_title(f"AM-AM and AM-PM, {label}")
+    gain_axis.legend(fontsize=8)
+    gain_axis.grid(True)
+    phase_axis.plot([m[0] for m in model], phase_model, "-", label="model, from -20 dBm")
+    phase_axis.plot([r["pin"] for r in runs], phase_chain, "o", label="transistors, from Pc - 10 dB")
+    phase_axis.set_xlabel("input power (dBm)")
+    phase_axis.set_ylabel("phase change (deg)")
+    phase_axis.legend(fontsize=8)
+    phase_axis.grid(True)
+    finish(figure, out)
+
+
+def sparam_plot(folder, out, label):
+    network = skrf.Network(str(folder / "sparam_idle.s2p"))
+    k, delta = rollett(network.s)
+    ghz = network.f / 1e9
+    figure, (s_axis, k_axis) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
+    for (i, j), name in (((1, 0), "S21"), ((0, 0), "S11"), ((1, 1), "S22")):
+        s_axis.plot(ghz, 20 * np.log10(np.abs(network.s[:, i, j])), label=name)
+    s_axis.axvline(5.8, color="grey", linewidth=0.5)
+    s_axis.set_ylabel("dB")
+    s_axis.set_title(f"S-parameters at idle, {label}")
+    s_axis.legend(fontsize=8)
+    s_axis.grid(True)
+    k_axis.semilogy(ghz, k, label="Rollett K")
+    k_axis.plot(ghz, delta, label="|delta|")
+    k_axis.axhline(1.0, color="grey", linewidth=0.5)
+    k_axis.set_xlabel("frequency (GHz)")
+    k_axis.legend(fontsize=8)
+    k_axis.grid(True)
+    finish(figure, out)
+
+
 def main():
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 3:
         sys.exit(__doc__)
-    compress_dir, burst_dir, out_dir = (Path(arg) for arg in sys.argv[1:])
+    spec, out_dir = Path(sys.argv[1]), Path(sys.argv[2])
     out_dir.mkdir(parents=True, exist_ok=True)
-    compression_plot(compress_dir, out_dir / "compress_tt.png", "tt, drawn blocks extracted")
-    collector_plot(compress_dir, out_dir / "collectors_tt.png", "tt, drawn blocks extracted")
-    burst_plot(burst_dir, out_dir / "burst_tt.png", "tt, drawn blocks extracted")
+    label = "tt, drawn blocks extracted"
+    compression_plot(spec / "compress" / "tt", out_dir / "compress_tt.png", label)
+    collector_plot(spec / "compress" / "tt", out_dir / "collectors_tt.png", label)
+    burst_plot(spec / "burst" / "tt", out_dir / "burst_tt.png", label)
+    ampm_plot(spec / "compress" / "tt", spec / "model" / "tt", out_dir / "ampm_tt.png", label)
+    sparam_plot(spec / "sparam" / "tt", out_dir / "sparam_tt.png", label)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,8 @@ The plan was reviewed twice before design work: the first round on the first pla
 on the first cut of the whole chain and the second plan. The schematics and layouts were then
 simulated at five corners and in ten mismatch samples. The tables keep each failing case, how
 serious it is, what was done, and the test or run that covers it. Numbers 1 to 10 are the first
-round, B1 to B13 the second, and S1 onward what the simulations of the design showed. A bench
+round, B1 to B13 the second, S1 onward what the simulations of the design showed, and M1 onward
+what the fit of the behavioural model showed. A bench
 named in the last column runs in ``signoff run signoff/tahbias.toml`` at every corner, on the
 extracted netlists of out_pair, bias_gen and pd_sw, unless the column says otherwise.
 
@@ -47,7 +48,9 @@ First round
      - 200 Ω in each output emitter and an unbypassed part of the law resistor. The gain still
        rises up to 2 dB before it compresses, which the specification allows but the row
        gain_flatness does not (S2).
-     - compress prints gain_peak_db (row gain_flatness, pending) and ampm_deg
+     - compress prints gain_peak_db (row gain_flatness, pending) and ampm_deg; the model bench
+       prints the model's AM-PM (row model_ampm, stretch), and doc/records/compression.md holds
+       the model's AM-PM at every corner against the transistors at tt
    * - 5
      - A tuned output-pair input loses 3 to 4 dB at slow_hot.
      - medium
@@ -70,7 +73,8 @@ First round
      - medium
      - Single-ended sg13_hv shifter with a weak pull-up to VDD, pulled down only while EN is
        high.
-     - pdown prints idd_nologic_ua (row pd_nologic)
+     - pdown prints idd_nologic_ua (row pd_nologic); fault drv_bias_from_vdd, which leaves the
+       driver bias on VDD, fails that row
    * - 9
      - A wide sg13_lv PMOS mirror with VDD across it leaks above the 2 µA stretch row at 125 °C.
      - low
@@ -111,7 +115,8 @@ Second round
      - A series input inductor (S9 below −11 dB at every corner), sixteen output devices at
        about 0.2 mA each at idle instead of 32 at 60 µA, a PTAT idle and a swamped interstage
        of about 670 Ω. 14.3 dB at slow_hot.
-     - rows gain and gain_mismatch
+     - rows gain and gain_mismatch; the model's gain (row model_gain), which fault
+       match_out_shunt_width fails
    * - B3
      - Too little current at Pc for the back-off share, 42% at tt with 16.8 mA.
      - high
@@ -290,6 +295,54 @@ Simulation of the design
      - high
      - Stronger threshold section and less law idle (doc/notes/backoff_share.md).
      - row backoff_current
+
+Model and faults
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - The plan puts τ between 4 and 10 ns. The fitted pole is 2.7 to 3.8 ns over the corners,
+       below 4 ns. At 3 ns the 5.8 GHz ripple at node A is still 41 dB down, so the 40 dB aim of
+       the lower bound holds.
+     - low
+     - None. The upper bound, which the wake needs, is held by a row.
+     - model bench prints tau_ns (row model_tau)
+   * - M2
+     - A reference current forced by an ideal source read 0.3 dB more gain than the chain, since
+       R_ave and C_ave load the reference at RF, and the model compression missed by 0.27 dB.
+     - medium
+     - The model bench holds node A with a source and reads the reference through a zero-volt
+       probe (doc/notes/model.md).
+     - row model_compression
+   * - M3
+     - The fits of the gain law (slow_hot, 0.55 dB), the driver swing (5.3%) and the detector law
+       (6.3%) stopped on the first cut of the bench.
+     - medium
+     - Sweep within the unsaturated range, a Rapp curve for the driver swing, and a weighted
+       quartic for the law (doc/notes/model.md).
+     - row model_compression at every corner; tests/test_fit.py
+   * - M4
+     - The model's fundamental is fitted at the bias of Pc. Far past P1dB the bias keeps rising
+       while the polynomial's terms stay at their Pc values.
+     - low
+     - None. The model is compared with the transistors at Pc (row model_compression) and along
+       the sweep at tt in the records.
+     - doc/records/compression.md
+   * - M5
+     - C_ave ten times too large cannot be planted as a fault without redrawing bias_gen, whose
+       script sizes its capacitor band for the present C_ave.
+     - low
+     - The model fault is the output match's first shunt capacitor ten times too wide
+       (doc/notes/faults.md).
+     - fault match_out_shunt_width fails row model_gain
 
 sg13_hv devices
 ---------------

@@ -1,0 +1,208 @@
+"""Long records on the model at one corner, and at tt the transistor runs that they are held to."""
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model as bench  # noqa: E402
+from tahbias.compression import am_pm_deg, one_db_point  # noqa: E402
+from tahbias.errors import MeasurementError  # noqa: E402
+from tahbias.intermod import output_intercept_dbm, two_tone  # noqa: E402
+from tahbias.runs import figure, table  # noqa: E402
+from tahbias.settling import envelope, settle_time  # noqa: E402
+from tahbias.spectrum import available_power_dbm, power_dbm, source_amplitude, tone  # noqa: E402
+from tahbias.waveform import window_mean  # noqa: E402
+
+F0 = bench.F0
+F1, F2 = 5.795e9, 5.805e9
+SWEEP_FROM_DBM = -30.0
+SWEEP_STEP_DB = 0.5
+SWEEP_PAST_P1DB_DB = 3.0
+TRANSISTOR_STEP_DB = 2.0
+TWO_TONE_SETTLE_NS = 30
+TWO_TONE_WINDOW_NS = 200
+
+# bursts: offset from Pc in dB, then on and off times in ns
+BURSTS = [(-10, 60, 40), (0, 60, 40), (-20, 60, 40), (3, 60, 40)]
+
+MODEL_DUT = "n1 rfin rfout en vdd 0 pa\n"
+CHAIN_DUT = """vlogic vlogic 0 {vdd_logic}
+xdut rfin rfout en vdd vlogic 0 vbadj tahbias
+"""
+POWER_DOWN_NODESET = """.nodeset v(xdut.vddb)=0 v(xdut.pd)={vdd} v(xdut.xpd_sw.shift)={vdd} v(xdut.dcol)={vdd}
++ v(xdut.col)={vdd} v(xdut.nodea)=0 v(xdut.ref)=0
+"""
+AWAKE_NODESET = """.nodeset v(xdut.vddb)={vdd} v(xdut.pd)=0 v(xdut.dcol)=1.2 v(xdut.col)={vdd}
++ v(xdut.base)=0.8 v(xdut.ref)=0.8 v(xdut.nodea)=0.9 v(vbadj)=0.5 v(xdut.xout_pair.mid)=1.05
+"""
+
+
+def deck(dut, parameters, sources, analysis, chain, nodeset=""):
+    model = "" if chain else parameters.model_card() + "\n"
+    include = f".include {ROOT}/design/tahbias.spice\n" if chain else ""
+    params = "" if chain else f".param vdd={os.environ.get('SIGNOFF_VDD', '2.0')}\n"
+    return f"""{include}{params}vdd vdd 0 {{vdd}}
+{sources}rload rfout 0 50
+{dut}{model}{nodeset}{bench.CONTROL}{analysis}.endc
+"""
+
+
+def sweep(runner, parameters, levels, chain):
+    name = "sweep_chain" if chain else "sweep_model"
+    stop = 45 if chain else bench.MODEL_NS
+    steps = "".join(f"""alterparam vs = {source_amplitude(level):.9g}
+reset
+save v(s) v(rfout) i(vdd)
+tran 4p {stop}n 0 4p
+wrdata {name}_{i}.txt v(s) v(rfout) i(vdd)
+""" for i, level in enumerate(levels))
+    sources = f""".param vs=0.001
+ven ensrc 0 1.2
+ren ensrc en 1k
+vsrc s 0 dc 0 sin(0 {{vs}} {F0:g})
+rsrc s rfin 50
+"""
+    runner.run(name, deck(MODEL_DUT if not chain else CHAIN_DUT, parameters, sources, steps, chain,
+                          AWAKE_NODESET if chain else ""), kit=chain)
+    rows = []
+    for i, level in enumerate(levels):
+        data = table(runner.folder / f"{name}_{i}.txt", ["v(s)", "v(rfout)", "i(vdd)"])
+        time = data["time"]
+        start = time[-1] - bench.WINDOW
+        vin = tone(time, data["v(s)"], F0, start=start)
+        vout = tone(time, data["v(rfout)"], F0, start=start)
+        rows.append({"pin": available_power_dbm(vin), "pout": power_dbm(vout),
+                     "phase_deg": math.degrees(np.angle(vout / vin)),
+                     "idd_ma": 1e3 * window_mean(time, -data["i(vdd)"], start, time[-1])})
+    return rows
+
+
+def burst(runner, parameters, pc_dbm, chain):
+    name = "burst_chain" if chain else "burst_model"
+    enable, amplitude, edges, t = ["0 0"], ["0 0"], [], 10.0
+    for offset, on, off in BURSTS:
+        level = source_amplitude(pc_dbm + offset)
+        enable += [f"{t}n 0", f"{t + 0.1}n 1.2", f"{t + on}n 1.2", f"{t + on + 0.1}n 0"]
+        amplitude += [f"{t - 5}n 0", f"{t - 4.9}n {level:.6g}", f"{t + on}n {level:.6g}", f"{t + on + 0.1}n 0"]
+        edges.append((t, t + on))
+        t += on + off
+    sources = f"""ven ensrc 0 dc 1.2 pwl({" ".join(enable)})
+ren ensrc en 1k
+vam am 0 pwl({" ".join(amplitude)})
+bsrc s 0 v = v(am) * sin({2 * math.pi * F0:.9g} * time)
+rsrc s rfin 50
+"""
+    analysis = f"""save v(s) v(rfout) i(vdd)
+tran 4p {t}n 0 4p
+wrdata {name}.txt v(s) v(rfout) i(vdd)
+"""
+    runner.run(name, deck(CHAIN_DUT if chain else MODEL_DUT, parameters, sources, analysis, chain,
+                          POWER_DOWN_NODESET if chain else ""), kit=chain)
+    data = table(runner.folder / f"{name}.txt", ["v(s)", "v(rfout)", "i(vdd)"])
+
+    # a source breakpoint can be written twice at the same time
+    keep = np.concatenate([[True], np.diff(data["time"]) > 0])
+    data = {key: values[keep] for key, values in data.items()}
+    rows = []
+    for (offset, _, _), (rise, fall) in zip(BURSTS, edges):
+        inside = (data["time"] >= (rise - 2) * 1e-9) & (data["time"] <= fall * 1e-9)
+        time, output = data["time"][inside], data["v(rfout)"][inside]
+        centres, amplitudes = envelope(time, output, F0)
+        end = fall * 1e-9
+        rows.append({
+            "offset_db": offset,
+            "pout": power_dbm(tone(time, output, F0, start=end - bench.WINDOW, periods=29)),
+            "idd_ma": 1e3 * window_mean(data["time"], -data["i(vdd)"], end - bench.WINDOW, end),
+            "settle_ns": 1e9 * settle_time(centres, amplitudes, rise * 1e-9, final_window=bench.WINDOW),
+        })
+    gaps = [1e3 * window_mean(data["time"], -data["i(vdd)"], fall * 1e-9 + 20e-9, fall * 1e-9 + 35e-9)
+            for _, fall in edges]
+    return rows, gaps
+
+
+def intermod(runner, parameters, pc_dbm, chain):
+    name = "twotone_chain" if chain else "twotone_model"
+    stop = TWO_TONE_SETTLE_NS + TWO_TONE_WINDOW_NS
+    steps = ""
+    for i, offset in enumerate((-10, 0)):
+        each = source_amplitude(pc_dbm + offset - 3.0)
+        steps += f"""alterparam vt = {each:.9g}
+reset
+save v(s) v(rfout) i(vdd)
+tran 4p {stop}n 0 4p
+wrdata {name}_{i}.txt v(s) v(rfout)
+"""
+    sources = f""".param vt=0.001
+ven ensrc 0 1.2
+ren ensrc en 1k
+vsrc1 s1 0 dc 0 sin(0 {{vt}} {F1:g})
+vsrc2 s s1 dc 0 sin(0 {{vt}} {F2:g})
+rsrc s rfin 50
+"""
+    runner.run(name, deck(CHAIN_DUT if chain else MODEL_DUT, parameters, sources, steps, chain,
+                          AWAKE_NODESET if chain else ""), kit=chain)
+    rows = []
+    for i, offset in enumerate((-10, 0)):
+        data = table(runner.folder / f"{name}_{i}.txt", ["v(s)", "v(rfout)"])
+        result = two_tone(data["time"], data["v(rfout)"], F1, F2)
+        tone_dbm = power_dbm(result["tone1"])
+        rows.append({"offset_db": offset, "tone_dbm": tone_dbm, "im3_dbc": result["im3_dbc"],
+                     "oip3_dbm": output_intercept_dbm(tone_dbm, result["im3_dbc"])})
+    return rows
+
+
+def compression_summary(rows):
+    pin = np.array([row["pin"] for row in rows])
+    pout = np.array([row["pout"] for row in rows])
+    gain = float(pout[0] - pin[0])
+    input_p1db, output_p1db = one_db_point(pin, pout, gain)
+    phases = [math.radians(row["phase_deg"]) for row in rows if row["pin"] <= input_p1db]
+    return {"gain_db": gain, "input_p1db_dbm": input_p1db, "output_p1db_dbm": output_p1db,
+            "ampm_deg": am_pm_deg(phases)}
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    runner = bench.Runner(folder)
+    parameters, chain = bench.fit_corner(runner)
+    pc_dbm = chain["pc_dbm"]
+    record = {"corner": corner, "pc_dbm": pc_dbm, "parameters": parameters.__dict__}
+
+    # model: find P1dB, then the full sweep
+    coarse = np.arange(SWEEP_FROM_DBM, pc_dbm + bench.SWEEP_PAST_PC_DB + 0.01, 1.0)
+    first = sweep(runner, parameters, coarse, chain=False)
+    input_p1db = compression_summary(first)["input_p1db_dbm"]
+    levels = np.arange(SWEEP_FROM_DBM, input_p1db + SWEEP_PAST_P1DB_DB + 1e-6, SWEEP_STEP_DB)
+    record["sweep"] = sweep(runner, parameters, levels, chain=False)
+    record["summary"] = compression_summary(record["sweep"])
+    record["burst"], record["burst_gap_ma"] = burst(runner, parameters, pc_dbm, chain=False)
+    record["intermod"] = intermod(runner, parameters, pc_dbm, chain=False)
+
+    # transistors at tt, on the same stimuli
+    if corner == "tt":
+        coarse = np.arange(SWEEP_FROM_DBM, input_p1db + SWEEP_PAST_P1DB_DB + 1e-6, TRANSISTOR_STEP_DB)
+        record["chain_sweep"] = sweep(runner, parameters, coarse, chain=True)
+        record["chain_summary"] = compression_summary(record["chain_sweep"])
+        record["chain_burst"], record["chain_burst_gap_ma"] = burst(runner, parameters, pc_dbm, chain=True)
+        record["chain_intermod"] = intermod(runner, parameters, pc_dbm, chain=True)
+
+    (folder / "records.json").write_text(json.dumps(record, indent=1) + "\n")
+    figure("op1db_dbm", record["summary"]["output_p1db_dbm"])
+    figure("ampm_deg", record["summary"]["ampm_deg"])
+    figure("im3_pc_dbc", record["intermod"][1]["im3_dbc"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, KeyError, OSError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -56,74 +56,26 @@ keeps the review of the plan and of the design, with the test or run that covers
 
 ## Results
 
-The figures below come from `signoff run signoff/tahbias.toml` in `.ci/run` on a clean clone, with out_pair, bias_gen and pd_sw
-simulated from their extracted layouts and drv, match_int and match_out from their schematics,
-under the options method=gear and reltol=1e-4. The typical corner is tt, 2.0 V, 27 °C. The other
-corners are slow_cold (ss, 1.9 V, −40 °C), slow_hot (ss, 1.9 V, 125 °C), fast_cold (ff, 2.1 V,
-−40 °C) and fast_hot (ff, 2.1 V, 125 °C), with the kit's worst-speed or best-speed passives and
-HBTs. The mismatch column is ten samples at tt. Power-down figures are taken at 125 °C at each
-corner. Figures in bold miss their limit and are listed in signoff/pending.
+doc/datasheet.md is the reference for every figure: each row of the specification and each own
+row at the five corners and in ten mismatch samples, schematic and extracted side by side, the
+main curves, the model's parameters and how to use the enable. The headline figures below come
+from the same run, `signoff run signoff/tahbias.toml` in `.ci/run` on a clean clone, with out_pair,
+bias_gen and pd_sw simulated from their extracted layouts. "Worst" is the worst of the five
+corners.
 
-| Figure | Bench | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | mismatch |
-|---|---|---|---|---|---|---|---|---|
-| Output 1 dB compression point (dBm) | compress | ≥ 4, tt | 7.48 | 5.16 | 5.17 | 8.93 | 9.55 | |
-| Small-signal gain at 5.8 GHz (dB) | sparam | ≥ 12 | 16.79 | 15.67 | 13.53 | 19.34 | 17.77 | 16.21 to 17.19 |
-| Input return loss at 5.8 GHz (dB) | sparam | | 12.5 | 11.4 | 10.3 | 15.0 | 13.8 | |
-| Gain compression at Pc (dB) | compress | ≤ 1 | −2.04 | −0.74 | −0.66 | −2.18 | −2.31 | −2.09 to −1.84 |
-| Largest HBT Vce at Pc (V) | compress | ≤ 1.5 | 1.35 | 1.27 | 1.20 | 1.42 | 1.36 | |
-| Back-off current share (%) | compress | ≤ 45 | 33.3 | 34.0 | 38.9 | 37.6 | 39.4 | 32.7 to 34.3 |
-| Supply current at Pc (mA) | compress | ≤ 40, tt | 25.3 | 20.7 | 21.6 | 23.7 | 28.0 | |
-| Supply current at Pc − 10 dB (mA) | compress | | 8.42 | 7.03 | 8.41 | 8.91 | 11.0 | |
-| Least Rollett K, 0.5 to 20 GHz | sparam | > 1 | 4.30 | 4.69 | 5.22 | 3.74 | 3.99 | |
-| Largest \|Δ\|, 0.5 to 20 GHz | sparam | < 1 | 0.60 | 0.58 | 0.56 | 0.66 | 0.64 | |
-| Wake, −10 dBm input (ns) | burst | ≤ 150 | 30.0 | 38.4 | 40.6 | 22.8 | 23.8 | |
-| Wake, −30 dBm input, node A from 0 V and after a gap (ns) | burst_low | ≤ 150, own row | 52.1 | 68.2 | 58.2 | 46.9 | 39.7 | |
-| Output at Pc after power-down (dBm) | burst | ≥ 3 | 6.02 | 4.74 | 4.65 | 6.17 | 6.30 | |
-| Power-down current at 125 °C (µA) | pdown | ≤ 2, stretch | 0.053 | 0.022 | 0.022 | 0.154 | 0.154 | |
-| Supply current without VDD_LOGIC, 125 °C (µA) | pdown | ≤ 2, own row | 0.053 | 0.022 | 0.022 | 0.154 | 0.154 | |
-| Gain rise above small-signal (dB) | compress | ≤ 0.5, own row | **2.04** | **0.74** | **0.66** | **2.18** | **2.31** | |
-| Largest HBT Vce, Pc − 10 dB to Pc + 6 dB (V) | compress | ≤ 1.5, own row | 1.35 | 1.30 | 1.26 | **1.58** | **1.51** | |
-| Transistor AM-PM to P1dB (°) | compress | | 12.8 | 8.6 | 7.7 | 12.2 | 16.9 | |
-| Second harmonic at Pc (dBc) | compress | | −26.0 | −20.0 | −21.7 | −24.3 | −27.7 | |
-| Node A below VDD at Pc (V) | compress | ≥ 0.3, own row | 0.76 | 0.65 | 0.69 | 0.91 | 0.96 | |
-| Least detector Vce (V) | compress | ≥ 0.5, own row | 0.75 | 0.62 | 0.60 | 0.93 | 0.93 | |
-| Largest sg13_lv voltage, burst (V) | burst | ≤ 1.65, own row | 1.39 | 1.33 | 1.22 | 1.48 | 1.42 | |
-| Largest sg13_lv voltage, to Pc + 8 dB (V) | compress | ≤ 1.65, own row | 1.47 | 1.39 | 1.32 | 1.52 | 1.49 | |
-| Largest reverse Veb of any HBT (V) | burst | ≤ 1.0, own row | 0.21 | 0.17 | 0.17 | 0.23 | 0.29 | |
-| Pc bias of the stability point against the Pc transient (%) | sparam | ≤ 2, own row | 0.003 | 0.002 | 0.004 | 0.003 | 0.003 | |
-| Drift of supply current, last two 5 ns windows of compress (%) | compress | ≤ 1, own row | 0.22 | 0.51 | 0.37 | 0.17 | 0.09 | |
-
-Every transient bench prints the drift of its mean supply current and of its output between its
-last two 5 ns windows, and own rows hold them under 1% and 0.05 dB. The model rows are not
-measured, because the Verilog-A model is not built yet.
+RESULTS_TABLE
 
 The drawn blocks have their own configurations, each with the kit's DRC, an LVS match and one row
-on the extracted block loaded by its neighbours, run by `signoff run signoff/NAME.toml` in the same `.ci/run`:
-
-| Block | Size (µm) | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|---|---|---|
-| out_pair | 133 × 24 | mirror ratio at 250 µA of reference | 13.6 to 18.4 | 15.68 | 15.58 | 14.29 | 16.33 | 15.98 |
-| bias_gen | 145 × 110 | reference current rise, 0.6 V sense tone | ≥ 3 | 5.62 | 6.56 | 4.55 | 5.96 | 4.38 |
-| pd_sw | 55 × 47 | EN edge to vddb at 98% (ns) | ≤ 8 | 1.06 | 1.33 | 1.71 | 0.73 | 1.00 |
-
-signoff/out_pair.toml also plants one layout fault, a collector-to-base strap of the mirror
+on the extracted block loaded by its neighbours, run by `signoff run signoff/NAME.toml` in the same
+`.ci/run`. signoff/out_pair.toml plants one layout fault, a collector-to-base strap of the mirror
 reference drawn short (tests/faults/out_pair_reference_strap.patch), which its LVS catches.
+signoff/tahbias.toml plants two circuit faults (doc/notes/faults.md): the driver's bias resistor on
+VDD instead of vddb, which the power-down row pd_nologic catches, and the output match's first
+shunt capacitor ten times too wide, which the model's gain row model_gain catches.
 
-![Gain and supply current against output power at tt](doc/img/compress_tt.png)
-
-![Burst at tt: wake at −10 dBm, power-down gap, second burst at Pc](doc/img/burst_tt.png)
-
-![Collector, mid-node and base voltages at Pc at tt](doc/img/collectors_tt.png)
-
-![out_pair layout](doc/img/out_pair_layout.png)
-
-![bias_gen layout](doc/img/bias_gen_layout.png)
-
-![pd_sw layout](doc/img/pd_sw_layout.png)
-
-The plots of curves are drawn by `python3 benches/plots.py` from the tt run folders of compress and
-burst (`make plots` after `make signoff`), the layout pictures by `layout/snapshot.py` from the GDS
-of `make layout`.
+The model bench fits the Verilog-A model at each corner from block runs of that corner and compares
+it with the transistors at Pc (row model_compression). The long records on the model are in
+doc/records/, made by `make records` outside CI.
 
 ## Running it
 
@@ -131,26 +83,29 @@ signoff, the project's sign-off command, must be installed; the project needs it
 carry it. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failing item is on the list of open items in signoff/pending, which CI prints.
 
-The benches need ngspice and the IHP SG13G2 kit under `$PDK_ROOT`, the layouts Magic, Netgen and
-KLayout with its Python module, and the measurement code numpy, scipy and scikit-rf
-(`python3 -m pip install numpy scipy scikit-rf pytest matplotlib`). Then:
+The benches need ngspice and the IHP SG13G2 kit under `$PDK_ROOT`, the model OpenVAF, the layouts
+Magic, Netgen and KLayout with its Python module, and the measurement code numpy, scipy and
+scikit-rf (`python3 -m pip install numpy scipy scikit-rf pytest matplotlib`). Then:
 
 ```
-make                 # the measurement code's tests, then the layouts and their extraction
+make                 # the measurement code's tests, the model, then the layouts and their extraction
 make compress        # the whole chain at typical: gain, compression point, back-off current
 ```
 
-`make sparam`, `make burst`, `make burst_low` and `make pdown` run the other benches at one corner
+`make test` is the test command: the tests of the measurement code, the fit and the finders.
+`make sparam`, `make burst`, `make burst_low`, `make pdown` and `make model-bench` run the other benches at one corner
 (`CORNER=slow_cold`, for example). They run on the extracted blocks, so `make layout` comes first.
 A bench target prints its figures and ends with the exit status of `signoff sim`, which is 1 when
 a row of that bench is missed at that corner, whether or not signoff/pending lists it, and 0 when
 every row is met. At tt `make compress` therefore ends with an error while the own row
 gain_flatness stays open. `make crossings` runs the block benches, sparam and compress at the
 crossings of the ranges that the five corners do not hold (doc/notes/crossings.md). `make signoff`
-runs the whole sign-off of the chain at every corner with the mismatch samples, and `.ci/run`
-installs the tools and packages, runs the tests, builds the layouts, runs the four configurations
-and prints the open items. On 8 cores `.ci/run` on a clean clone with an empty HOME took 20 minutes, of which the tests,
-layouts and sign-off took 1196 s.
+runs the whole sign-off of the chain at every corner with the mismatch samples, `make schematic`
+the same benches on the schematics, and `make datasheet` then redraws the datasheet's plots and
+tables from both. `make records` runs the long records on the model at every corner, with the
+transistor runs that they are compared with at tt, and writes doc/records/. `.ci/run` installs the
+tools and packages, runs the tests, builds the model and the layouts, runs the four configurations
+and prints the open items. CI_TIME
 
 The IP has no logic, so it has no OpenROAD flow and no logic fault.
 
@@ -160,8 +115,9 @@ The IP has no logic, so it has no OpenROAD flow and no logic fault.
 |---|---|
 | design/ | one SPICE subcircuit a block, and tahbias.spice with the instances only |
 | layout/ | one Magic script a drawn block, the resistor-layer fix, the finger merge and the picture script |
-| benches/ | ngspice decks and the Python scripts that print their figures |
-| tahbias/ | measurement code: tones, compression, stability, settling, device stress |
-| tests/ | tests of the measurement code, their cases, and the planted faults |
+| model/ | the Verilog-A model of the chain |
+| benches/ | ngspice decks, the model bench and the records, and the Python scripts that print their figures |
+| tahbias/ | measurement code: tones, compression, stability, settling, device stress, two-tone IM3, the model fit |
+| tests/ | tests of the measurement code; tests/cases holds their hand-written inputs and tests/faults the planted faults; nothing in the tests comes from elsewhere, so tests/fixtures is not needed |
 | signoff/ | the sign-off configurations, the locked rows and corners, and the open items |
-| doc/ | design review table, design notes and pictures |
+| doc/ | datasheet, design review table, design notes, records on the model and pictures |

@@ -1,0 +1,29 @@
+# Planted circuit faults
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project, and each
+must turn a passing row into a failing one.
+
+| Fault | Slip | Row that catches it | Why that row |
+|---|---|---|---|
+| drv_bias_from_vdd | the driver's bias resistor on VDD instead of vddb | pd_nologic (pdown) | the driver keeps its bias in power-down, about 3 mA |
+| match_out_shunt_width | the first shunt capacitor of the output match ten times too wide | model_gain (model) | the fitted gain follows the chain's, about 7 dB at fast_cold |
+| reference_strap (out_pair) | the collector-to-base strap of the mirror reference drawn short | LVS of signoff/out_pair.toml | the reference is no longer a diode |
+
+## Failure
+
+The first choice for the fault seen through the model was C_ave ten times too large, which slows
+the fitted averaging pole. bias_gen is drawn, so the slip has to be in its layout script as well as
+in its schematic, or the extracted netlist that every chain row runs on does not change. The
+script places the other capacitor columns and the npn rows against a band sized for the present
+C_ave, and a band of ten times the area shorted node A to VSS (LVS: nodea and VSS shorted, then
+missing capacitor plates), so the fault could not be built without redrawing the block.
+
+## Fix
+
+The model fault is a slip in a block that is simulated from its schematic, the output match. The
+row model_tau (fitted time constant under 10 ns, the wake budget of node A) stays in, and a slower
+pole would fail it, but no planted fault exercises it.
+
+A trial with the DC block into the output-pair base written ten times too narrow cost
+only 3.4 dB of gain at fast_cold (19.3 to 15.9 dB), which the gain rows do not catch, so that slip
+was not used.

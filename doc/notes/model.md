@@ -1,0 +1,51 @@
+# Model fit
+
+The model bench (benches/model.py) fits model/tahbias_pa.va at each corner from runs of that
+corner and compares the model with the transistor chain at Pc. The first cuts of the bench failed
+in five ways. Figures are from `signoff sim signoff/tahbias.toml model --corner CORNER --samples 0`
+on the extracted blocks, or from the same run folders refitted by hand where stated.
+
+## Reference forced by a current source
+
+Failure. With the output-pair reference fed by an ideal current source and bias_gen's output
+parted from it, the chain read 17.09 dB at 0.2 mA against 16.79 dB for the chain as designed at
+the same idle (tt). At 5.8 GHz the reference normally sees R_ave and C_ave to ground, about 50 Ω,
+which loads the output-pair base through its 500 Ω ballast. The model's compression at Pc missed
+the transistors by 0.27 dB, most of it this offset.
+
+Fix. The bench holds node A with a voltage source and reads the reference current through a
+zero-volt probe. The reference then sees the same RF load as in use. The small-signal gain of the
+model came to 16.79 dB and the compression error to 0.17 dB at tt.
+
+## Gain law past saturation
+
+Failure. At slow_hot the bias sweep went to 1.5 V on node A, 2.3 mA of reference, where the output
+pair saturates from 1.9 V and the gain falls from 17.0 to 15.3 dB. A cubic in ln(I) then missed a
+point by 0.55 dB and the fit stopped.
+
+Fix. The sweep ends at 1.4 V on node A (2.0 mA at slow_hot, 2.5 mA at tt), above the bias of
+Pc + 6 dB at every corner.
+
+## Driver collector swing
+
+Failure. s_sat·tanh(s1·A/s_sat) missed the driver collector amplitude by 5.3% at slow_hot, where it
+clips hard at 0.46 V.
+
+Fix. A Rapp curve, s1·A/(1 + (s1·A/s_sat)^(2p))^(1/(2p)), with the smoothness p fitted too.
+
+## Detector law
+
+Failure. A quartic fitted by absolute error turned below the idle current at small sense swing
+and missed by 6.3%, because the law is flat up to 0.15 V and then steep.
+
+Fix. The fit weighs each point by its inverse current (4.7% worst at tt). The bias_gen block run
+holds its sense input at 1.2 V DC, so its idle (0.199 mA at tt) is not exactly the chain's; the
+bench takes the rise of the law from the block run and the idle from the chain's operating point.
+
+## Settling of the block runs
+
+Failure. In the first detector run each sense level lasted 12 ns, and the reference current still
+rose 6% within the last level. After the fast step (3 to 4 ns) a slower tail remains.
+
+Fix. 20 ns a level and 45 ns for the step run. The bench prints the largest drift over the last two
+5 ns windows of every transient it reads (rows model_settled_current and model_settled_output).
