@@ -331,16 +331,16 @@ def fit_corner(runner):
     drifts += [row["drift"] for row in rows]
 
     # fit
-    gain_coefficients, (theta1, theta2) = fit.gain_law(sweep["bias_ma"], sweep["re"] + 1j * sweep["im"])
+    gain_coefficients, (theta1, theta2), gain_miss = fit.gain_law(sweep["bias_ma"], sweep["re"] + 1j * sweep["im"])
     g_pc = 10 ** (fit.gain_db(gain_coefficients, bias_pc_ma) / 20)
     u_pc = math.log(bias_pc_ma)
     theta_pc = theta1 * u_pc + theta2 * u_pc**2
     amplitude = np.array([row["amplitude"] for row in rows])
     a2, a3, a4, a5, p2, p4 = fit.polynomial(amplitude, [row["fundamental"] for row in rows],
                                             [row["second"] for row in rows], g_pc, theta_pc)
-    s1, s_sat, s_smooth = fit.sense_law(amplitude, [row["sense"] for row in rows])
+    (s1, s_sat, s_smooth), sense_miss = fit.sense_law(amplitude, [row["sense"] for row in rows])
     # the block run gives the rise of the law, the chain's own operating point its idle
-    law, sense_max = fit.detector_law(sense_levels, law_bias - law_bias[0] + idle_ma)
+    law, sense_max, law_miss = fit.detector_law(sense_levels, law_bias - law_bias[0] + idle_ma)
     d0, d1, d2 = fit.supply_law(sweep["bias_ma"], sweep["idd"], amplitude,
                                 [row["idd"] for row in rows], bias_pc_ma)
     parameters = fit.ModelParameters(
@@ -351,7 +351,9 @@ def fit_corner(runner):
          "parameters": parameters.__dict__}, indent=1) + "\n")
 
     chain = {"pc_dbm": pc_dbm, "gain_ss_db": gain_ss_db, "compression_db": transistor_compression,
-             "bias_pc_ma": bias_pc_ma, "drifts": drifts}
+             "bias_pc_ma": bias_pc_ma, "drifts": drifts,
+             "misses": {"gain_law_miss_db": gain_miss, "sense_law_miss_pct": 100 * sense_miss,
+                        "detector_law_miss_pct": 100 * law_miss}}
     return parameters, chain
 
 
@@ -372,24 +374,32 @@ def main():
     model_compression = model_ss_db - (model_rows[at_pc]["pout"] - model_rows[at_pc]["pin"])
     pin = np.array([row["pin"] for row in model_rows])
     pout = np.array([row["pout"] for row in model_rows])
-    input_p1db, output_p1db = one_db_point(pin, pout, model_ss_db)
-    upto = pin <= input_p1db
-    ampm = am_pm_deg([row["phase"] for row, keep in zip(model_rows, upto) if keep])
     idd_pc = model_rows[at_pc]["idd"]
     backoff = int(np.argmin(np.abs(levels - (pc_dbm - 10))))
 
     figure("compression_error_db", abs(model_compression - transistor_compression))
     figure("compression_db", model_compression)
     figure("transistor_compression_db", transistor_compression)
-    figure("ampm_deg", ampm)
     figure("tau_ns", parameters.tau_ave * 1e9)
     figure("gain_db", model_ss_db)
-    figure("op1db_dbm", output_p1db)
     figure("idd_pc_ma", idd_pc * 1e3)
     figure("backoff_current_pct", 100 * model_rows[backoff]["idd"] / idd_pc)
     figure("bias_pc_ma", bias_pc_ma)
     figure("drift_idd_pct", max(abs(d[0]) for d in drifts))
     figure("drift_pout_db", max(abs(d[1]) for d in drifts))
+    for name, value in chain["misses"].items():
+        figure(name, value)
+
+    # a model that never compresses by 1 dB in the sweep has no AM-PM to P1dB; the rows on the
+    # other figures still stand, and model_ampm reads as not measured
+    try:
+        input_p1db, output_p1db = one_db_point(pin, pout, model_ss_db)
+    except MeasurementError as error:
+        print(f"model: no AM-PM figure: {error}", file=sys.stderr)
+        return
+    upto = pin <= input_p1db
+    figure("ampm_deg", am_pm_deg([row["phase"] for row, keep in zip(model_rows, upto) if keep]))
+    figure("op1db_dbm", output_p1db)
 
 
 if __name__ == "__main__":

@@ -9,10 +9,6 @@ from tahbias.checks import finite_array, increasing, positive, series
 from tahbias.errors import MeasurementError
 from tahbias.spectrum import POINTS_PER_HARMONIC, native_points, resample, whole_periods
 
-GAIN_FIT_TOLERANCE_DB = 0.5
-LAW_FIT_TOLERANCE = 0.08
-SENSE_FIT_TOLERANCE = 0.05
-
 
 @dataclass
 class ModelParameters:
@@ -77,8 +73,8 @@ def records(text, tag, fields):
 def gain_law(bias_ma, gain):
     """Gain in dB as a cubic in u = ln(bias / 1 mA), and its phase as a quadratic in u.
 
-    Returns (g0, g1, g2, g3), (theta1, theta2); the constant of the phase is dropped, because
-    the model keeps no absolute delay.
+    Returns (g0, g1, g2, g3), (theta1, theta2) and the largest miss in dB; the constant of the
+    phase is dropped, because the model keeps no absolute delay.
     """
     bias_ma = finite_array("bias", bias_ma, 5)
     gain = np.asarray(gain, dtype=complex)
@@ -91,11 +87,9 @@ def gain_law(bias_ma, gain):
     u = np.log(bias_ma)
     decibels = 20.0 * np.log10(np.abs(gain))
     g3, g2, g1, g0 = np.polyfit(u, decibels, 3)
-    miss = np.max(np.abs(np.polyval([g3, g2, g1, g0], u) - decibels))
-    if miss > GAIN_FIT_TOLERANCE_DB:
-        raise MeasurementError(f"gain law misses a bias point by {miss:.3f} dB")
+    miss = float(np.max(np.abs(np.polyval([g3, g2, g1, g0], u) - decibels)))
     theta2, theta1, _ = np.polyfit(u, np.unwrap(np.angle(gain)), 2)
-    return (float(g0), float(g1), float(g2), float(g3)), (float(theta1), float(theta2))
+    return (float(g0), float(g1), float(g2), float(g3)), (float(theta1), float(theta2)), miss
 
 
 def gain_db(coefficients, bias_ma):
@@ -113,7 +107,7 @@ def rapp(amplitude, gain, limit, smoothness):
 
 def sense_law(amplitude, sense):
     """Driver collector amplitude against input amplitude as a Rapp curve; returns
-    (s1, s_sat, s_smooth)."""
+    (s1, s_sat, s_smooth) and the largest relative miss."""
     amplitude = finite_array("input amplitude", amplitude, 4)
     sense = finite_array("sense amplitude", sense, 4)
     if amplitude.size != sense.size:
@@ -126,14 +120,14 @@ def sense_law(amplitude, sense):
 
     start = [sense[0] / amplitude[0], sense.max(), 1.0]
     result = least_squares(residual, start, bounds=([1e-3, 1e-3, 0.3], [1e3, 1e2, 10.0]))
-    miss = np.max(np.abs(residual(result.x)))
-    if not result.success or miss > SENSE_FIT_TOLERANCE:
-        raise MeasurementError(f"sense law misses a point by {100 * miss:.1f}%")
-    return tuple(float(value) for value in result.x)
+    if not result.success:
+        raise MeasurementError(f"sense law fit failed: {result.message}")
+    return tuple(float(value) for value in result.x), float(np.max(np.abs(residual(result.x))))
 
 
 def detector_law(sense, bias_ma):
-    """Reference current in mA as a quartic in the sense amplitude; returns (l0..l4, sense_max)."""
+    """Reference current in mA as a quartic in the sense amplitude; returns (l0..l4), sense_max
+    and the largest relative miss."""
     sense = finite_array("sense amplitude", sense, 6)
     bias_ma = finite_array("bias", bias_ma, 6)
     if sense.size != bias_ma.size:
@@ -146,10 +140,8 @@ def detector_law(sense, bias_ma):
 
     # relative weights, so that the flat idle part counts as much as the steep full-power part
     l4, l3, l2, l1, l0 = np.polyfit(sense, bias_ma, 4, w=1.0 / bias_ma)
-    miss = np.max(np.abs(np.polyval([l4, l3, l2, l1, l0], sense) - bias_ma) / bias_ma)
-    if miss > LAW_FIT_TOLERANCE:
-        raise MeasurementError(f"detector law misses a point by {100 * miss:.1f}%")
-    return (float(l0), float(l1), float(l2), float(l3), float(l4)), float(sense[-1])
+    miss = float(np.max(np.abs(np.polyval([l4, l3, l2, l1, l0], sense) - bias_ma) / bias_ma))
+    return (float(l0), float(l1), float(l2), float(l3), float(l4)), float(sense[-1]), miss
 
 
 def period_mean(time, signal, frequency):

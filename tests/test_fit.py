@@ -41,7 +41,8 @@ def test_missing_run_fails():
 
 
 def test_gain_law_recovered():
-    coefficients, theta = fit.gain_law(BIAS, synthetic_gain(BIAS))
+    coefficients, theta, miss = fit.gain_law(BIAS, synthetic_gain(BIAS))
+    assert miss < 1e-6
     assert coefficients == pytest.approx(GAIN, abs=1e-6)
     assert theta == pytest.approx(THETA, abs=1e-6)
     assert fit.gain_db(coefficients, 1.0) == pytest.approx(GAIN[0])
@@ -50,8 +51,7 @@ def test_gain_law_recovered():
 def test_gain_law_rejects_bad_points():
     gain = synthetic_gain(BIAS)
     gain[4] *= 2.0
-    with pytest.raises(MeasurementError, match="misses"):
-        fit.gain_law(BIAS, gain)
+    assert fit.gain_law(BIAS, gain)[2] > 3.0
     gain = synthetic_gain(BIAS)
     gain[3] = np.nan
     with pytest.raises(MeasurementError, match="finite"):
@@ -63,7 +63,9 @@ def test_gain_law_rejects_bad_points():
 def test_sense_law_recovered():
     amplitude = np.array([0.007, 0.023, 0.041, 0.058, 0.072, 0.091, 0.115, 0.144])
     sense = fit.rapp(amplitude, 5.0, 0.52, 2.0)
-    assert fit.sense_law(amplitude, sense) == pytest.approx((5.0, 0.52, 2.0), rel=1e-3)
+    parameters, miss = fit.sense_law(amplitude, sense)
+    assert parameters == pytest.approx((5.0, 0.52, 2.0), rel=1e-3)
+    assert miss < 1e-3
     assert fit.rapp(1e-4, 5.0, 0.52, 2.0) == pytest.approx(5e-4)
     assert fit.rapp(10.0, 5.0, 0.52, 2.0) == pytest.approx(0.52)
 
@@ -73,7 +75,8 @@ def test_detector_law_recovered_in_any_order():
     law = (0.2, -0.1, 1.5, 4.0, 2.0)
     bias = np.polyval(law[::-1], sense)
     order = np.array([3, 0, 7, 1, 5, 2, 6, 4])
-    coefficients, sense_max = fit.detector_law(sense[order], bias[order])
+    coefficients, sense_max, miss = fit.detector_law(sense[order], bias[order])
+    assert miss < 1e-6
     assert coefficients == pytest.approx(law, abs=1e-6)
     assert sense_max == pytest.approx(0.45)
 
