@@ -61,7 +61,7 @@ def spread(entries):
 
 def table(root, extracted, schematic):
     lines = ["| Parameter | Limit | From | Schematic: least / tt / greatest | "
-             "Extracted: least / tt / greatest | Mismatch, extracted |",
+             "Drawn blocks extracted: least / tt / greatest | Mismatch, drawn blocks extracted |",
              "|---|---|---|---|---|---|"]
     for row in rows_of(root):
         name = row["name"]

@@ -15,7 +15,7 @@ from tahbias import fit  # noqa: E402
 from tahbias.compression import am_pm_deg, one_db_point  # noqa: E402
 from tahbias.errors import MeasurementError  # noqa: E402
 from tahbias.runs import figure, table  # noqa: E402
-from tahbias.settling import drift  # noqa: E402
+from tahbias.settling import drift, envelope  # noqa: E402
 from tahbias.spectrum import available_power_dbm, power_dbm, source_amplitude, tone  # noqa: E402
 from tahbias.waveform import window_mean  # noqa: E402
 
@@ -25,8 +25,8 @@ WINDOW = 5e-9
 OSDI = ROOT / "build" / "model" / "tahbias_pa.osdi"
 
 NODE_A_V = [0.8, 0.84, 0.88, 0.93, 0.98, 1.04, 1.1, 1.16, 1.22, 1.28, 1.34, 1.4]
-FIXED_OFFSETS_DB = [-20, -10, -5, -2, 0, 2, 4, 6]
-FIXED_NS = 20
+FIXED_OFFSETS_DB = [-20, -10, -4, 0, 3, 6]
+FIXED_NS = 25
 PC_NS = 45
 SENSE_STEP_V = 0.7
 SENSE_LEVELS_V = [0.3, 0.5, 0.6, 0.8, 0.9, 1.0]
@@ -35,10 +35,17 @@ SENSE_STEP_AT_NS = 10
 SENSE_STEP_NS = 45
 MODEL_NS = 40
 SWEEP_FROM_DBM = -20.0
+WAKE_EDGE_NS = 5
+WAKE_NS = 110
+# 63% of a step through two equal poles is reached after 2.146 time constants
+TWO_POLE_RISE = 2.146
 SWEEP_PAST_PC_DB = 9.0
 
 CHAIN_NODESET = """.nodeset v(xdut.vddb)={vdd} v(xdut.pd)=0 v(xdut.dcol)=1.2 v(xdut.col)={vdd}
 + v(xdut.base)=0.8 v(refop)=0.8 v(xdut.nodea)=0.9 v(vbadj)=0.5 v(xdut.xout_pair.mid)=1.05
+"""
+POWER_DOWN_NODESET = """.nodeset v(xdut.vddb)=0 v(xdut.pd)={vdd} v(xdut.xpd_sw.shift)={vdd} v(xdut.dcol)={vdd}
++ v(xdut.col)={vdd} v(nodea)=0 v(refop)=0
 """
 CONTROL = """.control
 set num_threads=1
@@ -103,17 +110,17 @@ class Runner:
         return text
 
 
-def chain_source(extra):
+def chain_source(extra, enable="{vdd_logic}", nodeset=CHAIN_NODESET):
     return f""".param vs=0.001
 vdd vdd 0 {{vdd}}
 vlogic vlogic 0 {{vdd_logic}}
-ven ensrc 0 {{vdd_logic}}
+ven ensrc 0 {enable}
 ren ensrc en 1k
 vsrc s 0 dc 0 ac 1 sin(0 {{vs}} {F0:g})
 rsrc s rfin 50
 xdut rfin rfout en vdd vlogic 0 vbadj refop refbg nodea tahbias_split\nvprobe refbg refop dc 0
 rload rfout 0 50
-{extra}{CHAIN_NODESET}"""
+{extra}{nodeset}"""
 
 
 def adaptive(runner):
@@ -140,6 +147,26 @@ wrdata adaptive_pc.txt v(s) v(rfout) i(vdd) i(vprobe) v(nodea)
     gain = complex(small["re"][0], small["im"][0])
     data = table(runner.folder / "adaptive_pc.txt", ["v(s)", "v(rfout)", "i(vdd)", "i(vprobe)", "v(nodea)"])
     return gain, 1e3 * float(idle["current"][0]), data
+
+
+def wake(runner, pc_dbm):
+    """Chain woken from power-down at Pc - 10 dB: the time constant of two equal poles that reach
+    63% of the settled output amplitude as late as the chain does."""
+    enable = f"dc {{vdd_logic}} pwl(0 0 {WAKE_EDGE_NS}n 0 {WAKE_EDGE_NS + 0.1}n {{vdd_logic}})"
+    body = chain_source("", enable, POWER_DOWN_NODESET) + CONTROL + f"""alterparam vs = {source_amplitude(pc_dbm - 10):.9g}
+reset
+save v(s) v(rfout) i(vdd)
+tran 4p {WAKE_NS}n 0 4p
+wrdata wake.txt v(s) v(rfout) i(vdd)
+.endc
+"""
+    runner.run("wake", body)
+    data = table(runner.folder / "wake.txt", ["v(s)", "v(rfout)", "i(vdd)"])
+    keep = np.concatenate([[True], np.diff(data["time"]) > 0])
+    time, output = data["time"][keep], data["v(rfout)"][keep]
+    centres, amplitude = envelope(time, output, F0)
+    tau = fit.rise_time(centres, amplitude, WAKE_EDGE_NS * 1e-9, WINDOW) / TWO_POLE_RISE
+    return tau, drift(time, -data["i(vdd)"][keep], output, F0, WINDOW)
 
 
 def bias_sweep(runner):
@@ -329,6 +356,8 @@ def fit_corner(runner):
     node_a_pc = window_mean(time, pc_run["v(nodea)"], start, time[-1])
     rows = fixed(runner, pc_dbm, node_a_pc)
     drifts += [row["drift"] for row in rows]
+    tau_wake, wake_drift = wake(runner, pc_dbm)
+    drifts.append(wake_drift)
 
     # fit
     gain_coefficients, (theta1, theta2), gain_miss = fit.gain_law(sweep["bias_ma"], sweep["re"] + 1j * sweep["im"])
@@ -345,7 +374,7 @@ def fit_corner(runner):
                                 [row["idd"] for row in rows], bias_pc_ma)
     parameters = fit.ModelParameters(
         *gain_coefficients, theta1, theta2, sweep["bias_ma"].min(), sweep["bias_ma"].max(), a2, a3, a4, a5, p2, p4,
-        s1, s_sat, s_smooth, *law, sense_max, tau, d0, d1, d2)
+        s1, s_sat, s_smooth, *law, sense_max, tau, tau_wake, d0, d1, d2)
     (folder / "model_parameters.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER"), "pc_dbm": pc_dbm, "bias_pc_ma": bias_pc_ma,
          "parameters": parameters.__dict__}, indent=1) + "\n")
@@ -381,6 +410,7 @@ def main():
     figure("compression_db", model_compression)
     figure("transistor_compression_db", transistor_compression)
     figure("tau_ns", parameters.tau_ave * 1e9)
+    figure("wake_tau_ns", parameters.tau_wake * 1e9)
     figure("gain_db", model_ss_db)
     figure("idd_pc_ma", idd_pc * 1e3)
     figure("backoff_current_pct", 100 * model_rows[backoff]["idd"] / idd_pc)

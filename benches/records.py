@@ -13,9 +13,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model as bench  # noqa: E402
 from tahbias.compression import am_pm_deg, one_db_point  # noqa: E402
-from tahbias.errors import MeasurementError  # noqa: E402
 from tahbias.intermod import output_intercept_dbm, two_tone  # noqa: E402
-from tahbias.runs import figure, table  # noqa: E402
+from tahbias.runs import figure, run_post, table  # noqa: E402
 from tahbias.settling import envelope, settle_time  # noqa: E402
 from tahbias.spectrum import available_power_dbm, power_dbm, source_amplitude, tone  # noqa: E402
 from tahbias.waveform import window_mean  # noqa: E402
@@ -201,8 +200,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, KeyError, OSError) as error:
-        print(f"records: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("records", main)

@@ -104,9 +104,9 @@ def burst(records, failures):
                         f"{chain['idd_ma']:.2f} | {model['settle_ns']:.1f} / {chain['settle_ns']:.1f} |")
         worst = max(abs(m["idd_ma"] / c["idd_ma"] - 1) for m, c in pairs)
         text += ["", f"The settled supply current of the model is within {100 * worst:.0f}% of the "
-                 f"transistors in every burst. The model's wake is its fitted averaging pole and a 2 ns "
-                 f"rail pole, and leaves out the wake of the driver bias and the precharge of node A, so "
-                 f"it is shorter than the transistors'.", ""]
+                 f"transistors in every burst. The model wakes through two fitted poles, tau_wake from "
+                 f"a wake of the chain at Pc - 10 dB and tau_ave from the node A step, so its wake at other "
+                 f"levels can differ from the transistors'.", ""]
     return "\n".join(text)
 
 
@@ -142,8 +142,9 @@ def main():
     (out / "compression.md").write_text(compression(records, failures) + "\n")
     (out / "burst.md").write_text(burst(records, failures) + "\n")
     (out / "intermod.md").write_text(intermod(records, failures) + "\n")
-    (out / "parameters.json").write_text(json.dumps(
-        {corner: record["parameters"] for corner, record in records.items()}, indent=1) + "\n")
+    fitted = {"written_by": ORIGIN}
+    fitted.update((corner, record["parameters"]) for corner, record in records.items())
+    (out / "parameters.json").write_text(json.dumps(fitted, indent=1) + "\n")
 
 
 if __name__ == "__main__":

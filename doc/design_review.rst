@@ -116,7 +116,7 @@ Second round
        about 0.2 mA each at idle instead of 32 at 60 µA, a PTAT idle and a swamped interstage
        of about 670 Ω. 14.3 dB at slow_hot.
      - rows gain and gain_mismatch; the model's gain (row model_gain), which fault
-       match_out_shunt_width fails
+       drv_input_inductor fails
    * - B3
      - Too little current at Pc for the back-off share, 42% at tt with 16.8 mA.
      - high
@@ -340,9 +340,16 @@ Model and faults
      - C_ave ten times too large cannot be planted as a fault without redrawing bias_gen, whose
        script sizes its capacitor band for the present C_ave.
      - low
-     - The model fault is the output match's first shunt capacitor ten times too wide
+     - The model fault is the driver's series input inductor ten times too large
        (doc/notes/faults.md).
-     - fault match_out_shunt_width fails row model_gain
+     - fault drv_input_inductor fails row model_gain
+   * - M6
+     - The model woke in 6 ns through a fixed rail pole, where the transistors take 28 to 47 ns,
+       so a burst simulated on the model would start too early.
+     - medium
+     - tau_wake is fitted from a wake of the chain at Pc − 10 dB, through two equal poles
+       (doc/notes/model.md).
+     - model bench prints wake_tau_ns and its drift; doc/records/burst.md compares the wakes at tt
 
 sg13_hv devices
 ---------------

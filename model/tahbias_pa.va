@@ -9,7 +9,8 @@ module tahbias_pa(rfin, rfout, en, vdd, vss);
     // internal states, each a node of 1 S to ground
     electrical env2;    // mean square of the input, V^2
     electrical bias;    // output-pair reference current, mA
-    electrical awake;   // rail and driver bias, 0 to 1
+    electrical waking;  // first of the two wake poles
+    electrical awake;   // rail, driver bias and precharge released, 0 to 1
 
     // ports
     parameter real f0 = 5.8e9 from (0:inf);
@@ -79,7 +80,10 @@ module tahbias_pa(rfin, rfout, en, vdd, vss);
         I(bias) <+ V(bias) - target;
         I(bias) <+ tau_ave * ddt(V(bias));
 
-        I(awake) <+ V(awake) - enable;
+        // two poles give the wake its delay before the rise
+        I(waking) <+ V(waking) - enable;
+        I(waking) <+ tau_wake * ddt(V(waking));
+        I(awake) <+ V(awake) - V(waking);
         I(awake) <+ tau_wake * ddt(V(awake));
         state = max(V(awake), 0.0);
 

@@ -95,12 +95,23 @@ def test_step_time_constant():
         fit.step_time_constant(time, signal, frequency, 0.5e-9, 40e-9)
 
 
+def test_rise_time():
+    time = np.linspace(0.0, 60e-9, 6001)
+    envelope = np.where(time < 5e-9, 0.0, 0.4 * (1.0 - np.exp(-(time - 5e-9) / 8e-9)))
+    assert fit.rise_time(time, envelope, 5e-9, 5e-9) == pytest.approx(8e-9, rel=0.02)
+    assert fit.rise_time(time, 3 * envelope, 5e-9, 5e-9) == pytest.approx(8e-9, rel=0.02)
+    with pytest.raises(MeasurementError, match="not positive"):
+        fit.rise_time(time, -envelope, 5e-9, 5e-9)
+    with pytest.raises(MeasurementError, match="final window"):
+        fit.rise_time(time, envelope, 58e-9, 5e-9)
+
+
 def test_polynomial_recovered():
     truth = dict(a3=-9.0, a5=40.0, p2=2.0, p4=-10.0)
     parameters = fit.ModelParameters(
         g0=20.0, g1=0.0, g2=0.0, g3=0.0, theta1=0.3, theta2=0.0, bias_min=0.1, bias_max=2.5,
         a2=1.5, a4=-4.0, s1=5.0, s_sat=0.5, s_smooth=1.0, l0=0.2, l1=0.0, l2=0.0, l3=0.0, l4=0.0,
-        sense_max=0.5, tau_ave=3e-9, d0=5e-3, d1=17.0, d2=0.0, **truth)
+        sense_max=0.5, tau_ave=3e-9, tau_wake=2e-9, d0=5e-3, d1=17.0, d2=0.0, **truth)
     amplitude = np.array([0.01, 0.03, 0.05, 0.07, 0.09, 0.11, 0.13, 0.15])
     bias = 1.3
     fundamental = fit.model_fundamental(parameters, amplitude, bias)

@@ -63,15 +63,34 @@ from the same run, `signoff run signoff/tahbias.toml` in `.ci/run` on a clean cl
 bias_gen and pd_sw simulated from their extracted layouts. "Worst" is the worst of the five
 corners.
 
-RESULTS_TABLE
+| Figure | From | Limit | tt | Worst | Mismatch at tt |
+|---|---|---|---|---|---|
+| Output 1 dB compression point (dBm) | transistors | ≥ 4, tt | 7.48 | | |
+| Small-signal gain at 5.8 GHz (dB) | transistors | ≥ 12 | 16.79 | 13.53, slow_hot | 16.21 to 17.19 |
+| Gain compression at Pc (dB) | transistors | ≤ 1 | −2.04 | −0.66, slow_hot | −2.09 to −1.84 |
+| Largest HBT Vce at Pc (V) | transistors | ≤ 1.5 | 1.35 | 1.42, fast_cold | |
+| Back-off current share (%) | transistors | ≤ 45 | 33.3 | 39.4, fast_hot | 32.7 to 34.3 |
+| Supply current at Pc (mA) | transistors | ≤ 40, tt | 25.3 | | |
+| Least Rollett K, 0.5 to 20 GHz | transistors | > 1 | 4.30 | 3.74, fast_cold | |
+| Largest \|Δ\|, 0.5 to 20 GHz | transistors | < 1 | 0.60 | 0.66, fast_cold | |
+| Wake at −10 dBm (ns) | transistors | ≤ 150 | 30.0 | 40.6, slow_hot | |
+| Wake at −30 dBm, node A from 0 V and after a gap (ns) | transistors | ≤ 150, own row | 52.1 | 68.2, slow_cold | |
+| Power-down current at 125 °C (µA) | transistors | ≤ 2, stretch | 0.053 | 0.154, fast corners | |
+| Model compression at Pc against transistors (dB) | model | ≤ 0.5 | 0.15 | 0.34, slow_cold | |
+| Model AM-PM, −20 dBm to P1dB (°) | model | ≤ 10, stretch, tt | 9.2 | | |
+| Averaging time constant, fitted (ns) | model | ≤ 10, own row | 3.07 | 3.80, slow_hot | |
+| Gain rise above small-signal (dB) | transistors | ≤ 0.5, own row | **2.04** | **2.31**, fast_hot | |
+| Largest HBT Vce, Pc − 10 dB to Pc + 6 dB (V) | transistors | ≤ 1.5, own row | 1.35 | **1.58**, fast_cold | |
+
+Figures in bold miss their limit and are listed, with their attempts, in signoff/pending.
 
 The drawn blocks have their own configurations, each with the kit's DRC, an LVS match and one row
 on the extracted block loaded by its neighbours, run by `signoff run signoff/NAME.toml` in the same
 `.ci/run`. signoff/out_pair.toml plants one layout fault, a collector-to-base strap of the mirror
 reference drawn short (tests/faults/out_pair_reference_strap.patch), which its LVS catches.
 signoff/tahbias.toml plants two circuit faults (doc/notes/faults.md): the driver's bias resistor on
-VDD instead of vddb, which the power-down row pd_nologic catches, and the output match's first
-shunt capacitor ten times too wide, which the model's gain row model_gain catches.
+VDD instead of vddb, which the power-down row pd_nologic catches, and the driver's series input
+inductor ten times too large, which the model's gain row model_gain catches.
 
 The model bench fits the Verilog-A model at each corner from block runs of that corner and compares
 it with the transistors at Pc (row model_compression). The long records on the model are in

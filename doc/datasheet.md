@@ -91,9 +91,9 @@ The five corners are tt (typical, 2.0 V, 27 °C), slow_cold (ss, 1.9 V, −40 °
 worst-speed or best-speed passives and HBTs. Power-down rows run at 125 °C at each corner. The
 mismatch column holds ten fixed-seed samples at tt.
 
-The extracted column is the run `signoff run signoff/tahbias.toml` of `.ci/run` on a clean clone,
-with out_pair, bias_gen and pd_sw simulated from their extracted layouts and drv, match_int and
-match_out from their schematics. The schematic column is the run
+The column "drawn blocks extracted" is the run `signoff run signoff/tahbias.toml` of `.ci/run` on a
+clean clone, with out_pair, bias_gen and pd_sw simulated from their extracted layouts and drv,
+match_int and match_out from their schematics. The schematic column is the run
 `signoff sim signoff/tahbias.toml sparam compress burst burst_low pdown --schematic --samples 10`
 (`make schematic`) on every block's schematic. The model rows run only in the first. Each cell
 gives the least figure with its corner, the figure at tt, and the greatest with its corner. The
@@ -101,6 +101,47 @@ column "From" says whether a figure comes from the transistors or from the Veril
 Rows marked stretch gate nothing.
 
 <!-- electrical characteristics: written by benches/datasheet.py -->
+| Parameter | Limit | From | Schematic: least / tt / greatest | Drawn blocks extracted: least / tt / greatest | Mismatch, drawn blocks extracted |
+|---|---|---|---|---|---|
+| Output 1 dB compression point | ≥ 4 dBm | transistors | 7.392 (tt) / 7.392 / 7.392 (tt) | 7.482 (tt) / 7.482 / 7.482 (tt) |  |
+| Output at the compression point, woken from power-down | ≥ 3 dBm | transistors | 4.639 (slow_hot) / 5.987 / 6.435 (fast_hot) | 4.65 (slow_hot) / 6.024 / 6.296 (fast_hot) |  |
+| Small-signal gain at 5.8 GHz | ≥ 12 dB | transistors | 13.92 (slow_hot) / 17.05 / 19.5 (fast_cold) | 13.53 (slow_hot) / 16.79 / 19.34 (fast_cold) |  |
+| Gain compression at the compression point | ≤ 1 dB | transistors | -2.451 (fast_hot) / -2.001 / -0.6509 (slow_hot) | -2.311 (fast_hot) / -2.037 / -0.6602 (slow_hot) |  |
+| Largest HBT collector-emitter voltage at the compression point | ≤ 1.5 V | transistors | 1.211 (slow_hot) / 1.338 / 1.412 (fast_cold) | 1.202 (slow_hot) / 1.349 / 1.421 (fast_cold) |  |
+| Supply current 10 dB below the compression point, share of that at it | ≤ 45 % | transistors | 32.34 (tt) / 32.34 / 39.3 (slow_hot) | 33.34 (tt) / 33.34 / 39.43 (fast_hot) |  |
+| Supply current at the compression point | ≤ 40 mA | transistors | 26.78 (tt) / 26.78 / 26.78 (tt) | 25.26 (tt) / 25.26 / 25.26 (tt) |  |
+| Least Rollett K from 0.5 to 20 GHz | ≥ 1 | transistors | 3.098 (fast_cold) / 3.599 / 4.392 (slow_hot) | 3.735 (fast_cold) / 4.295 / 5.222 (slow_hot) |  |
+| Largest \|Delta\| from 0.5 to 20 GHz | ≤ 1 | transistors | 0.5711 (slow_hot) / 0.6275 / 0.6882 (fast_cold) | 0.5625 (slow_hot) / 0.5985 / 0.6616 (fast_cold) |  |
+| Enable edge to output within 0.5 dB of settled, -10 dBm input | ≤ 150 ns | transistors | 22.19 (fast_hot) / 27.91 / 36.91 (slow_hot) | 22.82 (fast_cold) / 30.03 / 40.62 (slow_hot) |  |
+| Small-signal gain at 5.8 GHz, mismatch samples | ≥ 12 dB | transistors |  |  | 16.21 to 17.19 |
+| Gain compression at the compression point, mismatch samples | ≤ 1 dB | transistors |  |  | -2.091 to -1.842 |
+| Back-off supply current share, mismatch samples | ≤ 45 % | transistors |  |  | 32.73 to 34.34 |
+| Model compression at the compression point against transistors | ≤ 0.5 dB | model | not run | 0.06041 (fast_cold) / 0.152 / 0.3427 (slow_cold) |  |
+| Model AM-PM from -20 dBm input to P1dB (stretch) | ≤ 10 deg | model | not run | 9.189 (tt) / 9.189 / 9.189 (tt) |  |
+| Power-down supply current at 125 C (stretch) | ≤ 2 uA | transistors | 0.02219 (slow_cold temp=125) / 0.053 / 0.1553 (fast_cold temp=125) | 0.02219 (slow_cold temp=125) / 0.05291 / 0.154 (fast_cold temp=125) |  |
+| Output-pair DC current of the second stability point against its mean at Pc | ≤ 2 % | transistors | 0.001628 (fast_hot) / 0.002417 / 0.005912 (fast_cold) | 0.001694 (slow_cold) / 0.002957 / 0.00398 (slow_hot) |  |
+| Largest rise of gain above the small-signal gain, up to the 1 dB point | ≤ 0.5 dB | transistors | 0.6509 (slow_hot) / 2.001 / 2.451 (fast_hot) | 0.6602 (slow_hot) / 2.037 / 2.311 (fast_hot) |  |
+| Node A below VDD at the compression point | ≥ 0.3 V | transistors | 0.6141 (slow_cold) / 0.7199 / 0.9054 (fast_hot) | 0.6478 (slow_cold) / 0.7592 / 0.9589 (fast_hot) |  |
+| Least detector collector-emitter voltage, back-off and compression point | ≥ 0.5 V | transistors | 0.5702 (slow_hot) / 0.7292 / 0.89 (fast_cold) | 0.5993 (slow_hot) / 0.7528 / 0.93 (fast_cold) |  |
+| Largest HBT collector-emitter voltage from Pc - 10 dB to Pc + 6 dB | ≤ 1.5 V | transistors | 1.256 (slow_hot) / 1.352 / 1.62 (fast_cold) | 1.255 (slow_hot) / 1.349 / 1.584 (fast_cold) |  |
+| Largest voltage across any sg13_lv device, Pc - 10 dB to Pc + 8 dB | ≤ 1.65 V | transistors | 1.352 (slow_hot) / 1.506 / 1.564 (fast_cold) | 1.318 (slow_hot) / 1.466 / 1.523 (fast_cold) |  |
+| Enable edge to output within 0.5 dB of settled at -30 dBm input, node A from 0 V and after a gap | ≤ 150 ns | transistors | 39.46 (fast_hot) / 51.41 / 66.79 (slow_cold) | 39.74 (fast_hot) / 52.08 / 68.24 (slow_cold) |  |
+| Largest voltage across any sg13_lv device over the low-level wakes | ≤ 1.65 V | transistors | 1.268 (slow_hot) / 1.392 / 1.519 (fast_cold) | 1.222 (slow_hot) / 1.345 / 1.455 (fast_cold) |  |
+| Drift of the mean supply current over the last two 5 ns windows of each compress transient | ≤ 1 % | transistors | 0.06162 (fast_hot) / 0.1416 / 0.3756 (slow_cold) | 0.09336 (fast_hot) / 0.2183 / 0.506 (slow_cold) |  |
+| Drift of the output tone over the last two 5 ns windows of each compress transient | ≤ 0.05 dB | transistors | 0.001297 (fast_hot) / 0.004716 / 0.02685 (slow_cold) | 0.002091 (fast_hot) / 0.007377 / 0.03466 (slow_cold) |  |
+| Drift of the mean supply current over the last two 5 ns windows of each burst | ≤ 1 % | transistors | 0.0004568 (fast_hot) / 0.0009618 / 0.002895 (slow_hot) | 0.0002918 (fast_hot) / 0.002252 / 0.002252 (tt) |  |
+| Drift of the output tone over the last two 5 ns windows of each burst | ≤ 0.05 dB | transistors | 0.0001909 (tt) / 0.0001909 / 0.0005641 (fast_hot) | 2.261e-05 (fast_hot) / 0.0002339 / 0.0002569 (slow_cold) |  |
+| Drift of the mean supply current over the last two 5 ns windows of each low-level wake | ≤ 1 % | transistors | 5.798e-05 (slow_hot) / 0.0001157 / 0.0001723 (fast_cold) | 2.945e-05 (slow_hot) / 5.828e-05 / 0.0001379 (fast_cold) |  |
+| Drift of the output tone over the last two 5 ns windows of each low-level wake | ≤ 0.05 dB | transistors | 7.777e-06 (fast_hot) / 6.354e-05 / 0.0002118 (fast_cold) | 6.199e-05 (fast_hot) / 0.0001426 / 0.0001426 (tt) |  |
+| Drift of the mean supply current over the last two 5 ns windows of the Pc transient | ≤ 1 % | transistors | 0.172 (fast_hot) / 0.2918 / 0.5754 (slow_cold) | 0.2291 (fast_hot) / 0.4153 / 0.7541 (slow_cold) |  |
+| Drift of the output tone over the last two 5 ns windows of the Pc transient | ≤ 0.05 dB | transistors | 0.001019 (slow_hot) / 0.001166 / 0.003994 (fast_cold) | 0.002245 (tt) / 0.002245 / 0.008122 (fast_cold) |  |
+| Largest voltage across any sg13_lv device over a burst | ≤ 1.65 V | transistors | 1.269 (slow_hot) / 1.436 / 1.517 (fast_cold) | 1.223 (slow_hot) / 1.39 / 1.476 (fast_cold) |  |
+| Largest reverse emitter-base voltage of any HBT over a burst and its power-down | ≤ 1 V | transistors | 0.1914 (slow_cold) / 0.2638 / 0.3429 (fast_hot) | 0.1736 (slow_hot) / 0.2116 / 0.2923 (fast_hot) |  |
+| Supply current with VDD_LOGIC absent | ≤ 2 uA | transistors | 0.02239 (slow_cold temp=125) / 0.0533 / 0.1559 (fast_cold temp=125) | 0.0224 (slow_cold temp=125) / 0.0532 / 0.1544 (fast_cold temp=125) |  |
+| Small-signal gain of the fitted model at 5.8 GHz | ≥ 12 dB | model | not run | 13.64 (slow_hot) / 16.79 / 19.22 (fast_cold) |  |
+| Averaging time constant fitted from the node A step | ≤ 10 ns | model | not run | 2.736 (fast_cold) / 3.073 / 3.795 (slow_hot) |  |
+| Drift of the mean supply current over the last two 5 ns windows of each model-bench transient | ≤ 1 % | model | not run | 0.3964 (fast_hot) / 0.7291 / 0.9758 (slow_cold) |  |
+| Drift of the output tone over the last two 5 ns windows of each model-bench transient | ≤ 0.05 dB | model | not run | 0.01598 (fast_hot) / 0.01656 / 0.03031 (slow_cold) |  |
 <!-- end of electrical characteristics -->
 
 Not met: the own rows gain_flatness (gain rise above the small-signal gain, up to 2.3 dB against
@@ -155,28 +196,63 @@ with the RF, and RF may be present at RFIN in power-down. VBADJ is left open.
 
 ## Behavioural model
 
-model/tahbias_pa.va is a Verilog-A model of the chain for system simulation, compiled with
-OpenVAF by `make model` into build/model/tahbias_pa.osdi. Its ports are rfin, rfout, en, vdd and
-vss, with 50 Ω at both RF ports. Its output into a matched load is
+model/tahbias_pa.va is a Verilog-A model of the chain for system simulation, compiled with OpenVAF
+by `make model` into build/model/tahbias_pa.osdi. Its ports are rfin, rfout, en, vdd and vss, with
+50 Ω at both RF ports. Its output into a matched load, y, follows these equations:
 
-y = G(b)·[cos θ·x + sin θ·(dx/dt)/ω0] + a2·x² + a3·x³ + a4·x⁴ + a5·x⁵
+```
+y     = G(b)·[cos θ·x + sin θ·(dx/dt)/ω0] + a2·x² + a3·x³ + a4·x⁴ + a5·x⁵
+G(b)  = 10^((g0 + g1·u + g2·u² + g3·u³)/20),   u = ln(b / 1 mA)
+θ     = theta1·u + theta2·u² + p2·A² + p4·A⁴
+s     = s1·A / (1 + (s1·A/s_sat)^(2·s_smooth))^(1/(2·s_smooth)),   at most sense_max
+b     → l0 + l1·s + l2·s² + l3·s³ + l4·s⁴   through one pole of tau_ave
+Idd   = d0 + d1·b + d2·A²
+```
 
-where x is the voltage at rfin. The gain in dB is a cubic in u = ln(b / 1 mA), with g0 to g3, and
-θ = theta1·u + theta2·u² + p2·A² + p4·A⁴. A is the input amplitude from the mean square of x over a
-0.5 ns pole. The bias state b (the output-pair reference current in mA) follows the detector law
-l0 + l1·s + … + l4·s⁴ through one pole of tau_ave, where s is the driver collector amplitude,
-s1·A/(1 + (s1·A/s_sat)^(2·s_smooth))^(1/(2·s_smooth)), held to sense_max. With EN low, b relaxes
-to l0 as node A does under its precharge, and the output and the supply current, d0 + d1·b + d2·A²,
-fall with a 2 ns pole. The model keeps no event functions, because OpenVAF does not compile them
-correctly.
+x is the voltage at rfin and A its amplitude, taken from the mean square of x over a 0.5 ns pole.
+The bias state b is the output-pair reference current in mA, held within bias_min and bias_max (the
+range of the fit) where it sets G and θ, and s is the driver collector amplitude that the detector
+sees. With EN low, b relaxes to l0 as node A does under its precharge, and the
+output and the supply current follow EN through one pole of tau_wake. The model keeps no event
+functions, because OpenVAF does not compile them correctly.
 
 The model bench (`signoff run`, bench model) fits the parameters at each corner from runs of that
 corner: the chain with node A held by a source for the gain against the reference current, the
-bias_gen block with a sense tone for the detector law and a sense step for tau_ave, and the chain
-at the node A level of Pc for the polynomial and AM-PM. It then runs the model and the chain at
-Pc. The fitted parameters of the extracted run are:
+bias_gen block with a sense tone for the detector law and a sense step for tau_ave, the chain at the
+node A level of Pc for the polynomial and AM-PM, and the chain woken from power-down at Pc − 10 dB
+for tau_wake (the time to 63% of the settled output). It then runs the model and the chain at Pc.
+The fitted parameters of the extracted run are:
 
 <!-- model parameters: written by benches/datasheet.py -->
+| Parameter | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| g0 | 19.96 | 19.24 | 16.91 | 22.28 | 20.39 |
+| g1 | 0.9085 | 0.4187 | 0.9021 | 0.7562 | 1.337 |
+| g2 | -0.4788 | -0.6618 | -1.021 | -0.5786 | -0.6124 |
+| g3 | 0.1071 | 0.0365 | -0.09743 | 0.04899 | 0.07538 |
+| theta1 | 0.005192 | -0.02371 | -0.04389 | -0.005294 | 0.006312 |
+| theta2 | -0.02354 | -0.03518 | -0.06867 | -0.023 | -0.02766 |
+| bias_min | 0.07185 | 0.005721 | 0.2264 | 0.009318 | 0.3035 |
+| bias_max | 1.874 | 1.54 | 1.963 | 1.896 | 2.377 |
+| a2 | 15.71 | 16.81 | 6.93 | 39.86 | 13.89 |
+| a3 | -457 | -553.4 | -267.1 | -588.3 | -285.5 |
+| a4 | -569.4 | -566.7 | -159.4 | -2776 | -718.1 |
+| a5 | 7786 | 1.208e+04 | 3656 | 4779 | -749.8 |
+| p2 | -10.57 | -10.67 | -5.771 | 1.516 | -5.15 |
+| p4 | 231.3 | 204.4 | 88.25 | -580.2 | -37 |
+| s1 | 4.997 | 5.057 | 4.141 | 5.513 | 4.808 |
+| s_sat | 0.64 | 0.4959 | 0.489 | 0.8876 | 0.8474 |
+| s_smooth | 1.277 | 1.512 | 1.758 | 1.059 | 1.162 |
+| l0 | 0.1983 | 0.1374 | 0.2212 | 0.1906 | 0.3014 |
+| l1 | 0.6092 | 0.3366 | 0.3715 | 3.699 | 0.292 |
+| l2 | -13.65 | -8.888 | -7.625 | -53.6 | -6.688 |
+| l3 | 122.7 | 87.43 | 86.99 | 284.9 | 107.4 |
+| l4 | -166.6 | -116.2 | -119.9 | -364.1 | -155.1 |
+| sense_max | 0.4392 | 0.4306 | 0.4462 | 0.4316 | 0.4451 |
+| tau_ave | 3.073e-09 | 2.863e-09 | 3.795e-09 | 2.736e-09 | 3.172e-09 |
+| d0 | 0.003943 | 0.003042 | 0.003797 | 0.004468 | 0.005311 |
+| d1 | 15.39 | 15.59 | 13.13 | 16.4 | 15.27 |
+| d2 | 0.09528 | 0.04367 | -0.0243 | 0.4568 | 0.2236 |
 <!-- end of model parameters -->
 
 To use it in ngspice, load the compiled model (`pre_osdi build/model/tahbias_pa.osdi` in a

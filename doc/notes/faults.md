@@ -6,7 +6,7 @@ must turn a passing row into a failing one.
 | Fault | Slip | Row that catches it | Why that row |
 |---|---|---|---|
 | drv_bias_from_vdd | the driver's bias resistor on VDD instead of vddb | pd_nologic (pdown) | the driver keeps its bias in power-down, about 3 mA |
-| match_out_shunt_width | the first shunt capacitor of the output match ten times too wide | model_gain (model) | the fitted gain follows the chain's, about 7 dB at fast_cold |
+| drv_input_inductor | the driver's series input inductor ten times too large | model_gain (model) | the fitted gain follows the chain's, about 6.5 dB at fast_cold |
 | reference_strap (out_pair) | the collector-to-base strap of the mirror reference drawn short | LVS of signoff/out_pair.toml | the reference is no longer a diode |
 
 ## Failure
@@ -20,9 +20,15 @@ missing capacitor plates), so the fault could not be built without redrawing the
 
 ## Fix
 
-The model fault is a slip in a block that is simulated from its schematic, the output match. The
-row model_tau (fitted time constant under 10 ns, the wake budget of node A) stays in, and a slower
-pole would fail it, but no planted fault exercises it.
+The model fault is a slip in a block that is simulated from its schematic, the driver's input
+inductor. The row model_tau (fitted time constant under 10 ns, the wake budget of node A) stays in,
+and a slower pole would fail it, but no planted fault exercises it.
+
+A first version wrote the output match's first shunt capacitor ten times too wide (gain 6.7 dB at
+fast_cold). The fault was caught, but its model bench took 13 minutes a corner in CI, because Pc
+then lies 12 dB higher and the driver is driven hard in every chain run. A loss ahead of the
+driver moves Pc as much but leaves every swing inside the chain as it is at Pc, so the fault's
+runs take as long as the clean ones.
 
 A trial with the DC block into the output-pair base written ten times too narrow cost
 only 3.4 dB of gain at fast_cold (19.3 to 15.9 dB), which the gain rows do not catch, so that slip

@@ -49,3 +49,14 @@ rose 6% within the last level. After the fast step (3 to 4 ns) a slower tail rem
 
 Fix. 20 ns a level and 45 ns for the step run. The bench prints the largest drift over the last two
 5 ns windows of every transient it reads (rows model_settled_current and model_settled_output).
+
+## Wake of the model
+
+Failure. The first model woke through one fixed 2 ns pole and its averaging pole, 6 ns to within
+0.5 dB in the burst records at tt, where the transistors took 28 to 47 ns (doc/records/burst.md of
+that run). A 60 ns record of the chain woken at Pc − 10 dB had not settled (3.3% drift of the
+supply current over its last two 5 ns windows).
+
+Fix. The bench wakes the chain from power-down at Pc − 10 dB for 110 ns and fits tau_wake so that
+two equal poles reach 63% of the settled output as late as the chain does: 16.4 ns a pole at tt,
+35 ns to 63%. The two poles give the delay before the rise that the transistors show.
