@@ -15,6 +15,24 @@ TABLE = ("<!-- electrical characteristics: written by benches/datasheet.py -->",
          "<!-- end of electrical characteristics -->")
 MODEL = ("<!-- model parameters: written by benches/datasheet.py -->",
          "<!-- end of model parameters -->")
+OTHER = ("<!-- other figures: written by benches/datasheet.py -->",
+         "<!-- end of other figures -->")
+
+# figures that no row holds: bench folder, log, printed name, words, source
+PRINTED = [
+    ("compress", "post.log", "op1db_dbm", "Output 1 dB compression point (dBm)", "transistors"),
+    ("compress", "post.log", "ip1db_dbm", "Input 1 dB compression point (dBm)", "transistors"),
+    ("compress", "post.log", "idd_backoff_ma", "Supply current at Pc − 10 dB (mA)", "transistors"),
+    ("compress", "post.log", "idd_ma", "Supply current at Pc (mA)", "transistors"),
+    ("compress", "post.log", "ampm_deg", "AM-PM from Pc − 10 dB to P1dB (°)", "transistors"),
+    ("compress", "post.log", "h2_dbc", "Second harmonic at Pc (dBc)", "transistors"),
+    ("compress", "post.log", "h3_dbc", "Third harmonic at Pc (dBc)", "transistors"),
+    ("sparam", "run.log", "s11_db", "Input reflection at 5.8 GHz, idle (dB)", "transistors"),
+    ("sparam", "run.log", "s22_db", "Output reflection at 5.8 GHz, idle (dB)", "transistors"),
+    ("model", "command.log", "op1db_dbm", "Output 1 dB compression point (dBm)", "model"),
+    ("model", "command.log", "backoff_current_pct", "Back-off current share (%)", "model"),
+    ("model", "command.log", "wake_tau_ns", "Wake time constant, each of two poles (ns)", "model"),
+]
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 CONFIGS = ["signoff/tahbias.limits.toml", "signoff/tahbias.toml"]
 
@@ -95,6 +113,31 @@ def parameters(spec):
     return "\n".join(lines)
 
 
+def printed(path, name):
+    """The last value printed as 'name = number' in a log, or None."""
+    value = None
+    if path.is_file():
+        for line in path.read_text().splitlines():
+            parts = line.split("=")
+            if len(parts) >= 2 and parts[0].strip() == name:
+                try:
+                    value = float(parts[1].split()[0])
+                except (ValueError, IndexError):
+                    continue
+    return value
+
+
+def other(spec):
+    lines = ["| Figure | From | Bench | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
+    for bench, log, name, words, source in PRINTED:
+        cells = []
+        for corner in CORNERS:
+            value = printed(spec / bench / corner / log, name)
+            cells.append("not run" if value is None else f"{value:.4g}")
+        lines.append(f"| {words} | {source} | {bench} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def replace(text, markers, body, path):
     begin, end = markers
     if begin not in text or end not in text:
@@ -116,6 +159,7 @@ def main():
     text = datasheet.read_text()
     text = replace(text, TABLE, table(root, extracted, schematic), datasheet)
     text = replace(text, MODEL, parameters(extracted_spec), datasheet)
+    text = replace(text, OTHER, other(extracted_spec), datasheet)
     datasheet.write_text(text)
 
 

@@ -29,7 +29,7 @@ TWO_TONE_SETTLE_NS = 30
 TWO_TONE_WINDOW_NS = 200
 
 # bursts: offset from Pc in dB, then on and off times in ns
-BURSTS = [(-10, 60, 40), (0, 60, 40), (-20, 60, 40), (3, 60, 40)]
+BURSTS = [(-10, 110, 40), (0, 110, 40), (-20, 110, 40), (3, 110, 40)]
 
 MODEL_DUT = "n1 rfin rfout en vdd 0 pa\n"
 CHAIN_DUT = """vlogic vlogic 0 {vdd_logic}

@@ -79,7 +79,7 @@ def compression(records, failures):
 
 def burst(records, failures):
     text = ["# Burst records on the model", "", ORIGIN, "",
-            "Four bursts of 60 ns follow each other with 40 ns power-down gaps between them, at Pc − 10 dB,",
+            "Four bursts of 110 ns follow each other with 40 ns power-down gaps between them, at Pc − 10 dB,",
             "Pc, Pc − 20 dB and Pc + 3 dB of input. The RF is applied 5 ns before each enable edge. The",
             "supply current is the mean of the last 5 ns of each burst, the wake is the time from the",
             "enable edge until the output stays within 0.5 dB of its settled value, and the gap current",

@@ -12,7 +12,7 @@ module tahbias_pa(rfin, rfout, en, vdd, vss);
     electrical waking;  // first of the two wake poles
     electrical awake;   // rail, driver bias and precharge released, 0 to 1
 
-    // ports
+    // carrier and ports
     parameter real f0 = 5.8e9 from (0:inf);
     parameter real r0 = 50.0 from (0:inf);
     parameter real en_threshold = 0.6;

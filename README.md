@@ -76,8 +76,8 @@ corners.
 | Wake at −10 dBm (ns) | transistors | ≤ 150 | 30.0 | 40.6, slow_hot | |
 | Wake at −30 dBm, node A from 0 V and after a gap (ns) | transistors | ≤ 150, own row | 52.1 | 68.2, slow_cold | |
 | Power-down current at 125 °C (µA) | transistors | ≤ 2, stretch | 0.053 | 0.154, fast corners | |
-| Model compression at Pc against transistors (dB) | model | ≤ 0.5 | 0.15 | 0.34, slow_cold | |
-| Model AM-PM, −20 dBm to P1dB (°) | model | ≤ 10, stretch, tt | 9.2 | | |
+| Model compression at Pc against transistors (dB) | model | ≤ 0.5 | 0.14 | 0.33, slow_cold | |
+| Model AM-PM, −20 dBm to P1dB (°) | model | ≤ 10, stretch, tt | 9.3 | | |
 | Averaging time constant, fitted (ns) | model | ≤ 10, own row | 3.07 | 3.80, slow_hot | |
 | Gain rise above small-signal (dB) | transistors | ≤ 0.5, own row | **2.04** | **2.31**, fast_hot | |
 | Largest HBT Vce, Pc − 10 dB to Pc + 6 dB (V) | transistors | ≤ 1.5, own row | 1.35 | **1.58**, fast_cold | |
@@ -124,7 +124,11 @@ the same benches on the schematics, and `make datasheet` then redraws the datash
 tables from both. `make records` runs the long records on the model at every corner, with the
 transistor runs that they are compared with at tt, and writes doc/records/. `.ci/run` installs the
 tools and packages, runs the tests, builds the model and the layouts, runs the four configurations
-and prints the open items. CI_TIME
+and prints the open items. On 8 cores `.ci/run` on a clean clone with an empty HOME took 35
+minutes, of which the tests, layouts and sign-off took 2123 s: 1369 s for the rows of the chain,
+685 s for its two faults, and the rest for the tests, the model, the layouts and the three block
+configurations. The specification aims at 30 minutes; the model bench, about 6 minutes a corner,
+and its rerun under the model fault account for the excess.
 
 The IP has no logic, so it has no OpenROAD flow and no logic fault.
 

@@ -48,9 +48,12 @@ the drawn core.
 
 ## Absolute maximum ratings
 
-The ratings come from the device limits of the SG13G2 Process Specification, which the benches
-hold at every corner and over the whole input range that they drive (up to Pc + 8 dB). Beyond the
-operating conditions below nothing was simulated.
+The device limits below are those of the SG13G2 Process Specification. At every corner the benches
+hold each sg13_lv terminal pair under 1.65 V up to Pc + 8 dB, each reverse emitter-base voltage
+under 1.0 V, and each HBT collector-emitter voltage at Pc under the specification's 1.5 V. That
+voltage passes the open-base BVCEO of 1.4 V at fast_cold (1.42 V at Pc), and reaches 1.58 V at
+Pc + 6 dB there, above the own row vce_sweep, which stays open. Beyond the operating conditions
+below nothing was simulated.
 
 | Device limit | Value | SG13G2 Process Specification |
 |---|---|---|
@@ -116,8 +119,8 @@ Rows marked stretch gate nothing.
 | Small-signal gain at 5.8 GHz, mismatch samples | ≥ 12 dB | transistors |  |  | 16.21 to 17.19 |
 | Gain compression at the compression point, mismatch samples | ≤ 1 dB | transistors |  |  | -2.091 to -1.842 |
 | Back-off supply current share, mismatch samples | ≤ 45 % | transistors |  |  | 32.73 to 34.34 |
-| Model compression at the compression point against transistors | ≤ 0.5 dB | model | not run | 0.06041 (fast_cold) / 0.152 / 0.3427 (slow_cold) |  |
-| Model AM-PM from -20 dBm input to P1dB (stretch) | ≤ 10 deg | model | not run | 9.189 (tt) / 9.189 / 9.189 (tt) |  |
+| Model compression at the compression point against transistors | ≤ 0.5 dB | model | not run | 0.0434 (slow_hot) / 0.1379 / 0.3281 (slow_cold) |  |
+| Model AM-PM from -20 dBm input to P1dB (stretch) | ≤ 10 deg | model | not run | 9.266 (tt) / 9.266 / 9.266 (tt) |  |
 | Power-down supply current at 125 C (stretch) | ≤ 2 uA | transistors | 0.02219 (slow_cold temp=125) / 0.053 / 0.1553 (fast_cold temp=125) | 0.02219 (slow_cold temp=125) / 0.05291 / 0.154 (fast_cold temp=125) |  |
 | Output-pair DC current of the second stability point against its mean at Pc | ≤ 2 % | transistors | 0.001628 (fast_hot) / 0.002417 / 0.005912 (fast_cold) | 0.001694 (slow_cold) / 0.002957 / 0.00398 (slow_hot) |  |
 | Largest rise of gain above the small-signal gain, up to the 1 dB point | ≤ 0.5 dB | transistors | 0.6509 (slow_hot) / 2.001 / 2.451 (fast_hot) | 0.6602 (slow_hot) / 2.037 / 2.311 (fast_hot) |  |
@@ -140,9 +143,32 @@ Rows marked stretch gate nothing.
 | Supply current with VDD_LOGIC absent | ≤ 2 uA | transistors | 0.02239 (slow_cold temp=125) / 0.0533 / 0.1559 (fast_cold temp=125) | 0.0224 (slow_cold temp=125) / 0.0532 / 0.1544 (fast_cold temp=125) |  |
 | Small-signal gain of the fitted model at 5.8 GHz | ≥ 12 dB | model | not run | 13.64 (slow_hot) / 16.79 / 19.22 (fast_cold) |  |
 | Averaging time constant fitted from the node A step | ≤ 10 ns | model | not run | 2.736 (fast_cold) / 3.073 / 3.795 (slow_hot) |  |
-| Drift of the mean supply current over the last two 5 ns windows of each model-bench transient | ≤ 1 % | model | not run | 0.3964 (fast_hot) / 0.7291 / 0.9758 (slow_cold) |  |
-| Drift of the output tone over the last two 5 ns windows of each model-bench transient | ≤ 0.05 dB | model | not run | 0.01598 (fast_hot) / 0.01656 / 0.03031 (slow_cold) |  |
+| Drift of the mean supply current over the last two 5 ns windows of each model-bench transient | ≤ 1 % | model | not run | 0.1083 (fast_hot) / 0.3004 / 0.5632 (slow_cold) |  |
+| Drift of the output tone over the last two 5 ns windows of each model-bench transient | ≤ 0.05 dB | model | not run | 0.004993 (fast_hot) / 0.006345 / 0.01723 (slow_cold) |  |
 <!-- end of electrical characteristics -->
+
+Figures that no row holds, from the same run with the drawn blocks extracted:
+
+<!-- other figures: written by benches/datasheet.py -->
+| Figure | From | Bench | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| Output 1 dB compression point (dBm) | transistors | compress | 7.482 | 5.157 | 5.17 | 8.929 | 9.55 |
+| Input 1 dB compression point (dBm) | transistors | compress | -8.309 | -9.514 | -7.362 | -9.415 | -7.22 |
+| Supply current at Pc − 10 dB (mA) | transistors | compress | 8.422 | 7.025 | 8.408 | 8.908 | 11.04 |
+| Supply current at Pc (mA) | transistors | compress | 25.26 | 20.69 | 21.62 | 23.67 | 27.99 |
+| AM-PM from Pc − 10 dB to P1dB (°) | transistors | compress | 12.75 | 8.624 | 7.66 | 12.2 | 16.94 |
+| Second harmonic at Pc (dBc) | transistors | compress | -26 | -20.03 | -21.65 | -24.32 | -27.73 |
+| Third harmonic at Pc (dBc) | transistors | compress | -25.65 | -17.98 | -18.98 | -35.83 | -35.98 |
+| Input reflection at 5.8 GHz, idle (dB) | transistors | sparam | -12.55 | -11.41 | -10.27 | -15.01 | -13.79 |
+| Output reflection at 5.8 GHz, idle (dB) | transistors | sparam | -0.8261 | -0.8605 | -0.8742 | -0.7899 | -0.7966 |
+| Output 1 dB compression point (dBm) | model | model | 7.993 | 5.357 | 5.17 | 9.46 | 9.887 |
+| Back-off current share (%) | model | model | 30.23 | 26.82 | 33.44 | 38.46 | 38.55 |
+| Wake time constant, each of two poles (ns) | model | model | 16.38 | 20.73 | 18.4 | 14.47 | 12.53 |
+<!-- end of other figures -->
+
+The output network presents the load line of the output pair to the collector, not its conjugate,
+so the output reflection stays near −0.8 dB. The transistor AM-PM above runs from Pc − 10 dB, the
+model's row from −20 dBm.
 
 Not met: the own rows gain_flatness (gain rise above the small-signal gain, up to 2.3 dB against
 0.5 dB) and vce_sweep (HBT Vce from Pc − 10 dB to Pc + 6 dB, 1.58 V at fast_cold against 1.5 V).
@@ -159,7 +185,10 @@ same sign-off run, with the drawn blocks extracted.
 ![AM-AM and AM-PM of the model and the transistors](img/ampm_tt.png)
 
 The model curve comes from the model bench at tt; the transistor points are the compress bench's,
-whose phase is referred to Pc − 10 dB.
+whose phase is referred to Pc − 10 dB. Above Pc the model's phase turns less than the transistors':
+from Pc − 10 dB to P1dB the transistors turn 12.8° at tt and the model about 9°, so the model's
+AM-PM row (9.3°, stretch) reads low by some 3 to 4°. The model fits its AM-PM terms at the bias of
+Pc, and above Pc the bias keeps rising.
 
 ![S-parameters and stability at idle](img/sparam_tt.png)
 
@@ -234,15 +263,15 @@ The fitted parameters of the extracted run are:
 | theta2 | -0.02354 | -0.03518 | -0.06867 | -0.023 | -0.02766 |
 | bias_min | 0.07185 | 0.005721 | 0.2264 | 0.009318 | 0.3035 |
 | bias_max | 1.874 | 1.54 | 1.963 | 1.896 | 2.377 |
-| a2 | 15.71 | 16.81 | 6.93 | 39.86 | 13.89 |
-| a3 | -457 | -553.4 | -267.1 | -588.3 | -285.5 |
-| a4 | -569.4 | -566.7 | -159.4 | -2776 | -718.1 |
-| a5 | 7786 | 1.208e+04 | 3656 | 4779 | -749.8 |
-| p2 | -10.57 | -10.67 | -5.771 | 1.516 | -5.15 |
-| p4 | 231.3 | 204.4 | 88.25 | -580.2 | -37 |
-| s1 | 4.997 | 5.057 | 4.141 | 5.513 | 4.808 |
-| s_sat | 0.64 | 0.4959 | 0.489 | 0.8876 | 0.8474 |
-| s_smooth | 1.277 | 1.512 | 1.758 | 1.059 | 1.162 |
+| a2 | 16.07 | 17.58 | 6.897 | 41 | 14.02 |
+| a3 | -453.3 | -556.4 | -269.7 | -574.8 | -278.3 |
+| a4 | -584.9 | -585.9 | -154.7 | -2910 | -717 |
+| a5 | 7688 | 1.211e+04 | 3696 | 4074 | -1098 |
+| p2 | -10.9 | -11.29 | -6.008 | 2.012 | -5.047 |
+| p4 | 245 | 218.1 | 92.21 | -624.7 | -39.5 |
+| s1 | 5 | 5.054 | 4.155 | 5.512 | 4.81 |
+| s_sat | 0.6258 | 0.4758 | 0.4833 | 0.89 | 0.8381 |
+| s_smooth | 1.307 | 1.686 | 1.797 | 1.06 | 1.17 |
 | l0 | 0.1983 | 0.1374 | 0.2212 | 0.1906 | 0.3014 |
 | l1 | 0.6092 | 0.3366 | 0.3715 | 3.699 | 0.292 |
 | l2 | -13.65 | -8.888 | -7.625 | -53.6 | -6.688 |
@@ -250,9 +279,10 @@ The fitted parameters of the extracted run are:
 | l4 | -166.6 | -116.2 | -119.9 | -364.1 | -155.1 |
 | sense_max | 0.4392 | 0.4306 | 0.4462 | 0.4316 | 0.4451 |
 | tau_ave | 3.073e-09 | 2.863e-09 | 3.795e-09 | 2.736e-09 | 3.172e-09 |
+| tau_wake | 1.638e-08 | 2.073e-08 | 1.84e-08 | 1.447e-08 | 1.253e-08 |
 | d0 | 0.003943 | 0.003042 | 0.003797 | 0.004468 | 0.005311 |
 | d1 | 15.39 | 15.59 | 13.13 | 16.4 | 15.27 |
-| d2 | 0.09528 | 0.04367 | -0.0243 | 0.4568 | 0.2236 |
+| d2 | 0.09364 | 0.04331 | -0.02117 | 0.4623 | 0.2206 |
 <!-- end of model parameters -->
 
 To use it in ngspice, load the compiled model (`pre_osdi build/model/tahbias_pa.osdi` in a

@@ -49,6 +49,9 @@ rose 6% within the last level. After the fast step (3 to 4 ns) a slower tail rem
 
 Fix. 20 ns a level and 45 ns for the step run. The bench prints the largest drift over the last two
 5 ns windows of every transient it reads (rows model_settled_current and model_settled_output).
+The chain runs at fixed node A first lasted 20 ns at eight levels; at slow_cold their supply
+current drifted 0.98%, and 1.06% once the levels were cut to six. They now last 25 ns at six levels
+(Pc − 20, − 10, − 4, 0, + 3 and + 6 dB), 0.30% at tt.
 
 ## Wake of the model
 
