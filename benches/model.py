@@ -15,7 +15,7 @@ from tahbias import fit  # noqa: E402
 from tahbias.compression import am_pm_deg, one_db_point  # noqa: E402
 from tahbias.errors import MeasurementError  # noqa: E402
 from tahbias.runs import figure, table  # noqa: E402
-from tahbias.settling import drift, envelope  # noqa: E402
+from tahbias.settling import drift, envelope, settle_time  # noqa: E402
 from tahbias.spectrum import available_power_dbm, power_dbm, source_amplitude, tone  # noqa: E402
 from tahbias.waveform import window_mean  # noqa: E402
 
@@ -37,8 +37,8 @@ MODEL_NS = 40
 SWEEP_FROM_DBM = -20.0
 WAKE_EDGE_NS = 5
 WAKE_NS = 110
-# 63% of a step through two equal poles is reached after 2.146 time constants
-TWO_POLE_RISE = 2.146
+# a step through two equal poles stays within 0.5 dB of its end after 4.61 time constants
+TWO_POLE_SETTLE = 4.61
 SWEEP_PAST_PC_DB = 9.0
 
 CHAIN_NODESET = """.nodeset v(xdut.vddb)={vdd} v(xdut.pd)=0 v(xdut.dcol)=1.2 v(xdut.col)={vdd}
@@ -150,8 +150,8 @@ wrdata adaptive_pc.txt v(s) v(rfout) i(vdd) i(vprobe) v(nodea)
 
 
 def wake(runner, pc_dbm):
-    """Chain woken from power-down at Pc - 10 dB: the time constant of two equal poles that reach
-    63% of the settled output amplitude as late as the chain does."""
+    """Chain woken from power-down at Pc - 10 dB: the time constant of two equal poles that come
+    within 0.5 dB of the settled output as late as the chain does."""
     enable = f"dc {{vdd_logic}} pwl(0 0 {WAKE_EDGE_NS}n 0 {WAKE_EDGE_NS + 0.1}n {{vdd_logic}})"
     body = chain_source("", enable, POWER_DOWN_NODESET) + CONTROL + f"""alterparam vs = {source_amplitude(pc_dbm - 10):.9g}
 reset
@@ -165,7 +165,7 @@ wrdata wake.txt v(s) v(rfout) i(vdd)
     keep = np.concatenate([[True], np.diff(data["time"]) > 0])
     time, output = data["time"][keep], data["v(rfout)"][keep]
     centres, amplitude = envelope(time, output, F0)
-    tau = fit.rise_time(centres, amplitude, WAKE_EDGE_NS * 1e-9, WINDOW) / TWO_POLE_RISE
+    tau = settle_time(centres, amplitude, WAKE_EDGE_NS * 1e-9, final_window=WINDOW) / TWO_POLE_SETTLE
     return tau, drift(time, -data["i(vdd)"][keep], output, F0, WINDOW)
 
 

@@ -53,14 +53,15 @@ module tahbias_pa(rfin, rfout, en, vdd, vss);
     // time constants
     parameter real tau_ave = 3e-9 from (0:inf);
     parameter real tau_env = 0.5e-9 from (0:inf);
-    parameter real tau_wake = 2e-9 from (0:inf);
+    parameter real tau_wake = 10e-9 from (0:inf);
+    parameter real tau_sleep = 1e-9 from (0:inf);
 
     // supply current: d0 + d1 bias + d2 amplitude^2
     parameter real d0 = 3e-3;
     parameter real d1 = 13.0;
     parameter real d2 = 0.0;
 
-    real x, dx, amplitude, drive, sense, law, enable, state, u, gain, theta, y, target;
+    real x, dx, amplitude, drive, sense, law, enable, tau, state, u, gain, theta, y, target;
 
     analog begin
         x = V(rfin, vss);
@@ -80,11 +81,12 @@ module tahbias_pa(rfin, rfout, en, vdd, vss);
         I(bias) <+ V(bias) - target;
         I(bias) <+ tau_ave * ddt(V(bias));
 
-        // two poles give the wake its delay before the rise
-        I(waking) <+ V(waking) - enable;
-        I(waking) <+ tau_wake * ddt(V(waking));
-        I(awake) <+ V(awake) - V(waking);
-        I(awake) <+ tau_wake * ddt(V(awake));
+        // two poles give the wake its delay before the rise; the rail falls at once with EN
+        tau = tau_sleep + (tau_wake - tau_sleep) * enable;
+        I(waking) <+ 1e-9 * ddt(V(waking));
+        I(waking) <+ 1e-9 * (V(waking) - enable) / tau;
+        I(awake) <+ 1e-9 * ddt(V(awake));
+        I(awake) <+ 1e-9 * (V(awake) - V(waking)) / tau;
         state = max(V(awake), 0.0);
 
         // bias-dependent linear term with its quadrature part

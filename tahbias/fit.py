@@ -189,27 +189,6 @@ def step_time_constant(time, signal, frequency, t_step, t_end, settle=2e-9):
     return float(times[j - 1] + fraction * (times[j] - times[j - 1]) - t_step)
 
 
-def rise_time(time, envelope, t_edge, final_window, fraction=1.0 - math.exp(-1.0)):
-    """Time from an edge until an envelope first reaches a fraction of its settled value, the
-    mean over the final window."""
-    time, envelope = series(time, envelope)
-    final_window = positive("final window", final_window)
-    if not time[0] <= t_edge < time[-1] - final_window:
-        raise MeasurementError(f"edge at {t_edge} s leaves no final window in the record")
-    settled = float(np.mean(envelope[time >= time[-1] - final_window]))
-    if settled <= 0:
-        raise MeasurementError(f"settled envelope {settled!r} is not positive")
-    target = fraction * settled
-    after = np.flatnonzero((time >= t_edge) & (envelope >= target))
-    if after.size == 0:
-        raise MeasurementError("the envelope never reaches its target")
-    j = int(after[0])
-    if j == 0 or time[j - 1] < t_edge:
-        return float(time[j] - t_edge)
-    share = (target - envelope[j - 1]) / (envelope[j] - envelope[j - 1])
-    return float(time[j - 1] + share * (time[j] - time[j - 1]) - t_edge)
-
-
 def polynomial(amplitude, fundamental, second, gain, theta):
     """Odd and even terms and the AM-PM weights from a sweep at fixed bias.
 

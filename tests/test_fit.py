@@ -95,17 +95,6 @@ def test_step_time_constant():
         fit.step_time_constant(time, signal, frequency, 0.5e-9, 40e-9)
 
 
-def test_rise_time():
-    time = np.linspace(0.0, 60e-9, 6001)
-    envelope = np.where(time < 5e-9, 0.0, 0.4 * (1.0 - np.exp(-(time - 5e-9) / 8e-9)))
-    assert fit.rise_time(time, envelope, 5e-9, 5e-9) == pytest.approx(8e-9, rel=0.02)
-    assert fit.rise_time(time, 3 * envelope, 5e-9, 5e-9) == pytest.approx(8e-9, rel=0.02)
-    with pytest.raises(MeasurementError, match="not positive"):
-        fit.rise_time(time, -envelope, 5e-9, 5e-9)
-    with pytest.raises(MeasurementError, match="final window"):
-        fit.rise_time(time, envelope, 58e-9, 5e-9)
-
-
 def test_polynomial_recovered():
     truth = dict(a3=-9.0, a5=40.0, p2=2.0, p4=-10.0)
     parameters = fit.ModelParameters(

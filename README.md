@@ -56,7 +56,7 @@ keeps the review of the plan and of the design, with the test or run that covers
 
 ## Results
 
-doc/datasheet.md is the reference for every figure: each row of the specification and each own
+[doc/datasheet.md](doc/datasheet.md) is the reference for every figure: each row of the specification and each own
 row at the five corners and in ten mismatch samples, schematic and extracted side by side, the
 main curves, the model's parameters and how to use the enable. The headline figures below come
 from the same run, `signoff run signoff/tahbias.toml` in `.ci/run` on a clean clone, with out_pair,
@@ -82,7 +82,9 @@ corners.
 | Gain rise above small-signal (dB) | transistors | ≤ 0.5, own row | **2.04** | **2.31**, fast_hot | |
 | Largest HBT Vce, Pc − 10 dB to Pc + 6 dB (V) | transistors | ≤ 1.5, own row | 1.35 | **1.58**, fast_cold | |
 
-Figures in bold miss their limit and are listed, with their attempts, in signoff/pending.
+Figures in bold miss their limit and are listed, with their attempts, in signoff/pending. The
+model's AM-PM reads some 3.5° below the transistors', which turn 12.8° from Pc − 10 dB to P1dB at tt
+(compress bench).
 
 The drawn blocks have their own configurations, each with the kit's DRC, an LVS match and one row
 on the extracted block loaded by its neighbours, run by `signoff run signoff/NAME.toml` in the same

@@ -242,14 +242,16 @@ x is the voltage at rfin and A its amplitude, taken from the mean square of x ov
 The bias state b is the output-pair reference current in mA, held within bias_min and bias_max (the
 range of the fit) where it sets G and θ, and s is the driver collector amplitude that the detector
 sees. With EN low, b relaxes to l0 as node A does under its precharge, and the
-output and the supply current follow EN through one pole of tau_wake. The model keeps no event
+output and the supply current follow EN through two poles of tau_wake each, which come within
+0.5 dB of the end as late as the chain woken at Pc − 10 dB, and fall through two poles of tau_sleep
+(1 ns, not fitted) once EN is low. The model keeps no event
 functions, because OpenVAF does not compile them correctly.
 
 The model bench (`signoff run`, bench model) fits the parameters at each corner from runs of that
 corner: the chain with node A held by a source for the gain against the reference current, the
 bias_gen block with a sense tone for the detector law and a sense step for tau_ave, the chain at the
 node A level of Pc for the polynomial and AM-PM, and the chain woken from power-down at Pc − 10 dB
-for tau_wake (the time to 63% of the settled output). It then runs the model and the chain at Pc.
+for tau_wake. It then runs the model and the chain at Pc.
 The fitted parameters of the extracted run are:
 
 <!-- model parameters: written by benches/datasheet.py -->

@@ -61,5 +61,10 @@ that run). A 60 ns record of the chain woken at Pc − 10 dB had not settled (3.
 supply current over its last two 5 ns windows).
 
 Fix. The bench wakes the chain from power-down at Pc − 10 dB for 110 ns and fits tau_wake so that
-two equal poles reach 63% of the settled output as late as the chain does: 16.4 ns a pole at tt,
-35 ns to 63%. The two poles give the delay before the rise that the transistors show.
+two equal poles come within 0.5 dB of the settled output as late as the chain does (4.61 time
+constants): 10.4 ns a pole at tt, 48 ns to within 0.5 dB. The two poles give the delay before the
+rise that the transistors show. A first cut fitted the 63% time instead; it left the model 70 ns
+to within 0.5 dB, and since the same poles also closed the model down, it still drew 3.5 mA 35 ns
+into each power-down gap. The poles now fall with tau_sleep (1 ns) once EN is low. Written as a
+time constant that multiplies ddt, the enable-dependent pole drove ngspice to femtosecond steps;
+as a conductance beside a fixed ddt it runs as fast as before.

@@ -2,7 +2,7 @@
 
 Written by benches/records_doc.py from the run folders of `make records`, which runs `signoff sim benches/records.toml records` at each corner.
 
-Four bursts of 60 ns follow each other with 40 ns power-down gaps between them, at Pc − 10 dB,
+Four bursts of 110 ns follow each other with 40 ns power-down gaps between them, at Pc − 10 dB,
 Pc, Pc − 20 dB and Pc + 3 dB of input. The RF is applied 5 ns before each enable edge. The
 supply current is the mean of the last 5 ns of each burst, the wake is the time from the
 enable edge until the output stays within 0.5 dB of its settled value, and the gap current
@@ -12,46 +12,46 @@ is the mean from 20 to 35 ns after each falling edge. Every figure comes from th
 
 | Burst | Input (dB from Pc) | Pout (dBm) | Idd (mA) | Wake (ns) | Gap current (µA) |
 |---|---|---|---|---|---|
-| 1 | -10 | -5.59 | 7.74 | 6.1 | 0.043 |
-| 2 | +0 | 5.87 | 25.60 | 6.2 | 0.043 |
-| 3 | -20 | -15.89 | 7.15 | 5.9 | 0.043 |
-| 4 | +3 | 7.58 | 35.62 | 6.0 | 0.044 |
+| 1 | -10 | -5.68 | 7.66 | 72.2 | 3518.907 |
+| 2 | +0 | 5.80 | 25.37 | 69.8 | 3523.809 |
+| 3 | -20 | -15.97 | 7.08 | 69.8 | 3520.489 |
+| 4 | +3 | 7.53 | 35.21 | 69.8 | 3525.497 |
 
 ## slow_cold
 
 | Burst | Input (dB from Pc) | Pout (dBm) | Idd (mA) | Wake (ns) | Gap current (µA) |
 |---|---|---|---|---|---|
-| 1 | -10 | -5.49 | 6.05 | 6.2 | 0.032 |
-| 2 | +0 | 4.91 | 22.34 | 6.0 | 0.032 |
-| 3 | -20 | -16.10 | 5.26 | 5.9 | 0.032 |
-| 4 | +3 | 5.38 | 28.50 | 5.8 | 0.032 |
+| 1 | -10 | -5.79 | 5.84 | 83.7 | 3161.201 |
+| 2 | +0 | 4.65 | 21.93 | 79.7 | 3172.782 |
+| 3 | -20 | -16.35 | 5.11 | 79.7 | 3170.691 |
+| 4 | +3 | 5.09 | 27.54 | 79.8 | 3173.469 |
 
 ## slow_hot
 
 | Burst | Input (dB from Pc) | Pout (dBm) | Idd (mA) | Wake (ns) | Gap current (µA) |
 |---|---|---|---|---|---|
-| 1 | -10 | -5.29 | 7.86 | 6.6 | 0.042 |
-| 2 | +0 | 4.82 | 23.47 | 6.1 | 0.042 |
-| 3 | -20 | -15.90 | 6.81 | 5.9 | 0.042 |
-| 4 | +3 | 5.20 | 27.24 | 5.7 | 0.042 |
+| 1 | -10 | -5.46 | 7.72 | 78.2 | 3744.963 |
+| 2 | +0 | 4.64 | 23.15 | 75.1 | 3762.665 |
+| 3 | -20 | -16.05 | 6.70 | 75.1 | 3748.788 |
+| 4 | +3 | 4.99 | 26.78 | 75.1 | 3765.875 |
 
 ## fast_cold
 
 | Burst | Input (dB from Pc) | Pout (dBm) | Idd (mA) | Wake (ns) | Gap current (µA) |
 |---|---|---|---|---|---|
-| 1 | -10 | -5.25 | 9.08 | 6.2 | 0.047 |
-| 2 | +0 | 6.10 | 23.57 | 6.1 | 0.047 |
-| 3 | -20 | -15.27 | 8.75 | 6.1 | 0.047 |
-| 4 | +3 | 8.42 | 38.82 | 5.9 | 0.047 |
+| 1 | -10 | -5.29 | 9.03 | 65.2 | 3338.516 |
+| 2 | +0 | 6.08 | 23.49 | 63.6 | 3339.893 |
+| 3 | -20 | -15.31 | 8.71 | 63.6 | 3338.994 |
+| 4 | +3 | 8.41 | 38.70 | 63.6 | 3340.828 |
 
 ## fast_hot
 
 | Burst | Input (dB from Pc) | Pout (dBm) | Idd (mA) | Wake (ns) | Gap current (µA) |
 |---|---|---|---|---|---|
-| 1 | -10 | -5.64 | 10.78 | 6.1 | 0.062 |
-| 2 | +0 | 6.26 | 27.97 | 6.4 | 0.062 |
-| 3 | -20 | -15.96 | 10.01 | 5.8 | 0.061 |
-| 4 | +3 | 8.82 | 41.98 | 6.2 | 0.062 |
+| 1 | -10 | -5.65 | 10.76 | 57.3 | 3614.844 |
+| 2 | +0 | 6.26 | 27.92 | 56.3 | 3617.857 |
+| 3 | -20 | -15.97 | 9.99 | 56.3 | 3614.834 |
+| 4 | +3 | 8.84 | 41.88 | 56.3 | 3620.184 |
 
 
 ## Agreement with the transistors at tt
@@ -60,10 +60,10 @@ The transistor chain (extracted blocks) ran the same bursts at tt:
 
 | Burst | Pout model / transistors (dBm) | Idd model / transistors (mA) | Wake model / transistors (ns) |
 |---|---|---|---|
-| 1 | -5.59 / -6.11 | 7.74 / 8.29 | 6.1 / 46.6 |
-| 2 | 5.87 / 6.02 | 25.60 / 25.18 | 6.2 / 35.8 |
-| 3 | -15.89 / -16.17 | 7.15 / 6.97 | 5.9 / 46.6 |
-| 4 | 7.58 / 7.19 | 35.62 / 29.46 | 6.0 / 27.5 |
+| 1 | -5.68 / -5.98 | 7.66 / 8.43 | 72.2 / 48.2 |
+| 2 | 5.80 / 6.02 | 25.37 / 25.31 | 69.8 / 35.8 |
+| 3 | -15.97 / -16.06 | 7.08 / 7.08 | 69.8 / 47.9 |
+| 4 | 7.53 / 7.18 | 35.21 / 29.55 | 69.8 / 27.5 |
 
-The settled supply current of the model is within 21% of the transistors in every burst. The model's wake is its fitted averaging pole and a 2 ns rail pole, and leaves out the wake of the driver bias and the precharge of node A, so it is shorter than the transistors'.
+The settled supply current of the model is within 19% of the transistors in every burst. The model wakes through two fitted poles, tau_wake from a wake of the chain at Pc - 10 dB and tau_ave from the node A step, so its wake at other levels can differ from the transistors'.
 
