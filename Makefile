@@ -36,7 +36,7 @@ model-bench: model
 # long records on the model at every corner, with the transistor runs at tt, outside CI
 RECORD_CORNERS = tt,slow_cold,slow_hot,fast_cold,fast_hot
 records: model layout
-	-signoff sim benches/records.toml records --corner $(RECORD_CORNERS) --samples 0 --out build/records
+	-signoff sim benches/records.toml records --corner $(RECORD_CORNERS) --samples 0 -j 3 --out build/records
 	python3 benches/records_doc.py build/records/spec/records doc/records
 
 # layouts: one Magic script a block, then the resistor implant layers that Magic leaves out;

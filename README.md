@@ -127,10 +127,11 @@ tables from both. `make records` runs the long records on the model at every cor
 transistor runs that they are compared with at tt, and writes doc/records/. `.ci/run` installs the
 tools and packages, runs the tests, builds the model and the layouts, runs the four configurations
 and prints the open items. On 8 cores `.ci/run` on a clean clone with an empty HOME took 35
-minutes, of which the tests, layouts and sign-off took 2123 s: 1369 s for the rows of the chain,
-685 s for its two faults, and the rest for the tests, the model, the layouts and the three block
-configurations. The specification aims at 30 minutes; the model bench, about 6 minutes a corner,
-and its rerun under the model fault account for the excess.
+minutes on an otherwise idle machine (commit 79e972b: 2123 s for the tests, layouts and sign-off,
+of which 1369 s for the rows of the chain and 685 s for its two faults). The last run, on the
+committed design with `make records` running beside it, took 37.5 minutes (2248 s). The
+specification aims at 30 minutes; the model bench, about 6 minutes a corner, and its rerun under
+the model fault account for the excess.
 
 The IP has no logic, so it has no OpenROAD flow and no logic fault.
 

@@ -163,7 +163,7 @@ Figures that no row holds, from the same run with the drawn blocks extracted:
 | Output reflection at 5.8 GHz, idle (dB) | transistors | sparam | -0.8261 | -0.8605 | -0.8742 | -0.7899 | -0.7966 |
 | Output 1 dB compression point (dBm) | model | model | 7.993 | 5.357 | 5.17 | 9.46 | 9.887 |
 | Back-off current share (%) | model | model | 30.23 | 26.82 | 33.44 | 38.46 | 38.55 |
-| Wake time constant, each of two poles (ns) | model | model | 16.38 | 20.73 | 18.4 | 14.47 | 12.53 |
+| Wake time constant, each of two poles (ns) | model | model | 10.45 | 12.83 | 12.18 | 8.931 | 8.339 |
 <!-- end of other figures -->
 
 The output network presents the load line of the output pair to the collector, not its conjugate,
@@ -281,7 +281,7 @@ The fitted parameters of the extracted run are:
 | l4 | -166.6 | -116.2 | -119.9 | -364.1 | -155.1 |
 | sense_max | 0.4392 | 0.4306 | 0.4462 | 0.4316 | 0.4451 |
 | tau_ave | 3.073e-09 | 2.863e-09 | 3.795e-09 | 2.736e-09 | 3.172e-09 |
-| tau_wake | 1.638e-08 | 2.073e-08 | 1.84e-08 | 1.447e-08 | 1.253e-08 |
+| tau_wake | 1.045e-08 | 1.283e-08 | 1.218e-08 | 8.931e-09 | 8.339e-09 |
 | d0 | 0.003943 | 0.003042 | 0.003797 | 0.004468 | 0.005311 |
 | d1 | 15.39 | 15.59 | 13.13 | 16.4 | 15.27 |
 | d2 | 0.09364 | 0.04331 | -0.02117 | 0.4623 | 0.2206 |

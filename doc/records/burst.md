@@ -12,46 +12,46 @@ is the mean from 20 to 35 ns after each falling edge. Every figure comes from th
 
 | Burst | Input (dB from Pc) | Pout (dBm) | Idd (mA) | Wake (ns) | Gap current (µA) |
 |---|---|---|---|---|---|
-| 1 | -10 | -5.68 | 7.66 | 72.2 | 3518.907 |
-| 2 | +0 | 5.80 | 25.37 | 69.8 | 3523.809 |
-| 3 | -20 | -15.97 | 7.08 | 69.8 | 3520.489 |
-| 4 | +3 | 7.53 | 35.21 | 69.8 | 3525.497 |
+| 1 | -10 | -5.59 | 7.74 | 48.1 | 0.000 |
+| 2 | +0 | 5.88 | 25.60 | 48.1 | 0.000 |
+| 3 | -20 | -15.89 | 7.15 | 48.1 | 0.000 |
+| 4 | +3 | 7.61 | 35.54 | 48.1 | 0.000 |
 
 ## slow_cold
 
 | Burst | Input (dB from Pc) | Pout (dBm) | Idd (mA) | Wake (ns) | Gap current (µA) |
 |---|---|---|---|---|---|
-| 1 | -10 | -5.79 | 5.84 | 83.7 | 3161.201 |
-| 2 | +0 | 4.65 | 21.93 | 79.7 | 3172.782 |
-| 3 | -20 | -16.35 | 5.11 | 79.7 | 3170.691 |
-| 4 | +3 | 5.09 | 27.54 | 79.8 | 3173.469 |
+| 1 | -10 | -5.50 | 6.04 | 58.6 | 0.000 |
+| 2 | +0 | 4.88 | 22.51 | 58.6 | 0.000 |
+| 3 | -20 | -16.12 | 5.25 | 58.6 | 0.000 |
+| 4 | +3 | 5.32 | 28.28 | 58.6 | 0.000 |
 
 ## slow_hot
 
 | Burst | Input (dB from Pc) | Pout (dBm) | Idd (mA) | Wake (ns) | Gap current (µA) |
 |---|---|---|---|---|---|
-| 1 | -10 | -5.46 | 7.72 | 78.2 | 3744.963 |
-| 2 | +0 | 4.64 | 23.15 | 75.1 | 3762.665 |
-| 3 | -20 | -16.05 | 6.70 | 75.1 | 3748.788 |
-| 4 | +3 | 4.99 | 26.78 | 75.1 | 3765.875 |
+| 1 | -10 | -5.29 | 7.86 | 55.8 | 0.000 |
+| 2 | +0 | 4.78 | 23.52 | 55.8 | 0.000 |
+| 3 | -20 | -15.92 | 6.80 | 55.8 | 0.000 |
+| 4 | +3 | 5.13 | 27.21 | 55.8 | 0.000 |
 
 ## fast_cold
 
 | Burst | Input (dB from Pc) | Pout (dBm) | Idd (mA) | Wake (ns) | Gap current (µA) |
 |---|---|---|---|---|---|
-| 1 | -10 | -5.29 | 9.03 | 65.2 | 3338.516 |
-| 2 | +0 | 6.08 | 23.49 | 63.6 | 3339.893 |
-| 3 | -20 | -15.31 | 8.71 | 63.6 | 3338.994 |
-| 4 | +3 | 8.41 | 38.70 | 63.6 | 3340.828 |
+| 1 | -10 | -5.25 | 9.08 | 41.2 | 0.000 |
+| 2 | +0 | 6.12 | 23.60 | 41.2 | 0.000 |
+| 3 | -20 | -15.27 | 8.75 | 41.2 | 0.000 |
+| 4 | +3 | 8.45 | 38.88 | 41.2 | 0.000 |
 
 ## fast_hot
 
 | Burst | Input (dB from Pc) | Pout (dBm) | Idd (mA) | Wake (ns) | Gap current (µA) |
 |---|---|---|---|---|---|
-| 1 | -10 | -5.65 | 10.76 | 57.3 | 3614.844 |
-| 2 | +0 | 6.26 | 27.92 | 56.3 | 3617.857 |
-| 3 | -20 | -15.97 | 9.99 | 56.3 | 3614.834 |
-| 4 | +3 | 8.84 | 41.88 | 56.3 | 3620.184 |
+| 1 | -10 | -5.63 | 10.78 | 38.4 | 0.000 |
+| 2 | +0 | 6.27 | 27.97 | 38.4 | 0.000 |
+| 3 | -20 | -15.96 | 10.01 | 38.4 | 0.000 |
+| 4 | +3 | 8.85 | 41.95 | 38.4 | 0.000 |
 
 
 ## Agreement with the transistors at tt
@@ -60,10 +60,10 @@ The transistor chain (extracted blocks) ran the same bursts at tt:
 
 | Burst | Pout model / transistors (dBm) | Idd model / transistors (mA) | Wake model / transistors (ns) |
 |---|---|---|---|
-| 1 | -5.68 / -5.98 | 7.66 / 8.43 | 72.2 / 48.2 |
-| 2 | 5.80 / 6.02 | 25.37 / 25.31 | 69.8 / 35.8 |
-| 3 | -15.97 / -16.06 | 7.08 / 7.08 | 69.8 / 47.9 |
-| 4 | 7.53 / 7.18 | 35.21 / 29.55 | 69.8 / 27.5 |
+| 1 | -5.59 / -5.98 | 7.74 / 8.43 | 48.1 / 48.2 |
+| 2 | 5.88 / 6.02 | 25.60 / 25.31 | 48.1 / 35.8 |
+| 3 | -15.89 / -16.06 | 7.15 / 7.08 | 48.1 / 47.9 |
+| 4 | 7.61 / 7.18 | 35.54 / 29.55 | 48.1 / 27.5 |
 
-The settled supply current of the model is within 19% of the transistors in every burst. The model wakes through two fitted poles, tau_wake from a wake of the chain at Pc - 10 dB and tau_ave from the node A step, so its wake at other levels can differ from the transistors'.
+The settled supply current of the model is within 20% of the transistors in every burst. The model wakes through two fitted poles, tau_wake from a wake of the chain at Pc - 10 dB and tau_ave from the node A step, so its wake at other levels can differ from the transistors'.
 
