@@ -18,20 +18,23 @@ MODEL = ("<!-- model parameters: written by benches/datasheet.py -->",
 OTHER = ("<!-- other figures: written by benches/datasheet.py -->",
          "<!-- end of other figures -->")
 
-# figures that no row holds: bench folder, log, printed name, words, source
+# figures that no row holds: bench folder, its log and source, then printed names and words
 PRINTED = [
-    ("compress", "post.log", "op1db_dbm", "Output 1 dB compression point (dBm)", "transistors"),
-    ("compress", "post.log", "ip1db_dbm", "Input 1 dB compression point (dBm)", "transistors"),
-    ("compress", "post.log", "idd_backoff_ma", "Supply current at Pc − 10 dB (mA)", "transistors"),
-    ("compress", "post.log", "idd_ma", "Supply current at Pc (mA)", "transistors"),
-    ("compress", "post.log", "ampm_deg", "AM-PM from Pc − 10 dB to P1dB (°)", "transistors"),
-    ("compress", "post.log", "h2_dbc", "Second harmonic at Pc (dBc)", "transistors"),
-    ("compress", "post.log", "h3_dbc", "Third harmonic at Pc (dBc)", "transistors"),
-    ("sparam", "run.log", "s11_db", "Input reflection at 5.8 GHz, idle (dB)", "transistors"),
-    ("sparam", "run.log", "s22_db", "Output reflection at 5.8 GHz, idle (dB)", "transistors"),
-    ("model", "command.log", "op1db_dbm", "Output 1 dB compression point (dBm)", "model"),
-    ("model", "command.log", "backoff_current_pct", "Back-off current share (%)", "model"),
-    ("model", "command.log", "wake_tau_ns", "Wake time constant, each of two poles (ns)", "model"),
+    ("compress", "post.log", "transistors", [
+        ("op1db_dbm", "Output 1 dB compression point (dBm)"),
+        ("ip1db_dbm", "Input 1 dB compression point (dBm)"),
+        ("idd_backoff_ma", "Supply current at Pc − 10 dB (mA)"),
+        ("idd_ma", "Supply current at Pc (mA)"),
+        ("ampm_deg", "AM-PM from Pc − 10 dB to P1dB (°)"),
+        ("h2_dbc", "Second harmonic at Pc (dBc)"),
+        ("h3_dbc", "Third harmonic at Pc (dBc)")]),
+    ("sparam", "run.log", "transistors", [
+        ("s11_db", "Input reflection at 5.8 GHz, idle (dB)"),
+        ("s22_db", "Output reflection at 5.8 GHz, idle (dB)")]),
+    ("model", "command.log", "model", [
+        ("op1db_dbm", "Output 1 dB compression point (dBm)"),
+        ("backoff_current_pct", "Back-off current share (%)"),
+        ("wake_tau_ns", "Wake time constant, each of two poles (ns)")]),
 ]
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 CONFIGS = ["signoff/tahbias.limits.toml", "signoff/tahbias.toml"]
@@ -129,12 +132,11 @@ def printed(path, name):
 
 def other(spec):
     lines = ["| Figure | From | Bench | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
-    for bench, log, name, words, source in PRINTED:
-        cells = []
-        for corner in CORNERS:
-            value = printed(spec / bench / corner / log, name)
-            cells.append("not run" if value is None else f"{value:.4g}")
-        lines.append(f"| {words} | {source} | {bench} | " + " | ".join(cells) + " |")
+    for bench, log, source, names in PRINTED:
+        for name, words in names:
+            values = [printed(spec / bench / corner / log, name) for corner in CORNERS]
+            cells = ["not run" if value is None else f"{value:.4g}" for value in values]
+            lines.append(f"| {words} | {source} | {bench} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from tahbias import fit  # noqa: E402
 from tahbias.compression import am_pm_deg, one_db_point  # noqa: E402
 from tahbias.errors import MeasurementError  # noqa: E402
-from tahbias.runs import figure, table  # noqa: E402
+from tahbias.runs import distinct_times, figure, table  # noqa: E402
 from tahbias.settling import drift, envelope, settle_time  # noqa: E402
 from tahbias.spectrum import available_power_dbm, power_dbm, source_amplitude, tone  # noqa: E402
 from tahbias.waveform import window_mean  # noqa: E402
@@ -118,7 +118,8 @@ ven ensrc 0 {enable}
 ren ensrc en 1k
 vsrc s 0 dc 0 ac 1 sin(0 {{vs}} {F0:g})
 rsrc s rfin 50
-xdut rfin rfout en vdd vlogic 0 vbadj refop refbg nodea tahbias_split\nvprobe refbg refop dc 0
+xdut rfin rfout en vdd vlogic 0 vbadj refop refbg nodea tahbias_split
+vprobe refbg refop dc 0
 rload rfout 0 50
 {extra}{nodeset}"""
 
@@ -161,12 +162,11 @@ wrdata wake.txt v(s) v(rfout) i(vdd)
 .endc
 """
     runner.run("wake", body)
-    data = table(runner.folder / "wake.txt", ["v(s)", "v(rfout)", "i(vdd)"])
-    keep = np.concatenate([[True], np.diff(data["time"]) > 0])
-    time, output = data["time"][keep], data["v(rfout)"][keep]
+    data = distinct_times(table(runner.folder / "wake.txt", ["v(s)", "v(rfout)", "i(vdd)"]))
+    time, output = data["time"], data["v(rfout)"]
     centres, amplitude = envelope(time, output, F0)
     tau = settle_time(centres, amplitude, WAKE_EDGE_NS * 1e-9, final_window=WINDOW) / TWO_POLE_SETTLE
-    return tau, drift(time, -data["i(vdd)"][keep], output, F0, WINDOW)
+    return tau, drift(time, -data["i(vdd)"], output, F0, WINDOW)
 
 
 def bias_sweep(runner):

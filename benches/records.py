@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model as bench  # noqa: E402
 from tahbias.compression import am_pm_deg, one_db_point  # noqa: E402
 from tahbias.intermod import output_intercept_dbm, two_tone  # noqa: E402
-from tahbias.runs import figure, run_post, table  # noqa: E402
+from tahbias.runs import distinct_times, figure, run_post, table  # noqa: E402
 from tahbias.settling import envelope, settle_time  # noqa: E402
 from tahbias.spectrum import available_power_dbm, power_dbm, source_amplitude, tone  # noqa: E402
 from tahbias.waveform import window_mean  # noqa: E402
@@ -104,11 +104,7 @@ wrdata {name}.txt v(s) v(rfout) i(vdd)
 """
     runner.run(name, deck(CHAIN_DUT if chain else MODEL_DUT, parameters, sources, analysis, chain,
                           POWER_DOWN_NODESET if chain else ""), kit=chain)
-    data = table(runner.folder / f"{name}.txt", ["v(s)", "v(rfout)", "i(vdd)"])
-
-    # a source breakpoint can be written twice at the same time
-    keep = np.concatenate([[True], np.diff(data["time"]) > 0])
-    data = {key: values[keep] for key, values in data.items()}
+    data = distinct_times(table(runner.folder / f"{name}.txt", ["v(s)", "v(rfout)", "i(vdd)"]))
     rows = []
     for (offset, _, _), (rise, fall) in zip(BURSTS, edges):
         inside = (data["time"] >= (rise - 2) * 1e-9) & (data["time"] <= fall * 1e-9)

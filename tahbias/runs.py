@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from tahbias.errors import MeasurementError
 from tahbias.wrdata import read_wrdata
 
@@ -18,6 +20,13 @@ def run_dir():
 def table(path, names, scale="time"):
     """A wrdata table written with wr_singlescale and wr_vecnames, whose header must match names."""
     return read_wrdata(path, names, singlescale=True, scale=scale, vecnames=True)
+
+
+def distinct_times(data, scale="time"):
+    """A table without the repeated time points that ngspice writes at a source breakpoint."""
+    times = data[scale]
+    keep = np.concatenate([[True], np.diff(times) > 0])
+    return {name: values[keep] for name, values in data.items()}
 
 
 def figure(name, value, digits=4):

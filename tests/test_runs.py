@@ -1,7 +1,8 @@
+import numpy as np
 import pytest
 
 from tahbias.errors import MeasurementError
-from tahbias.runs import figure, run_dir, run_post
+from tahbias.runs import distinct_times, figure, run_dir, run_post
 
 
 def test_figure_prints_name_and_value(capsys):
@@ -23,3 +24,10 @@ def test_missing_run_folder_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
     with pytest.raises(MeasurementError, match="does not exist"):
         run_dir()
+
+
+def test_distinct_times_drops_repeated_points():
+    data = {"time": np.array([0.0, 1.0, 1.0, 2.0]), "v(a)": np.array([0.0, 1.0, 1.5, 2.0])}
+    kept = distinct_times(data)
+    assert list(kept["time"]) == [0.0, 1.0, 2.0]
+    assert list(kept["v(a)"]) == [0.0, 1.0, 2.0]
