@@ -351,9 +351,9 @@ Model and faults
        (doc/notes/model.md).
      - model bench prints wake_tau_ns and its drift; doc/records/burst.md compares the wakes at tt
    * - M7
-     - CI takes 35 minutes on an idle 8-core machine against the 30 minutes that the
+     - CI takes 34 minutes on an idle 8-core machine against the 30 minutes that the
        specification aims at: the model bench takes about 6 minutes a corner, and the model fault
-       reruns it at every corner (685 s for both faults). With the model fault on the output match it took 38 minutes,
+       reruns it at every corner (606 s for both faults). With the model fault on the output match it took 38 minutes,
        because that fault drives the driver 12 dB harder in every chain run.
      - low
      - The model fault sits ahead of the driver, and the chain runs of the model bench were cut

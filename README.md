@@ -126,12 +126,11 @@ the same benches on the schematics, and `make datasheet` then redraws the datash
 tables from both. `make records` runs the long records on the model at every corner, with the
 transistor runs that they are compared with at tt, and writes doc/records/. `.ci/run` installs the
 tools and packages, runs the tests, builds the model and the layouts, runs the four configurations
-and prints the open items. On 8 cores `.ci/run` on a clean clone with an empty HOME took 35
-minutes on an otherwise idle machine (commit 79e972b: 2123 s for the tests, layouts and sign-off,
-of which 1369 s for the rows of the chain and 685 s for its two faults). The last run, on the
-committed design with `make records` running beside it, took 37.5 minutes (2248 s). The
-specification aims at 30 minutes; the model bench, about 6 minutes a corner, and its rerun under
-the model fault account for the excess.
+and prints the open items. On 8 cores `.ci/run` on a clean clone with an empty HOME took 34
+minutes on an otherwise idle machine (commit 608efcc: 2022 s for the tests, layouts and sign-off,
+of which 1354 s for the rows of the chain and 606 s for its two faults). The specification aims
+at 30 minutes; the model bench, about 6 minutes a corner, and its rerun under the model fault
+account for the excess.
 
 The IP has no logic, so it has no OpenROAD flow and no logic fault.
 
