@@ -10,7 +10,8 @@ from tahbias.errors import MeasurementError  # noqa: E402
 from tahbias.runs import figure, run_dir, run_post, table  # noqa: E402
 from tahbias.settling import drift, envelope, settle_time  # noqa: E402
 from tahbias.spectrum import available_power_dbm, power_dbm, tone  # noqa: E402
-from tahbias.waveform import LV_DEVICES, device_spread, reverse_veb_max  # noqa: E402
+from tahbias.waveform import (HBT_DEVICES, LV_DEVICES, VSS, conducting_vce_by_group, device_spread,  # noqa: E402
+                              reverse_veb_max, worst_conducting_vce)
 
 F0 = 5.8e9
 WINDOW = 5e-9
@@ -18,25 +19,35 @@ SETTLED_WINDOW = 10e-9
 TOLERANCE_DB = 0.5
 NODES = ["v(s)", "v(rfout)", "i(vdd)", "v(en)", "v(vlogic)", "v(xdut.nodea)", "v(xdut.avep)",
          "v(xdut.vddb)", "v(xdut.ref)", "v(xdut.dete)", "v(xdut.xbias_gen.p)", "v(xdut.xbias_gen.q)",
-         "v(xdut.pd)", "v(xdut.col)", "v(xdut.xpd_sw.enb)", "v(xdut.xpd_sw.en_lv)",
+         "v(xdut.pd)", "v(xdut.col)", "v(xdut.dbias)", "v(xdut.xpd_sw.enb)", "v(xdut.xpd_sw.en_lv)",
          "v(xdut.xpd_sw.pd_lv)", "v(xdut.xpd_sw.pdb)", "v(xdut.xpd_sw.nor1)", "v(xdut.xpd_sw.cl_lv)",
-         "v(xdut.base)", "v(xdut.xout_pair.mid)", "v(xdut.xout_pair.tb)",
-         "v(xdut.xout_pair.eref)"]
+         "v(xdut.base)", "v(xdut.xout_pair.mid)", "v(xdut.xout_pair.tbb)", "v(xdut.xout_pair.eref)"]
 NODES += [f"v(xdut.xout_pair.e{k})" for k in range(16)]
-NODES += ["v(xdut.xdrv.e)", "v(xdut.xdrv.b)", "v(xdut.xdrv.eb)", "v(xdut.xdrv.bref)", "v(xdut.dcol)",
-          "v(xdut.xbias_gen.ed)", "v(xdut.xbias_gen.db)", "v(xdut.xbias_gen.et)",
-          "v(xdut.xbias_gen.dbt)"]
+NODES += ["v(xdut.xout_pair.cb)", "v(xdut.xdrv.e)", "v(xdut.xdrv.e2)", "v(xdut.xdrv.b)", "v(xdut.xdrv.eb)",
+          "v(xdut.dcol)", "v(xdut.xbias_gen.dc)", "v(xdut.xbias_gen.ed)",
+          "v(xdut.xbias_gen.eb)", "v(xdut.xbias_gen.db)", "v(xdut.xbias_gen.et)", "v(xdut.xbias_gen.dbt)"]
 
 # emitter and base of each hbt that can see a reverse voltage
 JUNCTIONS = {
-    "out_top": [("v(xdut.xout_pair.mid)", "v(xdut.xout_pair.tb)")],
+    "out_top": [("v(xdut.xout_pair.mid)", "v(xdut.xout_pair.tbb)")],
     "out_bottom": [(f"v(xdut.xout_pair.e{k})", "v(xdut.base)") for k in range(16)],
     "mirror_ref": [("v(xdut.xout_pair.eref)", "v(xdut.ref)")],
     "drv": [("v(xdut.xdrv.e)", "v(xdut.xdrv.b)")],
-    "drv_mirror": [("v(xdut.xdrv.eb)", "v(xdut.xdrv.bref)")],
+    "drv_mirror": [("v(xdut.xdrv.eb)", "v(xdut.dbias)")],
     "detector": [("v(xdut.xbias_gen.ed)", "v(xdut.xbias_gen.db)"),
                  ("v(xdut.xbias_gen.et)", "v(xdut.xbias_gen.dbt)")],
+    "swing_clamp": [(VSS, "v(xdut.xout_pair.cb)")],
 }
+
+
+def stress_of_hbts(bench, data):
+    """Print the largest vce of every hbt over the whole record while it conducts, by group,
+    and name the device that sets it."""
+    volts, time, device = worst_conducting_vce(data, HBT_DEVICES)
+    figure("vce_on_max_v", volts)
+    for group, value in conducting_vce_by_group(data, HBT_DEVICES).items():
+        figure(f"vce_on_{group}_max_v", value)
+    print(f"{bench}: largest conducting vce {volts:.4g} V in {device} at {time * 1e9:.4g} ns", file=sys.stderr)
 
 
 def enable_edges(time, enable, logic, expected):
@@ -97,6 +108,7 @@ def main():
     figure("lv_vmax_v", lv_spread)
     print(f"largest sg13_lv stress in {lv_device}", file=sys.stderr)
     figure("nodea_wake_v", float(np.interp(rise, time, data["v(xdut.nodea)"])))
+    stress_of_hbts("burst", data)
 
 
 if __name__ == "__main__":

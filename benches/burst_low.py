@@ -7,15 +7,20 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from burst import F0, SETTLED_WINDOW, TOLERANCE_DB, burst_drift, enable_edges  # noqa: E402
+from burst import F0, SETTLED_WINDOW, TOLERANCE_DB, burst_drift, enable_edges, stress_of_hbts  # noqa: E402
 from tahbias.runs import figure, run_dir, run_post, table  # noqa: E402
 from tahbias.settling import envelope, settle_time  # noqa: E402
 from tahbias.waveform import LV_DEVICES, device_spread  # noqa: E402
 
 NODES = ["v(s)", "v(rfout)", "i(vdd)", "v(en)", "v(vlogic)", "v(xdut.nodea)", "v(xdut.avep)",
          "v(xdut.vddb)", "v(xdut.ref)", "v(xdut.dete)", "v(xdut.xbias_gen.p)", "v(xdut.xbias_gen.q)",
-         "v(xdut.base)", "v(xdut.xpd_sw.enb)", "v(xdut.xpd_sw.en_lv)", "v(xdut.xpd_sw.pd_lv)",
-         "v(xdut.xpd_sw.pdb)", "v(xdut.xpd_sw.nor1)", "v(xdut.xpd_sw.cl_lv)"]
+         "v(xdut.base)", "v(xdut.dbias)", "v(xdut.xpd_sw.enb)", "v(xdut.xpd_sw.en_lv)", "v(xdut.xpd_sw.pd_lv)",
+         "v(xdut.xpd_sw.pdb)", "v(xdut.xpd_sw.nor1)", "v(xdut.xpd_sw.cl_lv)", "v(xdut.col)",
+         "v(xdut.xout_pair.mid)", "v(xdut.xout_pair.eref)"]
+NODES += [f"v(xdut.xout_pair.e{k})" for k in range(16)]
+NODES += ["v(xdut.xdrv.e)", "v(xdut.xdrv.e2)", "v(xdut.xdrv.eb)", "v(xdut.dcol)",
+          "v(xdut.xbias_gen.dc)", "v(xdut.xbias_gen.ed)", "v(xdut.xbias_gen.eb)",
+          "v(xdut.xbias_gen.et)"]
 
 
 def wake(time, data, rise, stop):
@@ -44,6 +49,7 @@ def main():
     print(f"largest sg13_lv stress in {lv_device}", file=sys.stderr)
     figure("nodea_cold_v", float(np.interp(rise, time, data["v(xdut.nodea)"])))
     figure("nodea_warm_v", float(np.interp(second_rise, time, data["v(xdut.nodea)"])))
+    stress_of_hbts("burst_low", data)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tahbias.compression import am_pm_deg, one_db_point  # noqa: E402
+from tahbias.compression import am_pm_deg, am_pm_to_deg, one_db_point  # noqa: E402
 from tahbias.errors import MeasurementError  # noqa: E402
 from tahbias.runs import figure, run_dir, run_post, table  # noqa: E402
 from tahbias.settling import drift  # noqa: E402
@@ -22,7 +22,7 @@ HEADROOM_OFFSET_DB = 6.0
 NODES = ["v(s)", "v(rfout)", "i(vdd)", "v(vdd)", "v(xdut.col)", "v(xdut.xout_pair.mid)",
          "v(xdut.xout_pair.tb)", "v(xdut.xout_pair.e0)", "v(xdut.xout_pair.e15)", "v(xdut.base)",
          "v(xdut.ref)", "v(xdut.xout_pair.eref)", "v(xdut.dcol)", "v(xdut.xdrv.e)", "v(xdut.xdrv.b)",
-         "v(xdut.xdrv.bref)", "v(xdut.xdrv.eb)", "v(xdut.xbias_gen.dc)", "v(xdut.xbias_gen.ed)",
+         "v(xdut.dbias)", "v(xdut.xdrv.eb)", "v(xdut.xbias_gen.dc)", "v(xdut.xbias_gen.ed)",
          "v(xdut.xbias_gen.et)", "v(xdut.nodea)", "v(en)", "v(vlogic)", "v(xdut.avep)",
          "v(xdut.vddb)", "v(xdut.dete)", "v(xdut.xbias_gen.p)", "v(xdut.xbias_gen.q)",
          "v(xdut.xpd_sw.enb)", "v(xdut.xpd_sw.en_lv)", "v(xdut.xpd_sw.pd_lv)", "v(xdut.xpd_sw.pdb)",
@@ -35,7 +35,7 @@ VCE = {
                    ("v(xdut.xout_pair.mid)", "v(xdut.xout_pair.e15)")],
     "mirror_ref": [("v(xdut.ref)", "v(xdut.xout_pair.eref)")],
     "drv": [("v(xdut.dcol)", "v(xdut.xdrv.e)")],
-    "drv_mirror": [("v(xdut.xdrv.bref)", "v(xdut.xdrv.eb)")],
+    "drv_mirror": [("v(xdut.dbias)", "v(xdut.xdrv.eb)")],
     "detector": [("v(xdut.xbias_gen.dc)", "v(xdut.xbias_gen.ed)"),
                  ("v(xdut.xbias_gen.dc)", "v(xdut.xbias_gen.et)")],
 }
@@ -114,6 +114,8 @@ def main():
         figure("ip1db_dbm", in_p1db)
     figure("gain_peak_db", max(0.0, max(gains) - gain_ss))
     figure("ampm_deg", am_pm_deg([phase_ss] + [runs[o]["phase"] for o in below], degrees=True))
+    if math.isfinite(in_p1db):
+        figure("ampm_pc_deg", am_pm_to_deg(pin, [runs[o]["phase"] for o in offsets], in_p1db))
     figure("idd_ma", pc["idd_ma"])
     figure("idd_backoff_ma", backoff["idd_ma"])
     figure("backoff_pct", 100 * backoff["idd_ma"] / pc["idd_ma"])

@@ -30,7 +30,7 @@ set pcval = "$&pc"
 
 set nodes = ( v(s) v(rfout) i(vdd) v(vdd) v(xdut.col) v(xdut.xout_pair.mid) v(xdut.xout_pair.tb) )
 set nodes = ( $nodes v(xdut.xout_pair.e0) v(xdut.xout_pair.e15) v(xdut.base) v(xdut.ref) v(xdut.xout_pair.eref) )
-set nodes = ( $nodes v(xdut.dcol) v(xdut.xdrv.e) v(xdut.xdrv.b) v(xdut.xdrv.bref) v(xdut.xdrv.eb) )
+set nodes = ( $nodes v(xdut.dcol) v(xdut.xdrv.e) v(xdut.xdrv.b) v(xdut.dbias) v(xdut.xdrv.eb) )
 set nodes = ( $nodes v(xdut.xbias_gen.dc) v(xdut.xbias_gen.ed) v(xdut.xbias_gen.et) v(xdut.nodea) )
 set nodes = ( $nodes v(en) v(vlogic) v(xdut.avep) v(xdut.vddb) v(xdut.dete) v(xdut.xbias_gen.p) )
 set nodes = ( $nodes v(xdut.xbias_gen.q) v(xdut.xpd_sw.enb) v(xdut.xpd_sw.en_lv) v(xdut.xpd_sw.pd_lv) )

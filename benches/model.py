@@ -26,17 +26,17 @@ OSDI = ROOT / "build" / "model" / "tahbias_pa.osdi"
 
 NODE_A_V = [0.8, 0.84, 0.88, 0.93, 0.98, 1.04, 1.1, 1.16, 1.22, 1.28, 1.34, 1.4]
 FIXED_OFFSETS_DB = [-20, -10, -4, 0, 3, 6]
-FIXED_NS = 25
+FIXED_NS = 30
 PC_NS = 45
 SENSE_STEP_V = 0.7
 SENSE_LEVELS_V = [0.3, 0.5, 0.6, 0.8, 0.9, 1.0]
-SENSE_LEVEL_NS = 20
+SENSE_LEVEL_NS = 15
 SENSE_STEP_AT_NS = 10
-SENSE_STEP_NS = 45
+SENSE_STEP_NS = 35
 MODEL_NS = 40
 SWEEP_FROM_DBM = -20.0
 WAKE_EDGE_NS = 5
-WAKE_NS = 110
+WAKE_NS = 80
 # a step through two equal poles stays within 0.5 dB of its end after 4.61 time constants
 TWO_POLE_SETTLE = 4.61
 SWEEP_PAST_PC_DB = 9.0
@@ -197,7 +197,8 @@ echo "bias_point $&gre $&gim $&sense"
 
 
 def detector(runner):
-    """bias_gen loaded by pd_sw and the output pair, its sense input driven through 200 ohm."""
+    """bias_gen loaded by pd_sw, the output pair and the driver's reference, its sense input
+    driven through 200 ohm."""
     levels = [0.0] + SENSE_LEVELS_V
     ramp = 0.1
     pwl = ["0 0"]
@@ -214,8 +215,10 @@ vstep am1 0 pwl(0 0 {SENSE_STEP_AT_NS}n 0 {SENSE_STEP_AT_NS + ramp}n {{amp_step}
 vstair am2 0 pwl({staircase})
 bsense senser 0 v = 1.2 + (v(am1) + {{stair}} * v(am2)) * sin({2 * math.pi * F0:.9g} * time)
 rsense senser sense 200
-xbias_gen sense nodea avep refbg dete vbadj vddb pd vdd 0 bias_gen
+xbias_gen sense nodea avep refbg dete vbadj vddb pd vdd 0 dbias bias_gen
 vprobe refbg ref dc 0
+rdrive rfin 0 50
+xdrv rfin dcol vddb vdd 0 dbias drv
 xpd_sw en vlogic vdd 0 vddb pd nodea avep ref dete pd_sw
 xmatch_int sense base 0 match_int
 xout_pair base col ref vddb 0 out_pair

@@ -1,4 +1,4 @@
-.subckt bias_gen sense nodea avep ref dete vbadj vddb pd VDD VSS
+.subckt bias_gen sense nodea avep ref dete vbadj vddb pd VDD VSS dbias
 * vb reference
 xrv vddb vb VSS rppd w=0.5u l=18.5u ; about 9.7 kohm, 130 ua into the diodes and the tap divider
 xqv0 vb vb VSS VSS npn13G2 Nx=1 ; six emitters against twelve in the law section
@@ -55,6 +55,11 @@ xm1 q p vddb vddb sg13_lv_pmos w=40u l=0.5u ng=4 ; one of four copies, m = 4
 xm2 q p vddb vddb sg13_lv_pmos w=40u l=0.5u ng=4 ; as xm1
 xm3 q p vddb vddb sg13_lv_pmos w=40u l=0.5u ng=4 ; as xm1
 xm4 q p vddb vddb sg13_lv_pmos w=40u l=0.5u ng=4 ; as xm1
+
+* branch into the driver bias
+xm5 dbias p vddb vddb sg13_lv_pmos w=5u l=0.5u ng=2 ; one eighth of the diode, lifts the driver bias near full power
+* no switch is needed in power-down: the driver reference rests at VSS with vddb, and at wake it
+* follows the rail through its speed-up capacitor, so this device never holds more than about 1 v.
 
 * series hv pmos, off in power-down
 xms nodea pd q VDD sg13_hv_pmos w=160u l=0.45u ng=16 ; takes the voltage while node a starts from 0 v, 0.1 v drop at pc

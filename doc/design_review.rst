@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed twice before design work: the first round on the first plan, the second
 on the first cut of the whole chain and the second plan. The schematics and layouts were then
-simulated at five corners and in ten mismatch samples. The tables keep each failing case, how
-serious it is, what was done, and the test or run that covers it. Numbers 1 to 10 are the first
-round, B1 to B13 the second, S1 onward what the simulations of the design showed, and M1 onward
-what the fit of the behavioural model showed. A bench
+simulated at five corners and in ten mismatch samples. A third round read the drawn and modelled
+design and its third plan. The tables keep each failing case, how serious it is, what was done,
+and the test or run that covers it. Numbers 1 to 10 are the first round, B1 to B13 the second,
+S1 onward what the simulations of the design showed, M1 onward what the fit of the behavioural
+model showed, C1 to C11 and D1 to D5 the third round, and L1 onward its lesser remarks. A bench
 named in the last column runs in ``signoff run signoff/tahbias.toml`` at every corner, on the
 extracted netlists of out_pair, bias_gen and pd_sw, unless the column says otherwise.
 
@@ -359,6 +360,197 @@ Model and faults
      - The model fault sits ahead of the driver, and the chain runs of the model bench were cut
        from eight levels to six. No row is dropped to save time.
      - CI time in the README
+
+Third round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - On every wake the driver conducted 4 to 5 mA while its collector still sat near VDD (Vce
+       up to 2.09 V), because its bias reference charged 3.75 pF from 0.3 mA while the RF was
+       already on.
+     - high
+     - The driver collector hangs on vddb (D5), and a 4.7 pF capacitor from vddb to the driver
+       reference delivers the 4 pC that the base and its input DC block need as the rail rises,
+       so the bias is up before the collector (doc/notes/wake.md).
+     - burst and burst_low print the largest Vce of every HBT over the whole record while its
+       emitter current exceeds 0.1 mA, with the device named (rows burst_vce_max and
+       burst_low_vce_max, at most 1.5 V)
+   * - C2
+     - The mid node sat at 0.95 vddb − Vbe, so at fast_cold the top device reached 1.55 V in a
+       −10 dBm burst and 1.58 V at Pc + 6 dB, and the bottom device 1.51 V at fast_hot.
+     - high
+     - The lower leg of the top-base divider ends in two diodes, so the mid node sits near
+       0.55 vddb at every temperature, and the divider is stiff enough that the top base current
+       at 125 °C does not saturate the bottom devices (doc/notes/top_base.md, ten attempts).
+     - rows vce_max and vce_sweep (Pc + 6 dB), burst_vce_max, overdrive_vce_max
+   * - C3
+     - Nothing limited the bias in overdrive: 2.1 to 2.35 mA of reference and 40 to 41 mA of
+       supply at the fast corners, and the output folded back by up to 2.8 dB.
+     - high
+     - A swing clamp in out_pair takes reference current once the collector swing exceeds about
+       0.6 V peak, and the current-fed driver saturates without folding back
+       (doc/notes/overdrive.md). The RF input is rated at 0 dBm available.
+     - bench overdrive at 0 dBm and Pc + 6 dB (rows overdrive_vce_max, overdrive_lv_vmax,
+       overdrive_veb_reverse, overdrive_idd, overdrive_foldback and its settling rows)
+   * - C4
+     - With VDD_LOGIC present and VDD absent the precharge of node A back-fed VDD through
+       drain-well junctions (26 µA at tt, 72 µA at fast_hot).
+     - high
+     - The precharge conducts only while VDD is present (doc/notes/pd_sw.md).
+     - pdown with VDD at 0 V through 10 kΩ and EN low (row pd_backfeed, at most 1 µA from
+       VDD_LOGIC at 125 °C)
+   * - C5
+     - An open EN pin left the enable buffer's input floating.
+     - low
+     - A weak pull-down on EN in the VDD_LOGIC domain (doc/notes/pd_sw.md).
+     - pdown with EN open (row pd_en_open, at most 2 µA at 125 °C)
+   * - C6
+     - The reference-current path ran 3 to 6 times over the kit's current density in pd_sw, and
+       bias_gen's Metal3 rows and the output emitter-resistor heads sat at their limits.
+     - high
+     - The wires that this round added are sized from the SG13G2 Process Specification,
+       section 2.15, with a table in each layout note. The redraw of the old wiring is later work
+       and is listed in signoff/pending.
+     - the current-density tables of doc/notes/out_pair_layout.md, bias_gen_layout.md and
+       pd_sw_layout.md; signoff/pending
+   * - C7
+     - The output-pair base and top-base buses were single 0.24 µm Metal1 bars, the top base fed
+       from one end, which a capacitance-only extraction cannot see.
+     - medium
+     - The top-base bus is now fed from a Metal3 strip at every gap between top devices. The base
+       bus spine is later work.
+     - doc/notes/out_pair_layout.md; signoff/pending
+   * - C8
+     - The base and ref pins lay inside the out_pair array and col had no ground beside it.
+     - low
+     - Later work, with the floorplan of the core.
+     - signoff/pending
+   * - C9
+     - The model agreed with the transistors only at Pc.
+     - high
+     - Later work: one complex gain of drive and bias, fitted on a grid. The model bench refits
+       the present model at each corner on the new circuit.
+     - row model_compression; signoff/pending
+   * - C10
+     - The gain rose 2.0 dB at tt and 2.3 dB at fast_hot from small signal to Pc.
+     - high
+     - The driver is current-fed (a bypassed emitter resistor holds its mean current), so it
+       compresses gently against the output pair's rise, and a branch of the PMOS mirror adds to
+       its resistor-set bias with level. The rise at tt fell to about 1.3 dB and at fast_hot to
+       about 1.9 dB. It cannot be cancelled at every corner, because the resistor-set driver
+       current spreads from 1.85 to 3.0 mA over the corners (doc/notes/gain_expansion.md,
+       thirteen attempts).
+     - row gain_flatness (pending); compress prints the transistors' AM-PM from Pc − 10 dB to
+       P1dB (row ampm_transistors, pending), H2 and H3
+   * - C11
+     - ``.ci/run`` took 34 minutes on 8 cores.
+     - medium
+     - The burst and burst_low records are 290 and 320 ns instead of 450 ns, each burst still
+       110 to 130 ns long and shown settled, and the model bench's detector, wake and fixed-bias
+       records are shorter.
+     - the CI time in the README
+   * - D1
+     - A linear law that holds the output pair's transconductance at idle needs only about
+       7.5 mA at Pc and breaks the share row.
+     - high
+     - The output array stays ballasted and current-fed at 16 to 21 mA at Pc, and the rise is
+       taken out in the driver (C10).
+     - rows backoff_current and gain_flatness at every corner
+   * - D2
+     - Without emitter resistors the array is voltage-fed, and self-heating adds 0.4 to 0.5 dB of
+       rise.
+     - high
+     - The 200 Ω emitter resistors stay. The hand runs and benches include the self-heating of
+       npn13G2 (selft = 1), so every figure of the rise counts it.
+     - row gain_flatness; compress prints the output-pair current
+   * - D3
+     - At flat gain Pc + 6 dB leaves each device of the stack about 1.4 V even with a perfect
+       split, and the −10 dBm wake input lies above a Pc + 6 dB clamp at the fast corners.
+     - high
+     - The clamp is set by the collector swing itself, not by a bias level, so the wake and
+       burst settle in whatever state the swing asks for, clamped or not.
+     - rows overdrive_vce_max, burst_vce_max and vce_sweep
+   * - D4
+     - An attenuator ahead of the driver would cost the gain row at slow_hot.
+     - high
+     - Not built; the attenuator is later work of the specification's Scope section.
+     - signoff/pending
+   * - D5
+     - With the driver collector on VDD its Vce is VDD − I·260 Ω while the bias ramps, so a burst
+       Vce row fails however fast the bias starts.
+     - high
+     - The collector feed moved to vddb (the header carries it) and the bias follows the rail
+       (C1).
+     - rows burst_vce_max and burst_low_vce_max
+
+Lesser remarks of the third round
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Remark
+     - Severity
+     - Answer
+     - Covered by
+   * - L1
+     - Node A sagged 0.2 to 0.4 V for 20 to 30 ns after EN, because the falling driver collector
+       pulled the AC-coupled detector bases down, and its precharge sat up to 0.3 V above idle.
+     - low
+     - The driver collector now rises with vddb at wake instead of falling from VDD, so the
+       detector bases are pulled up, not down. The precharge level is unchanged; the wake rows
+       hold with it (doc/notes/pd_sw.md).
+     - burst prints nodea_wake_v; rows wake and wake_low_level
+   * - L2
+     - The top bases showed −0.5 to −1.5 Ω from 20 to 200 GHz at idle at fast_cold.
+     - low
+     - 25 Ω in series between the top-base divider node and the top-base bus.
+     - rows rollett_k and delta at the idle and Pc bias points
+   * - L3
+     - The bottom devices reached soft saturation at Pc at the slow corners (Vce down to
+       0.27 V).
+     - low
+     - Not changed: the bottom Vce still falls to about 0.26 V at Pc at slow_hot, because the
+       split that holds the fast corners in overdrive leaves the mid node at 0.96 V at 1.9 V.
+       The compression row holds there with margin.
+     - row compression at slow_hot and slow_cold
+   * - L4
+     - The datasheet's largest Vce at Pc was the driver's and did not name it.
+     - low
+     - The benches print the Vce of each device group and name the device that sets the largest;
+       the datasheet names it.
+     - compress vce_*_max_v; burst, burst_low and overdrive vce_on_*_max_v
+   * - L5
+     - The out_pair note gave 133.2 by 24.1 µm where the GDS was 121.2 by 24.07 µm.
+     - low
+     - The note gives the size read from the present GDS.
+     - doc/notes/out_pair_layout.md
+   * - L6
+     - Two track names in bias_gen.tcl were swapped (vbadj_y carried vb).
+     - low
+     - Renamed so that each name says what it carries.
+     - LVS of signoff/bias_gen.toml
+   * - L7
+     - The layout pictures had no pin names or scale.
+     - low
+     - Later work, with the picture script.
+     - signoff/pending
+   * - L8
+     - The upper-row substrate tie of out_pair had no metal path to VSS.
+     - low
+     - Later work, with the redraw of the array.
+     - signoff/pending
 
 sg13_hv devices
 ---------------

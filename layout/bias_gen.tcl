@@ -28,10 +28,12 @@ array set res {
     rst   {0.5 70.0}
 }
 
-# transistor finger width, length and fingers (um); one finger width for all, since the metal3 rows cross them all
+# transistor finger width, length and fingers (um); the metal3 rows cross every 10 um finger, and the
+# short fingers of xm5 meet the vddb row alone
 array set mos {
     mc     {10.0 0.45 8}
     mirror {10.0 0.5  22}
+    m5     {2.5  0.5  2}
     ms     {10.0 0.45 16}
     mst    {10.0 0.45 1}
     mkill  {10.0 1.0  1}
@@ -48,7 +50,7 @@ set pitch 5.8
 # rows and tracks above the capacitor band (um)
 set band [expr {$cave_side + 1.2}]
 foreach {name offset} {
-        line_y 1.7 db_y 3.0 ed_y 4.3 law_y 8.8 dc_y 12.2 vbadj_y 13.4 vb2_y 14.4 threshold_y 18.7
+        line_y 1.7 db_y 3.0 ed_y 4.3 law_y 8.8 dc_y 12.2 vb_y 13.4 vbadj_y 14.4 threshold_y 18.7
         dbt_y 22.8 et_y 24.1 mos_y 19.0 q_y 15.6 p_y 17.2 vddb_y 19.3 nodea_y 21.4 top_line_y 27.0
         rst_y 28.4} {
     set $name [expr {$band + $offset}]
@@ -212,6 +214,7 @@ set mc_fingers [lindex $mos(mc) 2]
 foreach {name device top bottom joined} {
         mc sg13_hv_nmos 1 1 1
         mirror sg13_lv_pmos 1 1 0
+        m5 sg13_lv_pmos 0 1 1
         ms sg13_hv_pmos 1 1 1
         mst sg13_hv_nmos 1 0 1
         mkill sg13_hv_nmos 0 1 1} {
@@ -258,6 +261,7 @@ set cvb2_span [cap_span $cvb2_side]
 set cvb2_x [expr {$block_right - $cvb2_span / 2.0}]
 set cvb2_y [expr {$rst_y + 0.6 - $cvb2_span / 2.0}]
 place $cell(cvb2) $cvb2_x $cvb2_y
+set block_top [expr {$cvb2_y + $cvb2_span / 2.0}]
 
 # VSS bottom plates joined in Metal5
 rect m5 $cave_right [expr {$ce_y - $ce_span / 2.0}] $left_col $band
@@ -271,7 +275,7 @@ rect m5 [expr {$vss_bridge - 1.0}] $band [expr {$vss_bridge + 1.0}] [expr {$cvb2
 set law_count [llength $law_row]
 set law_left [expr {[law_x 0] - 3.15}]
 set law_right [expr {[law_x [expr {$law_count - 1}]] + 3.15}]
-set vbadj_x [expr {3.35 + 18.5 * $pitch}]
+set vb_x [expr {3.35 + 18.5 * $pitch}]
 set dc_x [expr {$law_right + 0.6}]
 for {set index 0} {$index < $law_count} {incr index} {
     place npn13G2 [law_x $index] $law_y
@@ -316,9 +320,9 @@ for {set index 0} {$index < $law_count} {incr index} {
             rect m1 $x [expr {$y - 0.3}] [expr {$x + 2.3}] [expr {$y + 0.3}]
             rect m1 [expr {$x + 1.8}] [expr {$y - 2.7}] [expr {$x + 2.3}] [expr {$y + 0.3}]
             rect m1 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$y + 2.6}]
-            rect m2 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$vbadj_y + 0.3}]
+            rect m2 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$vb_y + 0.3}]
             cut via1 [expr {$x - 0.865}] [expr {$y + 1.07}] [expr {$x + 0.865}] [expr {$y + 2.54}]
-            cut via2 [expr {$x - 0.865}] [expr {$vbadj_y - 0.24}] [expr {$x + 0.865}] [expr {$vbadj_y + 0.24}]
+            cut via2 [expr {$x - 0.865}] [expr {$vb_y - 0.24}] [expr {$x + 0.865}] [expr {$vb_y + 0.24}]
         }
     }
 }
@@ -329,7 +333,7 @@ set last_d [law_x [expr {$law_count - 2}]]
 hwire m3 [expr {$first_d - 1.0}] [expr {$last_d + 1.0}] $db_y 0.6
 hwire m3 [expr {$first_d - 1.0}] [expr {$last_d + 1.0}] $ed_y 0.8
 hwire m3 [expr {$first_d - 1.0}] [expr {$dc_x + 0.3}] $dc_y 0.8
-hwire m3 [expr {[law_x 2] - 1.0}] [expr {$vbadj_x + 0.3}] $vbadj_y 0.6
+hwire m3 [expr {[law_x 2] - 1.0}] [expr {$vb_x + 0.3}] $vb_y 0.6
 
 # VSS from the bottom ring bar up to Metal5 and down to the plates
 foreach boundary {0.5 5.5 8.5 13.5 15.5} {
@@ -390,7 +394,7 @@ set east_et [expr {$right_col + 13.85}]
 hwire m3 [expr {$first_t - 1.0}] [expr {$east_dbt + 0.5}] $dbt_y 0.6
 hwire m3 [expr {$first_t - 1.0}] [expr {$east_et + 0.5}] $et_y 0.8
 
-# transistors, left to right: kill, start-up, series, mirror, cascode
+# transistors, left to right: kill, start-up, series, mirror, xm5, cascode
 set mos_x(mkill) [expr {0.75 + 0.5 + [active_half mkill]}]
 set mos_x(mst) [expr {$mos_x(mkill) + [active_half mkill] + 0.5 + [active_half mst]}]
 set ms_well_left [expr {$mos_x(mst) + [active_half mst] + 0.74}]
@@ -402,12 +406,14 @@ set mirror_tie_left [list [expr {$mirror_well_left + 0.24}] [expr {$mirror_well_
 set mos_x(mirror) [expr {[lindex $mirror_tie_left 1] + 0.45 + [active_half mirror]}]
 set mirror_tie_right [list [expr {$mos_x(mirror) + [active_half mirror] + 0.45}] \
     [expr {$mos_x(mirror) + [active_half mirror] + 0.85}]]
-set mirror_well_right [expr {[lindex $mirror_tie_right 1] + 0.24}]
+set mos_x(m5) [expr {[lindex $mirror_tie_right 1] + 0.45 + [active_half m5]}]
+set mirror_well_right [expr {$mos_x(m5) + [active_half m5] + 0.31}]
 set mos_x(mc) [expr {$mirror_well_right + 0.75 + [active_half mc]}]
 set mc_tie [list [expr {$mos_x(mc) + [active_half mc] + 0.45}] [expr {$mos_x(mc) + [active_half mc] + 0.85}]]
 foreach name {mkill mst ms mirror mc} {
     place $cell($name) $mos_x($name) $mos_y
 }
+place $cell(m5) $mos_x(m5) $vddb_y
 set finger_low [expr {$mos_y - $finger_half}]
 set finger_high [expr {$mos_y + $finger_half}]
 
@@ -479,8 +485,19 @@ foreach tie [list $mirror_tie_left $mirror_tie_right] {
     stack 1 3 [expr {$x - 0.14}] [expr {$vddb_y - 0.6}] [expr {$x + 0.14}] [expr {$vddb_y + 0.6}]
 }
 
+# xm5: sources to vddb, gate down to p, drain up to the top edge as dbias
+foreach index {0 2} {
+    stripe_to_row m5 $index $vddb_y 1.6
+}
+set m5_x $mos_x(m5)
+rect m1 [expr {$m5_x - 0.15}] [expr {$p_y - 0.38}] [expr {$m5_x + 0.15}] [expr {$vddb_y - 1.3}]
+stack 1 3 [expr {$m5_x - 0.1}] [expr {$p_y - 0.32}] [expr {$m5_x + 0.1}] [expr {$p_y + 0.32}]
+stack 2 4 [expr {$m5_x - 0.1}] [expr {$vddb_y + 1.1}] [expr {$m5_x + 0.1}] [expr {$vddb_y + 2.0}]
+vwire m4 $m5_x [expr {$vddb_y + 1.04}] $block_top 0.6
+
 # cascode: drains to p, sources to a row taken down to dc between law devices, gate to vddb
-hwire m3 [expr {[stripe mc 0] - 0.3}] [expr {[stripe mc $mc_fingers] + 0.3}] $q_y 1.2
+set x [expr {3.35 + 7.5 * $pitch}]
+hwire m3 [expr {min($x, [stripe mc 0]) - 0.3}] [expr {[stripe mc $mc_fingers] + 0.3}] $q_y 1.2
 for {set index 0} {$index <= $mc_fingers} {incr index} {
     if {$index % 2} {
         stripe_to_row mc $index $p_y 0.8
@@ -488,7 +505,6 @@ for {set index 0} {$index <= $mc_fingers} {incr index} {
         stripe_to_row mc $index $q_y 1.2
     }
 }
-set x [expr {3.35 + 7.5 * $pitch}]
 vwire m4 $x [expr {$dc_y - 0.4}] [expr {$q_y + 0.6}] 0.6
 via 3 [expr {$x - 0.24}] [expr {$dc_y - 0.34}] [expr {$x + 0.24}] [expr {$dc_y + 0.34}]
 via 3 [expr {$x - 0.24}] [expr {$q_y - 0.5}] [expr {$x + 0.24}] [expr {$q_y + 0.5}]
@@ -520,7 +536,6 @@ vwire m4 $mos_x(mkill) [expr {$mos_y - $finger_half - 0.5}] [expr {$nodea_y + 0.
 via 3 [expr {$mos_x(mkill) - 0.24}] [expr {$nodea_y - 0.5}] [expr {$mos_x(mkill) + 0.24}] [expr {$nodea_y + 0.5}]
 
 # series gate pd and its well VDD up to the top edge
-set block_top [expr {$cvb2_y + $cvb2_span / 2.0}]
 set ms_gate_x [expr {$mos_x(ms) + 2.0}]
 rect m1 [expr {$ms_gate_x - 0.4}] [expr {$mos_y + $finger_half + 0.14}] [expr {$ms_gate_x + 0.4}] [expr {$mos_y + $finger_half + 0.96}]
 stack 1 4 [expr {$ms_gate_x - 0.3}] [expr {$mos_y + $finger_half + 0.5}] [expr {$ms_gate_x + 0.3}] [expr {$mos_y + $finger_half + 0.9}]
@@ -549,7 +564,7 @@ via 2 [expr {$rst_right - 0.12}] [expr {$rst_y - 0.12}] [expr {$rst_right + 0.12
 hwire m3 [expr {$vddb_drop - 0.4}] [expr {$rst_right + 0.2}] $top_line_y 0.6
 vwire m3 $rst_right $top_line_y $rst_y 0.4
 
-# resistor line: vddb, xrv, vbadj, xrta, vb2, xrtb, VSS, then xrdb
+# resistor line: vddb, xrv, vb, xrta, vbadj, xrtb, VSS, then xrdb
 set cursor 0.6
 foreach name {rv rta rtb rdb} {
     set res_x($name) [expr {$cursor + [poly_half $name]}]
@@ -571,8 +586,8 @@ via 3 [expr {$x - 0.12}] [expr {$line_y - 0.12}] [expr {$x + 0.12}] [expr {$line
 vwire m4 $x [expr {$line_y - 0.3}] [expr {$vddb_y + 0.5}] 0.6
 via 3 [expr {$x - 0.24}] [expr {$vddb_y - 0.5}] [expr {$x + 0.24}] [expr {$vddb_y + 0.5}]
 
-# vbadj and vb2 up between law devices
-foreach {left right boundary track} [list rv rta 3.5 $vbadj_y rta rtb 4.5 $vb2_y] {
+# vb and vbadj up between law devices
+foreach {left right boundary track} [list rv rta 3.5 $vb_y rta rtb 4.5 $vbadj_y] {
     set joint [expr {([end $left 1] + [end $right -1]) / 2.0}]
     hwire m2 [end $left 1] [end $right -1] $line_y 0.36
     set x [expr {3.35 + $boundary * $pitch}]
@@ -581,20 +596,20 @@ foreach {left right boundary track} [list rv rta 3.5 $vbadj_y rta rtb 4.5 $vb2_y
     vwire m4 $x [expr {$line_y - 0.3}] [expr {$track + 0.3}] 0.6
     via 3 [expr {$x - 0.24}] [expr {$track - 0.24}] [expr {$x + 0.24}] [expr {$track + 0.24}]
 }
-hwire m3 [expr {3.35 + 4.5 * $pitch - 0.3}] [expr {$cvb2_x - $cvb2_span / 2.0 - 0.3}] $vb2_y 0.6
+hwire m3 [expr {3.35 + 4.5 * $pitch - 0.3}] [expr {$cvb2_x - $cvb2_span / 2.0 - 0.3}] $vbadj_y 0.6
 
 # VSS end of the divider
 set x [end rtb 1]
 stack 2 5 [expr {$x - 0.12}] [expr {$line_y - 0.12}] [expr {$x + 0.12}] [expr {$line_y + 0.12}]
 rect m5 [expr {$x - 0.4}] [expr {$band - 0.5}] [expr {$x + 0.4}] [expr {$line_y + 0.3}]
 
-# xrdb: vbadj up at a boundary, db straight up to its track
+# xrdb: vb up at a boundary, db straight up to its track
 set x [end rdb -1]
 set boundary_x [expr {3.35 + 10.5 * $pitch}]
 jog $x $boundary_x $line_y
 via 3 [expr {$boundary_x - 0.12}] [expr {$line_y - 0.12}] [expr {$boundary_x + 0.12}] [expr {$line_y + 0.12}]
-vwire m4 $boundary_x [expr {$line_y - 0.3}] [expr {$vbadj_y + 0.3}] 0.6
-via 3 [expr {$boundary_x - 0.24}] [expr {$vbadj_y - 0.24}] [expr {$boundary_x + 0.24}] [expr {$vbadj_y + 0.24}]
+vwire m4 $boundary_x [expr {$line_y - 0.3}] [expr {$vb_y + 0.3}] 0.6
+via 3 [expr {$boundary_x - 0.24}] [expr {$vb_y - 0.24}] [expr {$boundary_x + 0.24}] [expr {$vb_y + 0.24}]
 set x [end rdb 1]
 vwire m2 $x [expr {$line_y - 0.18}] [expr {$db_y + 0.3}] 0.36
 cut via2 [expr {$x - 0.12}] [expr {$db_y - 0.24}] [expr {$x + 0.12}] [expr {$db_y + 0.24}]
@@ -634,11 +649,11 @@ via 3 [expr {$east_et - 0.24}] [expr {$et_y - 0.34}] [expr {$east_et + 0.24}] [e
 
 # lower caps: top plates out to Metal5 islands, then up in Metal4
 set cvb_top [expr {$cvb_x + $cvb_side / 2.0 - 0.2}]
-rect m6 [expr {$cvb_top - 0.5}] [expr {$cvb_y - 1.0}] [expr {$vbadj_x + 0.63}] [expr {$cvb_y + 1.0}]
-top_via [expr {$vbadj_x - 0.31}] [expr {$cvb_y - 0.31}] [expr {$vbadj_x + 0.31}] [expr {$cvb_y + 0.31}]
-via 4 [expr {$vbadj_x - 0.1}] [expr {$cvb_y - 0.1}] [expr {$vbadj_x + 0.1}] [expr {$cvb_y + 0.1}]
-vwire m4 $vbadj_x [expr {$cvb_y - 0.31}] [expr {$vbadj_y + 0.3}] 0.6
-via 3 [expr {$vbadj_x - 0.24}] [expr {$vbadj_y - 0.24}] [expr {$vbadj_x + 0.24}] [expr {$vbadj_y + 0.24}]
+rect m6 [expr {$cvb_top - 0.5}] [expr {$cvb_y - 1.0}] [expr {$vb_x + 0.63}] [expr {$cvb_y + 1.0}]
+top_via [expr {$vb_x - 0.31}] [expr {$cvb_y - 0.31}] [expr {$vb_x + 0.31}] [expr {$cvb_y + 0.31}]
+via 4 [expr {$vb_x - 0.1}] [expr {$cvb_y - 0.1}] [expr {$vb_x + 0.1}] [expr {$cvb_y + 0.1}]
+vwire m4 $vb_x [expr {$cvb_y - 0.31}] [expr {$vb_y + 0.3}] 0.6
+via 3 [expr {$vb_x - 0.24}] [expr {$vb_y - 0.24}] [expr {$vb_x + 0.24}] [expr {$vb_y + 0.24}]
 
 set cdc_top [expr {$cdc_x - $cdc_side / 2.0 + 0.2}]
 set cdc_land [expr {$cdc_y + 1.0}]
@@ -650,10 +665,10 @@ via 3 [expr {$dc_x - 0.24}] [expr {$dc_y - 0.34}] [expr {$dc_x + 0.24}] [expr {$
 
 set cvb2_left [expr {$cvb2_x - $cvb2_span / 2.0}]
 set land_x [expr {$cvb2_left - 0.6}]
-rect m6 [expr {$land_x - 0.63}] [expr {$vb2_y - 0.85}] [expr {$cvb2_left + 1.3}] [expr {$vb2_y + 0.85}]
-top_via [expr {$land_x - 0.31}] [expr {$vb2_y - 0.31}] [expr {$land_x + 0.31}] [expr {$vb2_y + 0.31}]
-via 4 [expr {$land_x - 0.1}] [expr {$vb2_y - 0.1}] [expr {$land_x + 0.1}] [expr {$vb2_y + 0.1}]
-via 3 [expr {$land_x - 0.1}] [expr {$vb2_y - 0.1}] [expr {$land_x + 0.1}] [expr {$vb2_y + 0.1}]
+rect m6 [expr {$land_x - 0.63}] [expr {$vbadj_y - 0.85}] [expr {$cvb2_left + 1.3}] [expr {$vbadj_y + 0.85}]
+top_via [expr {$land_x - 0.31}] [expr {$vbadj_y - 0.31}] [expr {$land_x + 0.31}] [expr {$vbadj_y + 0.31}]
+via 4 [expr {$land_x - 0.1}] [expr {$vbadj_y - 0.1}] [expr {$land_x + 0.1}] [expr {$vbadj_y + 0.1}]
+via 3 [expr {$land_x - 0.1}] [expr {$vbadj_y - 0.1}] [expr {$land_x + 0.1}] [expr {$vbadj_y + 0.1}]
 
 # bottom plates of the sense caps
 set cs_right [expr {$cs_x + $cs_span / 2.0}]
@@ -673,12 +688,12 @@ set csb_plate [expr {$csb_x - $csb_side / 2.0 + 0.5}]
 set sense_y [expr {($cs_y + $csb_y) / 2.0}]
 rect m6 $cs_plate [expr {$sense_y - 2.0}] $csb_plate [expr {$sense_y + 2.0}]
 
-# xrdbt between the vb2 and dbt tracks
+# xrdbt between the vbadj and dbt tracks
 set rdbt_x [expr {$t_right + 3.0}]
-set rdbt_y [expr {$vb2_y + 0.7 + [head rdbt]}]
+set rdbt_y [expr {$vbadj_y + 0.7 + [head rdbt]}]
 place $cell(rdbt) $rdbt_x $rdbt_y
-vwire m2 $rdbt_x [expr {$vb2_y - 0.3}] [expr {$rdbt_y - [head rdbt]}] 0.36
-cut via2 [expr {$rdbt_x - 0.12}] [expr {$vb2_y - 0.24}] [expr {$rdbt_x + 0.12}] [expr {$vb2_y + 0.24}]
+vwire m2 $rdbt_x [expr {$vbadj_y - 0.3}] [expr {$rdbt_y - [head rdbt]}] 0.36
+cut via2 [expr {$rdbt_x - 0.12}] [expr {$vbadj_y - 0.24}] [expr {$rdbt_x + 0.12}] [expr {$vbadj_y + 0.24}]
 vwire m2 $rdbt_x [expr {$rdbt_y + [head rdbt]}] [expr {$dbt_y + 0.3}] 0.36
 cut via2 [expr {$rdbt_x - 0.12}] [expr {$dbt_y - 0.24}] [expr {$rdbt_x + 0.12}] [expr {$dbt_y + 0.24}]
 
@@ -708,13 +723,14 @@ foreach entry $cuts {
 label_at VSS m5 [expr {$cave_right / 2.0}] [expr {$band - 0.4}]
 label_at nodea m6 $nodea_x [expr {$band + 5.0}]
 label_at sense m6 [expr {($cs_plate + $csb_plate) / 2.0}] $sense_y
-label_at vbadj m3 [expr {3.35 + 4.5 * $pitch + 0.5}] $vb2_y
+label_at vbadj m3 [expr {3.35 + 4.5 * $pitch + 0.5}] $vbadj_y
 label_at vddb m3 0.3 $vddb_y
 label_at dete m3 $dete_x $line_y
 label_at avep m3 [expr {$block_right - 0.3}] $port_y(avep)
 label_at ref m3 [expr {$block_right - 0.3}] $port_y(ref)
 label_at pd m4 $ms_gate_x [expr {$block_top - 0.3}]
 label_at VDD m4 $vdd_x [expr {$block_top - 0.3}]
+label_at dbias m4 $m5_x [expr {$block_top - 0.3}]
 
 select top cell
 puts "bias_gen size [snap $block_right] x [snap $block_top] um"

@@ -7,13 +7,22 @@ set re_l 1.27
 set rb_w 1.0
 set rb_l 1.8
 set rt1_w 2.0
-set rt1_l 7.5
-set rt2_w 0.5
-set rt2_l 36.0
+set rt1_l 5.58
+set rt2_w 2.0
+set rt2_l 7.81
+set rts_w 8.0
+set rts_l 0.5
 set rbl_w 0.5
 set rbl_l 19.0
-set ctb_w 8.0
-set ctb_l 8.0
+set ctb_w 7.5
+set ctb_l 7.5
+# swing clamp
+set rka_l 15.12
+set rkb_l 22.81
+set rk_l 9.4
+set rk_w 0.5
+set ck_w 14.0
+set cg_w 7.0
 
 # array pitch: neighbouring npn13G2 substrate rings share a bar (npnG2.f).
 # Offsets such as 3.15, -3.13 and 0.925 below are the kit cell's ring, pin and
@@ -56,6 +65,22 @@ proc via_at {x y low high} {
     stack [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] $low $high
 }
 
+# metals from level low to TopMetal1 on one rectangle; the TopVia1 array is kept 0.4 um inside,
+# so that the TopMetal1 around it reaches the 0.42 um of TV1.d past every cut
+proc stack_top {x1 y1 x2 y2 low} {
+    for {set level $low} {$level <= 6} {incr level} {
+        rect m$level $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < 5} {incr level} {
+        rect via$level [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+    }
+    rect via5 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+}
+
+# outer edges of the Metal2 heads of a vertical kit rppd (bar 0), from the resistor centre
+proc head_low {y l} { return [expr {$y - $l / 2.0 - 0.425}] }
+proc head_high {y l} { return [expr {$y + $l / 2.0 + 0.425}] }
+
 # substrate contacts along a bar of an npn ring
 proc tie {x1 y1 x2 y2} {
     rect psd $x1 $y1 $x2 $y2
@@ -91,8 +116,14 @@ set emitter_res [generate rppd [list w $re_w l $re_l bar 0 guard 0]]
 set ballast_res [generate rppd [list w $rb_w l $rb_l bar 0 guard 0]]
 set upper_res [generate rppd [list w $rt1_w l $rt1_l bar 0 guard 0]]
 set lower_res [generate rppd [list w $rt2_w l $rt2_l bar 0 guard 0]]
+set series_res [generate rppd [list w $rts_w l $rts_l bar 0 guard 0]]
 set bleed_res [generate rppd [list w $rbl_w l $rbl_l bar 0 guard 0]]
 set top_cap [generate cap_cmim [list w $ctb_w l $ctb_l]]
+set clamp_res_a [generate rppd [list w $rk_w l $rka_l bar 0 guard 0]]
+set clamp_res_b [generate rppd [list w $rk_w l $rkb_l bar 0 guard 0]]
+set clamp_res [generate rppd [list w $rk_w l $rk_l bar 0 guard 0]]
+set clamp_cap [generate cap_cmim [list w $ck_w l $ck_w]]
+set clamp_ground_cap [generate cap_cmim [list w $cg_w l $cg_w]]
 
 # vertical plan
 set bottom 0.0
@@ -205,11 +236,6 @@ stack [expr {$ref_x + 1.6}] [expr {$rb_head - 0.15}] [expr {$ref_x + 2.2}] [expr
 rect m4 [expr {$ref_x + 1.6}] -2.3 [expr {$ref_x + 2.2}] [expr {$rb_head + 0.52}]
 stack [expr {$ref_x + 1.6}] -2.3 [expr {$ref_x + 2.2}] -1.8 1 4
 
-# top bases (tb)
-rect m1 [expr {$out_first - 0.975}] [expr {$top - 1.26}] [expr {$last + 1.0}] [expr {$top - 1.02}]
-stack [expr {$last - 1.0}] 4.0 [expr {$last + 1.0}] 6.2 1 6
-rect m3 [expr {$last - 0.5}] [expr {$strip_y - 0.3}] [expr {$last + 0.5}] 6.2
-
 # top collectors up to the col trunk
 for {set index 1} {$index < $count - 1} {incr index} {
     if {$index != $centre} {
@@ -219,13 +245,9 @@ for {set index 1} {$index < $count - 1} {incr index} {
 }
 rect m6 [expr {$out_first - 1.6}] $col_bottom [expr {$out_last + 1.6}] $col_top
 
-# resistor strip under the VSS trunk
+# resistor strip under the VSS trunk: the bleed resistor
 set bleed_x [expr {$first + 0.3 + $rbl_l / 2.0}]
 place $bleed_res $bleed_x $strip_y 90
-set lower_x [expr {$last - 0.3 - $rt2_l / 2.0}]
-place $lower_res $lower_x $strip_y 90
-set upper_x [expr {$last + 1.3 + $rt1_l / 2.0}]
-place $upper_res $upper_x $strip_y 90
 
 # mid down to the bleed resistor
 rect m3 [expr {$first - 0.5}] [expr {$strip_y - 0.3}] [expr {$first + 0.5}] 4.0
@@ -233,20 +255,186 @@ via_at [expr {$first + 0.06}] $strip_y 2 3
 set end [expr {$bleed_x + $rbl_l / 2.0}]
 rect m2 [expr {$end + 0.055}] [expr {$strip_y - 0.18}] [expr {$end + 0.425}] [expr {$vss_bottom + 0.6}]
 
-# tb to both divider legs
-via_at $last $strip_y 2 3
-rect m2 [expr {$last - 0.245}] [expr {$strip_y - 0.18}] [expr {$upper_x - $rt1_l / 2.0 - 0.055}] [expr {$strip_y + 0.18}]
-set end [expr {$lower_x - $rt2_l / 2.0}]
-rect m2 [expr {$end - 0.425}] [expr {$strip_y - 0.18}] [expr {$end - 0.055}] [expr {$vss_bottom + 0.6}]
+# ---------------------------------------------------------------------------------------------
+# top bases (tbb): the Metal1 bus of the upper row, fed at every gap between two upper devices
+# from a Metal3 strip over it, so that no Metal1 piece carries more than the base current of
+# about one device. The strip runs to the series resistor xrts beside the right dummy.
+set tbb_low 4.75
+set tbb_high 5.75
+rect m1 [expr {$out_first - 0.975}] [expr {$top - 1.26}] [expr {$out_last + 0.975}] [expr {$top - 1.02}]
+for {set index 1} {$index < $count - 2} {incr index} {
+    set g [expr {[x_at $index] + $pitch / 2.0}]
+    rect m1 [expr {$g - 0.45}] [expr {$top - 1.36}] [expr {$g + 0.45}] [expr {$top - 0.9}]
+    rect m2 [expr {$g - 0.45}] [expr {$top - 1.36}] [expr {$g + 0.45}] [expr {$tbb_high - 0.25}]
+    rect via1 [expr {$g - 0.39}] [expr {$top - 1.3}] [expr {$g + 0.39}] [expr {$top - 0.96}]
+    rect via2 [expr {$g - 0.39}] [expr {$top - 1.3}] [expr {$g + 0.39}] [expr {$top - 0.96}]
+}
 
-# top-base capacitor: top plate to tb, bottom plate to the VSS trunk
-set cap_x [expr {$last + 3.35 + 1.7 + $ctb_w / 2.0 - 0.2}]
-place $top_cap $cap_x 0.0
-rect m6 [expr {$last - 1.4}] 3.6 [expr {$last + 1.4}] 6.6
-rect m6 [expr {$last - 1.4}] [expr {$ctb_l / 2.0 - 3.0}] [expr {$cap_x}] [expr {$ctb_l / 2.0 - 0.2}]
-rect m5 [expr {$last - 1.0}] [expr {$vss_bottom + 0.3}] [expr {$cap_x - $ctb_w / 2.0}] [expr {$vss_top - 0.3}]
-rect via5 [expr {$last - 0.7}] [expr {$vss_bottom + 0.4}] [expr {$last + 3.0}] [expr {$vss_top - 0.4}]
-rect m5 [expr {$cap_x - $ctb_w / 2.0}] [expr {$vss_bottom + 0.3}] [expr {$cap_x - $ctb_w / 2.0 + 1.5}] [expr {1.5 - $ctb_l / 2.0}]
+# ---------------------------------------------------------------------------------------------
+# top-base bias beside the right dummy: xrts with its tbb head on the strip and its tb head on
+# the tb node, xctb under it, the divider legs xrt1 and xrt2 to its right and the two diodes
+# xqd1 and xqd2 under xctb.
+set rx [expr {$last + 3.35}]
+set rts_x [expr {$rx + 0.5 + $rts_w / 2.0 + 0.95}]
+set rts_y 4.6
+place $series_res $rts_x $rts_y
+set rts_pad [expr {$rts_w / 2.0 - 0.07}]
+set tb_low [head_low $rts_y $rts_l]
+set tb_high [expr {$tb_low + 0.37}]
+set tbb_head [expr {[head_high $rts_y $rts_l] - 0.37}]
+rect m3 [expr {$out_first + $pitch / 2.0 - 0.5}] $tbb_low [expr {$rts_x + $rts_pad}] $tbb_high
+rect via2 [expr {$rts_x - $rts_pad + 0.1}] [expr {$tbb_head + 0.06}] [expr {$rts_x + $rts_pad - 0.1}] [expr {$tbb_head + 0.31}]
+
+# tb head up to TopMetal1 and across to the top plate of xctb
+set island_x1 [expr {$rts_x - 3.2}]
+set island_x2 [expr {$rts_x + 3.2}]
+rect m3 $island_x1 $tb_low $island_x2 $tb_high
+rect m4 $island_x1 $tb_low $island_x2 $tb_high
+rect via2 $island_x1 [expr {$tb_low + 0.06}] $island_x2 [expr {$tb_high - 0.06}]
+rect via3 $island_x1 [expr {$tb_low + 0.06}] $island_x2 [expr {$tb_high - 0.06}]
+set island_low [expr {$tb_low - 0.125}]
+set island_high [expr {$island_low + 0.62}]
+rect m5 $island_x1 $island_low $island_x2 $island_high
+rect via4 $island_x1 [expr {$tb_low + 0.06}] $island_x2 [expr {$tb_high - 0.06}]
+rect via5 $island_x1 $island_low $island_x2 $island_high
+set ctb_half [expr {$ctb_w / 2.0}]
+set ctb_x [expr {$rts_x - 0.45}]
+set ctb_y [expr {$island_low - 0.3 - $ctb_half - 0.6}]
+place $top_cap $ctb_x $ctb_y
+rect m6 [expr {$ctb_x - $ctb_half + 0.2}] [expr {$ctb_y + $ctb_half - 0.9}] [expr {$island_x2 + 0.4}] [expr {$island_high + 0.4}]
+
+# divider legs, tb heads level with that of xrts
+set rt1_x [expr {$rts_x + $rts_w / 2.0 + 0.2 + 0.5 + 1.2}]
+set rt1_y [expr {$tb_low - $rt1_l / 2.0 - 0.055}]
+place $upper_res $rt1_x $rt1_y
+set rt2_x [expr {$rt1_x + 3.0}]
+set rt2_y [expr {$tb_low - $rt2_l / 2.0 - 0.055}]
+place $lower_res $rt2_x $rt2_y
+set leg_pad [expr {$rt1_w / 2.0 - 0.07}]
+rect m2 [expr {$rts_x - $rts_pad}] [expr {$tb_low - 0.375}] [expr {$rt2_x + $leg_pad}] [expr {$tb_high + 0.155}]
+
+# vddb at the outer head of xrt1
+set vddb_high [expr {[head_low $rt1_y $rt1_l] + 0.37}]
+rect m2 [expr {$rt1_x - $leg_pad}] [expr {$vddb_high - 1.0}] [expr {$rt1_x + $leg_pad}] $vddb_high
+
+# top-base capacitor bottom plate to the VSS trunk on Metal5: a strap under the trunk's end and a
+# piece along the lower part of the plate, so the joint is as wide as the strap
+rect m5 [expr {$rx - 3.25}] [expr {$vss_bottom + 0.37}] [expr {$rx + 0.25}] [expr {$ctb_y - $ctb_half - 0.3}]
+rect m5 [expr {$rx - 3.25}] [expr {$ctb_y - $ctb_half - 1.1}] [expr {$ctb_x - $ctb_half + 1.0}] $ctb_y
+rect via5 [expr {$rx - 3.15}] [expr {$vss_bottom + 0.42}] [expr {$rx - 0.4}] [expr {$vss_top - 0.4}]
+
+# diodes of the lower leg: xqd2 (d2 to d1) and xqd1 (d1 to VSS), sharing a ring bar
+set qd_y [expr {$ctb_y - $ctb_half - 0.6 - 0.62 - 3.78}]
+set qd1_x [expr {$rx + 0.5 + 3.35}]
+set qd2_x [expr {$qd1_x + $pitch}]
+place npn13G2 $qd1_x $qd_y
+place npn13G2 $qd2_x $qd_y
+tie [expr {$qd1_x - 3.15}] [expr {$qd_y - 3.13}] [expr {$qd2_x + 3.15}] [expr {$qd_y - 2.63}]
+tie [expr {$qd1_x - 3.15}] [expr {$qd_y - 3.13}] [expr {$qd1_x - 2.65}] [expr {$qd_y + 3.58}]
+# each diode: collector to base on Metal1 inside its ring, a Via1 array over the collector
+rect m1 [expr {$qd1_x - 2.3}] [expr {$qd_y - 1.26}] [expr {$qd1_x - 0.975}] [expr {$qd_y - 1.02}]
+rect m1 [expr {$qd1_x - 2.3}] [expr {$qd_y - 1.26}] [expr {$qd1_x - 1.8}] [expr {$qd_y + 1.25}]
+rect m1 [expr {$qd1_x - 2.3}] [expr {$qd_y + 1.01}] [expr {$qd1_x - 0.925}] [expr {$qd_y + 1.25}]
+rect m1 [expr {$qd2_x + 0.975}] [expr {$qd_y - 1.26}] [expr {$qd2_x + 2.3}] [expr {$qd_y - 1.02}]
+rect m1 [expr {$qd2_x + 1.8}] [expr {$qd_y - 1.26}] [expr {$qd2_x + 2.3}] [expr {$qd_y + 1.25}]
+rect m1 [expr {$qd2_x + 0.925}] [expr {$qd_y + 1.01}] [expr {$qd2_x + 2.3}] [expr {$qd_y + 1.25}]
+foreach x [list $qd1_x $qd2_x] {
+    stack [expr {$x - 0.925}] [expr {$qd_y + 1.01}] [expr {$x + 0.925}] [expr {$qd_y + 2.6}] 1 2
+}
+# d2: outer head of xrt2 down to the xqd2 collector
+set d2_high [expr {[head_low $rt2_y $rt2_l] + 0.37}]
+rect m2 [expr {$qd2_x - 0.925}] [expr {$qd_y + 1.8}] [expr {$rt2_x + 0.5}] [expr {$qd_y + 2.6}]
+rect m2 [expr {$rt2_x - 0.5}] [expr {$qd_y + 1.8}] [expr {$rt2_x + 0.5}] $d2_high
+# d1: xqd2 emitter to the xqd1 collector on Metal3, and down to the d1 line
+set d1_low [expr {$qd_y - 3.9}]
+set d1_high [expr {$d1_low + 0.4}]
+rect via2 [expr {$qd2_x - 0.865}] [expr {$qd_y - 0.725}] [expr {$qd2_x + 0.865}] [expr {$qd_y + 0.71}]
+rect via2 [expr {$qd1_x - 0.865}] [expr {$qd_y + 1.07}] [expr {$qd1_x + 0.865}] [expr {$qd_y + 2.54}]
+rect m3 [expr {$qd1_x - 0.925}] [expr {$qd_y - 0.785}] [expr {$qd2_x + 0.925}] [expr {$qd_y + 0.77}]
+rect m3 [expr {$qd1_x - 0.925}] [expr {$qd_y - 0.785}] [expr {$qd1_x + 0.925}] [expr {$qd_y + 2.6}]
+rect m3 [expr {$qd1_x - 0.925}] $d1_low [expr {$qd1_x - 0.125}] [expr {$qd_y - 0.785}]
+# xqd1 emitter to VSS: Metal2 to the VSS rail and the ring tie, a stack up to the Metal5 strap
+rect m2 [expr {$rx - 2.75}] [expr {$qd_y - 0.785}] [expr {$qd1_x - 0.825}] [expr {$qd_y + 0.3}]
+rect via1 [expr {$qd1_x - 3.09}] [expr {$qd_y - 0.7}] [expr {$qd1_x - 2.71}] [expr {$qd_y + 0.2}]
+stack [expr {$rx - 2.75}] [expr {$qd_y - 0.7}] [expr {$rx - 1.15}] [expr {$qd_y + 0.3}] 2 5
+
+# ---------------------------------------------------------------------------------------------
+# swing clamp beside the left dummy: xqcl outside the dummy on the row's shared ring bar, xck
+# beside it under the col trunk, xcg under xck, and the threshold divider on the far left
+set qcl_x [expr {$first - $pitch}]
+place npn13G2 $qcl_x $bottom
+tie [expr {$qcl_x - 3.15}] -3.13 [expr {$first - 3.15}] -2.63
+tie [expr {$qcl_x - 3.15}] 3.08 [expr {$first - 3.15}] 3.58
+
+# ref: from the reference collector to the xqcl collector on Metal4 along the lower row
+# (the reference end is widened past its strap, clear of the base feed on Metal4)
+set ref_low -0.7
+set ref_high 2.8
+rect m2 [expr {$ref_x - 2.2}] 1.01 [expr {$ref_x + 1.3}] 2.7
+stack [expr {$ref_x - 2.2}] 1.01 [expr {$ref_x + 1.3}] 2.7 2 4
+stack [expr {$qcl_x - 0.925}] 1.01 [expr {$qcl_x + 0.925}] 2.6 1 4
+rect m4 [expr {$qcl_x - 0.925}] $ref_low [expr {$ref_x + 1.3}] $ref_high
+
+# xqcl emitter to the VSS trunk, which grows left over it
+rect m6 [expr {$qcl_x - 1.6}] $vss_bottom [expr {$first - 3.35}] $vss_top
+rect m2 [expr {$qcl_x - 0.8}] [expr {$vss_bottom + 0.45}] [expr {$qcl_x + 0.8}] -0.785
+stack_top [expr {$qcl_x - 1.4}] [expr {$vss_bottom + 0.05}] [expr {$qcl_x + 1.4}] [expr {$vss_top - 0.05}] 2
+
+# coupling capacitor xck: top plate on the col trunk, bottom plate cb
+set ck_half [expr {$ck_w / 2.0 + 0.6}]
+set ck_x [expr {$qcl_x - 3.6 - $ck_half}]
+set ck_y [expr {$col_top - $ck_half}]
+place $clamp_cap $ck_x $ck_y
+rect m6 [expr {$ck_x + $ck_half - 1.8}] $col_bottom [expr {$out_first - 1.6}] $col_top
+
+# xqcl base (cb) on Metal1 out through its ring to the bottom plate of xck
+set cb_x [expr {$ck_x + $ck_half - 0.5}]
+rect m1 $cb_x -1.26 [expr {$qcl_x - 0.975}] -1.02
+stack $cb_x -1.5 [expr {$cb_x + 0.6}] -0.78 1 5
+
+# xcg under xck: its top plate meets a Metal5 tab of the xck bottom plate through TopVia1
+set cg_half [expr {$cg_w / 2.0 + 0.6}]
+set cg_x [expr {$ck_x - $ck_half + $cg_half}]
+set cg_y [expr {$ck_y - $ck_half - 0.7 - $cg_half}]
+place $clamp_ground_cap $cg_x $cg_y
+set tab_x1 [expr {$cg_x + $cg_half + 0.6}]
+set tab_x2 [expr {$tab_x1 + 5.2}]
+rect m5 $tab_x1 $cg_y $tab_x2 [expr {$ck_y - $ck_half}]
+rect m6 [expr {$cg_x + $cg_half - 1.4}] [expr {$cg_y + 0.2}] [expr {$tab_x2 - 0.2}] [expr {$cg_y + 2.8}]
+rect via5 [expr {$tab_x1 + 0.1}] [expr {$cg_y + 0.6}] [expr {$tab_x2 - 0.6}] [expr {$cg_y + 2.4}]
+# xcg bottom plate to the VSS trunk on Metal5
+set gnd_high [expr {$cg_y - $cg_half + 3.1}]
+rect m5 [expr {$cg_x + $cg_half - 0.5}] [expr {$cg_y - $cg_half}] [expr {$qcl_x + 1.4}] $gnd_high
+rect m5 [expr {$qcl_x - 1.4}] $gnd_high [expr {$qcl_x + 1.4}] [expr {$vss_bottom + 0.1}]
+
+# threshold divider xrkb (VSS to kt), xrka (kt to d1) and the base feed xrk (kt to cb), standing
+# on the far left with the kt ends at the top
+set kt_top [expr {$col_top - 0.6}]
+set rk_x [expr {$ck_x - $ck_half - 1.2}]
+set rka_x [expr {$rk_x - 1.6}]
+set rkb_x [expr {$rka_x - 1.6}]
+set rk_y [expr {$kt_top - $rk_l / 2.0 - 0.61}]
+set rka_y [expr {$kt_top - $rka_l / 2.0 - 0.61}]
+set rkb_y [expr {$kt_top - $rkb_l / 2.0 - 0.61}]
+place $clamp_res $rk_x $rk_y
+place $clamp_res_a $rka_x $rka_y
+place $clamp_res_b $rkb_x $rkb_y
+set kt_low [expr {[head_high $rk_y $rk_l] - 0.37}]
+rect m2 [expr {$rkb_x - 0.18}] $kt_low [expr {$rk_x + 0.18}] [expr {$kt_low + 0.37}]
+# xrk to the xck bottom plate
+set low [head_low $rk_y $rk_l]
+rect m2 [expr {$rk_x - 0.18}] $low [expr {$ck_x - $ck_half + 0.3}] [expr {$low + 0.37}]
+stack [expr {$ck_x - $ck_half - 0.4}] [expr {$low - 0.17}] [expr {$ck_x - $ck_half + 0.3}] [expr {$low + 0.53}] 2 5
+# xrka to the d1 line, which runs under the whole block on Metal3 from the diodes
+set low [head_low $rka_y $rka_l]
+rect m2 [expr {$rka_x - 0.18}] [expr {$low - 0.2}] [expr {$rka_x + 0.18}] [expr {$low + 0.37}]
+rect via2 [expr {$rka_x - 0.18}] $low [expr {$rka_x + 0.18}] [expr {$low + 0.37}]
+rect m3 [expr {$rka_x - 0.3}] $d1_low [expr {$rka_x + 0.3}] [expr {$low + 0.37}]
+rect m3 [expr {$rka_x - 0.3}] $d1_low [expr {$qd1_x - 0.125}] $d1_high
+# xrkb to the xcg bottom plate
+set low [head_low $rkb_y $rkb_l]
+stack [expr {$rkb_x - 0.4}] [expr {$low - 0.15}] [expr {$rkb_x + 0.4}] [expr {$low + 0.55}] 2 5
+rect m5 [expr {$rkb_x - 0.4}] [expr {$low - 0.15}] [expr {$cg_x - $cg_half + 0.6}] [expr {$low + 0.55}]
 
 # ports
 proc port_label {name layer x y} {
@@ -257,10 +445,7 @@ port_label VSS m6 [x_at 4] [expr {($vss_bottom + $vss_top) / 2.0}]
 port_label col m6 [x_at 4] [expr {($col_bottom + $col_top) / 2.0}]
 port_label base m1 $out_first -1.14
 port_label ref m2 $ref_x 4.5
-set end [expr {$upper_x + $rt1_l / 2.0}]
-set pad [expr {$rt1_w / 2.0 - 0.07}]
-rect m2 [expr {$end + 0.055}] [expr {$strip_y - $pad}] [expr {$end + 0.425}] [expr {$strip_y + $pad}]
-port_label vddb m2 [expr {$end + 0.24}] $strip_y
+port_label vddb m2 $rt1_x [expr {$vddb_high - 0.5}]
 
 # emitter net names, for probes in the benches
 set number 0

@@ -94,3 +94,15 @@ def am_pm_deg(phases, degrees=False):
         phases = np.radians(phases)
     unwrapped = np.unwrap(phases)
     return float(np.degrees(unwrapped.max() - unwrapped.min()))
+
+
+def am_pm_to_deg(pin, phases_deg, stop_dbm):
+    """Spread of output phase in degrees over the sweep points up to stop_dbm, with the phase at
+    stop_dbm interpolated between its neighbours."""
+    pin, phases = sweep(pin, phases_deg)
+    phases = np.degrees(np.unwrap(np.radians(phases)))
+    if not pin[0] <= stop_dbm <= pin[-1]:
+        raise MeasurementError(f"{stop_dbm} dBm lies outside the sweep {pin[0]} to {pin[-1]} dBm")
+    inside = phases[pin <= stop_dbm]
+    ends = np.append(inside, np.interp(stop_dbm, pin, phases))
+    return float(ends.max() - ends.min())

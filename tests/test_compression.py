@@ -6,6 +6,7 @@ from scipy.optimize import brentq
 
 from tahbias.compression import (
     am_pm_deg,
+    am_pm_to_deg,
     compression_point_input,
     gain_compression_db,
     gain_expansion_db,
@@ -108,3 +109,18 @@ def test_am_pm_unwraps():
     assert am_pm_deg([0.1, 0.3, -0.2]) == pytest.approx(math.degrees(0.5))
     assert am_pm_deg([3.1, -3.1]) == pytest.approx(math.degrees(2 * math.pi - 6.2))
     assert am_pm_deg([170.0, -175.0, -160.0], degrees=True) == pytest.approx(30.0)
+
+
+def test_am_pm_to_a_stop_interpolates_the_last_phase():
+    pin = [-20.0, -10.0, 0.0, 10.0]
+    phases = [0.0, -2.0, -10.0, -30.0]
+    # at 5 dBm the phase is -20 deg, so the spread is 20 deg, whichever way the phases run
+    assert am_pm_to_deg(pin, phases, 5.0) == pytest.approx(20.0)
+    assert am_pm_to_deg(pin, [-p for p in phases], 5.0) == pytest.approx(20.0)
+    assert am_pm_to_deg(pin, phases, -10.0) == pytest.approx(2.0)
+
+
+def test_am_pm_to_a_stop_unwraps_and_fails_outside_the_sweep():
+    assert am_pm_to_deg([0.0, 1.0, 2.0], [175.0, -175.0, -170.0], 2.0) == pytest.approx(15.0)
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        am_pm_to_deg([0.0, 1.0], [0.0, 1.0], 3.0)

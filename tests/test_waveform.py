@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from tahbias.errors import MeasurementError
-from tahbias.waveform import VSS, device_spread, reverse_veb_max, window_mean
+from tahbias.waveform import (VSS, Hbt, conducting_vce, device_spread, reverse_veb_max, window_mean,
+                             worst_conducting_vce)
 
 
 def test_window_mean_of_a_ramp_with_uneven_steps():
@@ -47,3 +48,44 @@ def test_device_spread_fails_on_a_missing_net():
         device_spread({"g": np.zeros(2)}, {"a": ["g", "d"]})
     with pytest.raises(MeasurementError):
         device_spread({}, {})
+
+
+def _record():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    return {
+        "time": time,
+        "c": np.array([2.0, 1.4, 1.2, 2.1]),
+        "e": np.array([0.0, 0.1, 0.2, 0.0]),
+        "x": np.array([1.9, 1.0, 0.5, 0.0]),
+    }
+
+
+def test_conducting_vce_ignores_points_below_the_current_threshold():
+    # emitter current e/100: 0, 1 mA, 2 mA, 0; the 2.1 V at t = 3 carries no current
+    devices = {"q": Hbt("c", "e", [("e", VSS, 100.0)], 1)}
+    assert conducting_vce(_record(), devices)["q"] == (pytest.approx(1.3), pytest.approx(1.0))
+
+
+def test_conducting_vce_divides_the_current_among_shared_devices():
+    # 2 mA shared by 4 devices is 0.5 mA each, still above 0.1 mA; 8 devices would leave 0.25 mA
+    shared = {"q": Hbt("c", "e", [("e", VSS, 100.0)], 4)}
+    assert conducting_vce(_record(), shared, threshold=0.4e-3)["q"][0] == pytest.approx(1.0)
+    many = {"q": Hbt("c", "e", [("e", VSS, 100.0)], 8)}
+    assert conducting_vce(_record(), many, threshold=0.4e-3)["q"] is None
+
+
+def test_worst_conducting_vce_names_the_device_in_either_order():
+    first = {"a": Hbt("c", "e", [("e", VSS, 100.0)], 1), "b": Hbt("x", VSS, None, 1)}
+    second = {"b": Hbt("x", VSS, None, 1), "a": Hbt("c", "e", [("e", VSS, 100.0)], 1)}
+    for devices in (first, second):
+        volts, time, name = worst_conducting_vce(_record(), devices)
+        assert (volts, time, name) == (pytest.approx(1.9), 0.0, "b")
+
+
+def test_conducting_vce_fails_on_a_missing_net_or_no_conduction():
+    with pytest.raises(MeasurementError, match="no record of y"):
+        conducting_vce(_record(), {"q": Hbt("c", "y", None, 1)})
+    with pytest.raises(MeasurementError, match="no device conducts"):
+        worst_conducting_vce(_record(), {"q": Hbt("c", "e", [("e", VSS, 1e6)], 1)})
+    with pytest.raises(MeasurementError):
+        conducting_vce(_record(), {})
