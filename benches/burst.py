@@ -20,7 +20,7 @@ TOLERANCE_DB = 0.5
 NODES = ["v(s)", "v(rfout)", "i(vdd)", "v(en)", "v(vlogic)", "v(xdut.nodea)", "v(xdut.avep)",
          "v(xdut.vddb)", "v(xdut.ref)", "v(xdut.dete)", "v(xdut.xbias_gen.p)", "v(xdut.xbias_gen.q)",
          "v(xdut.pd)", "v(xdut.col)", "v(xdut.dbias)", "v(xdut.xpd_sw.enb)", "v(xdut.xpd_sw.en_lv)",
-         "v(xdut.xpd_sw.pd_lv)", "v(xdut.xpd_sw.pdb)", "v(xdut.xpd_sw.nor1)", "v(xdut.xpd_sw.cl_lv)",
+         "v(xdut.xpd_sw.pd_lv)", "v(xdut.xpd_sw.dgate)", "v(xdut.xpd_sw.pdb)", "v(xdut.xpd_sw.nor1)", "v(xdut.xpd_sw.cl_lv)",
          "v(xdut.base)", "v(xdut.xout_pair.mid)", "v(xdut.xout_pair.tbb)", "v(xdut.xout_pair.eref)"]
 NODES += [f"v(xdut.xout_pair.e{k})" for k in range(16)]
 NODES += ["v(xdut.xout_pair.cb)", "v(xdut.xdrv.e)", "v(xdut.xdrv.e2)", "v(xdut.xdrv.b)", "v(xdut.xdrv.eb)",

@@ -7,13 +7,13 @@ vlogic vlogic 0 {vdd_logic}
 * enable through 1 kohm with 100 ps edges
 * the dc value holds EN high for the ac operating point only; tran starts from the pwl
 ven ensrc 0 dc {vdd_logic}
-+ pwl(0 0 10n 0 10.1n {vdd_logic} 130n {vdd_logic} 130.1n 0 170n 0 170.1n {vdd_logic})
++ pwl(0 0 10n 0 10.1n {vdd_logic} 90n {vdd_logic} 90.1n 0 120n 0 120.1n {vdd_logic})
 ren ensrc en 1k
 
 * rf source
-* the second tone starts after 870 whole periods, so the sum steps from vs1 to vs2 in phase
+* the second tone starts after 580 whole periods, so the sum steps from vs1 to vs2 in phase
 vsrc1 s1 0 dc 0 ac 1 sin(0 {vs1} 5.8e9)
-vsrc2 s s1 dc 0 sin(0 {vs2-vs1} 5.8e9 150n)
+vsrc2 s s1 dc 0 sin(0 {vs2-vs1} 5.8e9 100n)
 rsrc s rfin 50
 xdut rfin rfout en vdd vlogic 0 vbadj tahbias
 rload rfout 0 50
@@ -41,7 +41,7 @@ reset
 * written nodes: rf, supply, enable, bias nodes, every hbt terminal, every sg13_lv terminal
 set nodes = ( v(s) v(rfout) i(vdd) v(en) v(vlogic) v(xdut.nodea) v(xdut.avep) v(xdut.vddb) v(xdut.ref) )
 set nodes = ( $nodes v(xdut.dete) v(xdut.xbias_gen.p) v(xdut.xbias_gen.q) v(xdut.pd) v(xdut.col) v(xdut.dbias) )
-set nodes = ( $nodes v(xdut.xpd_sw.enb) v(xdut.xpd_sw.en_lv) v(xdut.xpd_sw.pd_lv) )
+set nodes = ( $nodes v(xdut.xpd_sw.enb) v(xdut.xpd_sw.en_lv) v(xdut.xpd_sw.pd_lv) v(xdut.xpd_sw.dgate) )
 set nodes = ( $nodes v(xdut.xpd_sw.pdb) v(xdut.xpd_sw.nor1) v(xdut.xpd_sw.cl_lv) )
 set nodes = ( $nodes v(xdut.base) v(xdut.xout_pair.mid) v(xdut.xout_pair.tbb) v(xdut.xout_pair.eref) )
 set nodes = ( $nodes v(xdut.xout_pair.e0) v(xdut.xout_pair.e1) v(xdut.xout_pair.e2) v(xdut.xout_pair.e3) )
@@ -52,7 +52,7 @@ set nodes = ( $nodes v(xdut.xout_pair.cb) v(xdut.xdrv.e) v(xdut.xdrv.e2) v(xdut.
 set nodes = ( $nodes v(xdut.dcol) v(xdut.xbias_gen.dc) v(xdut.xbias_gen.ed) v(xdut.xbias_gen.eb) )
 set nodes = ( $nodes v(xdut.xbias_gen.db) v(xdut.xbias_gen.et) v(xdut.xbias_gen.dbt) )
 save $nodes
-tran 4p 290n 0 4p
+tran 4p 200n 0 4p
 wrdata burst.txt $nodes
 .endc
 .end

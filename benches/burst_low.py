@@ -14,7 +14,7 @@ from tahbias.waveform import LV_DEVICES, device_spread  # noqa: E402
 
 NODES = ["v(s)", "v(rfout)", "i(vdd)", "v(en)", "v(vlogic)", "v(xdut.nodea)", "v(xdut.avep)",
          "v(xdut.vddb)", "v(xdut.ref)", "v(xdut.dete)", "v(xdut.xbias_gen.p)", "v(xdut.xbias_gen.q)",
-         "v(xdut.base)", "v(xdut.dbias)", "v(xdut.xpd_sw.enb)", "v(xdut.xpd_sw.en_lv)", "v(xdut.xpd_sw.pd_lv)",
+         "v(xdut.base)", "v(xdut.dbias)", "v(xdut.xpd_sw.enb)", "v(xdut.xpd_sw.en_lv)", "v(xdut.xpd_sw.pd_lv)", "v(xdut.xpd_sw.dgate)",
          "v(xdut.xpd_sw.pdb)", "v(xdut.xpd_sw.nor1)", "v(xdut.xpd_sw.cl_lv)", "v(xdut.col)",
          "v(xdut.xout_pair.mid)", "v(xdut.xout_pair.eref)"]
 NODES += [f"v(xdut.xout_pair.e{k})" for k in range(16)]

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 * logic supply returns at 19 ns, and EN rises with it
 vlogic vlogic 0 dc {vdd_logic} pwl(0 0 19n 0 20n {vdd_logic})
 ven ensrc 0 dc {vdd_logic}
-+ pwl(0 0 20n 0 20.1n {vdd_logic} 150n {vdd_logic} 150.1n 0 190n 0 190.1n {vdd_logic})
++ pwl(0 0 20n 0 20.1n {vdd_logic} 120n {vdd_logic} 120.1n 0 150n 0 150.1n {vdd_logic})
 ren ensrc en 1k
 
 vsrc s 0 dc 0 ac 1 sin(0 {vs} 5.8e9)
@@ -29,7 +29,7 @@ reset
 
 set nodes = ( v(s) v(rfout) i(vdd) v(en) v(vlogic) v(xdut.nodea) v(xdut.avep) v(xdut.vddb) v(xdut.ref) )
 set nodes = ( $nodes v(xdut.dete) v(xdut.xbias_gen.p) v(xdut.xbias_gen.q) v(xdut.base) v(xdut.dbias) )
-set nodes = ( $nodes v(xdut.xpd_sw.enb) v(xdut.xpd_sw.en_lv) v(xdut.xpd_sw.pd_lv) )
+set nodes = ( $nodes v(xdut.xpd_sw.enb) v(xdut.xpd_sw.en_lv) v(xdut.xpd_sw.pd_lv) v(xdut.xpd_sw.dgate) )
 set nodes = ( $nodes v(xdut.xpd_sw.pdb) v(xdut.xpd_sw.nor1) v(xdut.xpd_sw.cl_lv) )
 set nodes = ( $nodes v(xdut.col) v(xdut.xout_pair.mid) v(xdut.xout_pair.eref) )
 set nodes = ( $nodes v(xdut.xout_pair.e0) v(xdut.xout_pair.e1) v(xdut.xout_pair.e2) v(xdut.xout_pair.e3) )
@@ -39,7 +39,7 @@ set nodes = ( $nodes v(xdut.xout_pair.e12) v(xdut.xout_pair.e13) v(xdut.xout_pai
 set nodes = ( $nodes v(xdut.xdrv.e) v(xdut.xdrv.e2) v(xdut.xdrv.eb) v(xdut.dcol) )
 set nodes = ( $nodes v(xdut.xbias_gen.dc) v(xdut.xbias_gen.ed) v(xdut.xbias_gen.eb) v(xdut.xbias_gen.et) )
 save $nodes
-tran 4p 320n 0 4p
+tran 4p 250n 0 4p
 wrdata burst_low.txt $nodes
 .endc
 .end

@@ -25,7 +25,7 @@ NODES = ["v(s)", "v(rfout)", "i(vdd)", "v(vdd)", "v(xdut.col)", "v(xdut.xout_pai
          "v(xdut.dbias)", "v(xdut.xdrv.eb)", "v(xdut.xbias_gen.dc)", "v(xdut.xbias_gen.ed)",
          "v(xdut.xbias_gen.et)", "v(xdut.nodea)", "v(en)", "v(vlogic)", "v(xdut.avep)",
          "v(xdut.vddb)", "v(xdut.dete)", "v(xdut.xbias_gen.p)", "v(xdut.xbias_gen.q)",
-         "v(xdut.xpd_sw.enb)", "v(xdut.xpd_sw.en_lv)", "v(xdut.xpd_sw.pd_lv)", "v(xdut.xpd_sw.pdb)",
+         "v(xdut.xpd_sw.enb)", "v(xdut.xpd_sw.en_lv)", "v(xdut.xpd_sw.pd_lv)", "v(xdut.xpd_sw.dgate)", "v(xdut.xpd_sw.pdb)",
          "v(xdut.xpd_sw.nor1)", "v(xdut.xpd_sw.cl_lv)"]
 
 # collector and emitter of each hbt

@@ -33,17 +33,19 @@ set nodes = ( $nodes v(xdut.xout_pair.e0) v(xdut.xout_pair.e15) v(xdut.base) v(x
 set nodes = ( $nodes v(xdut.dcol) v(xdut.xdrv.e) v(xdut.xdrv.b) v(xdut.dbias) v(xdut.xdrv.eb) )
 set nodes = ( $nodes v(xdut.xbias_gen.dc) v(xdut.xbias_gen.ed) v(xdut.xbias_gen.et) v(xdut.nodea) )
 set nodes = ( $nodes v(en) v(vlogic) v(xdut.avep) v(xdut.vddb) v(xdut.dete) v(xdut.xbias_gen.p) )
-set nodes = ( $nodes v(xdut.xbias_gen.q) v(xdut.xpd_sw.enb) v(xdut.xpd_sw.en_lv) v(xdut.xpd_sw.pd_lv) )
+set nodes = ( $nodes v(xdut.xbias_gen.q) v(xdut.xpd_sw.enb) v(xdut.xpd_sw.en_lv) v(xdut.xpd_sw.pd_lv) v(xdut.xpd_sw.dgate) )
 set nodes = ( $nodes v(xdut.xpd_sw.pdb) v(xdut.xpd_sw.nor1) v(xdut.xpd_sw.cl_lv) )
 
-* back-off, Pc and past the 1 dB point
-foreach offset -10 0 2 4 6 8
+* back-off, Pc, and two levels that bracket the 1 dB point (near Pc + 3.8 dB at tt)
+* 60 ns a record: at slow_cold the bias still creeps with a time constant near 15 ns
+* (doc/notes/settling.md), and the last two 5 ns windows must agree
+foreach offset -10 0 3 6
   let p = $pcval + ($offset)
   let a = 2*sqrt(2*50*1e-3*10^(p/10))
   alterparam vs = $&a
   reset
   save $nodes
-  tran 4p 45n 0 4p
+  tran 4p 60n 0 4p
   wrdata compress_{$offset}.txt $nodes
 end
 .endc

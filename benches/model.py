@@ -26,8 +26,11 @@ OSDI = ROOT / "build" / "model" / "tahbias_pa.osdi"
 
 NODE_A_V = [0.8, 0.84, 0.88, 0.93, 0.98, 1.04, 1.1, 1.16, 1.22, 1.28, 1.34, 1.4]
 FIXED_OFFSETS_DB = [-20, -10, -4, 0, 3, 6]
-FIXED_NS = 30
-PC_NS = 45
+# at slow_cold the chain limits past Pc harder than a fifth-order polynomial can follow, so the
+# fit leans on Pc, where the model is judged, and less on the deepest level
+FIXED_WEIGHTS = [1, 1, 1, 3, 1, 0.5]
+FIXED_NS = 40
+PC_NS = 60
 SENSE_STEP_V = 0.7
 SENSE_LEVELS_V = [0.3, 0.5, 0.6, 0.8, 0.9, 1.0]
 SENSE_LEVEL_NS = 15
@@ -369,7 +372,7 @@ def fit_corner(runner):
     theta_pc = theta1 * u_pc + theta2 * u_pc**2
     amplitude = np.array([row["amplitude"] for row in rows])
     a2, a3, a4, a5, p2, p4 = fit.polynomial(amplitude, [row["fundamental"] for row in rows],
-                                            [row["second"] for row in rows], g_pc, theta_pc)
+                                            [row["second"] for row in rows], g_pc, theta_pc, FIXED_WEIGHTS)
     (s1, s_sat, s_smooth), sense_miss = fit.sense_law(amplitude, [row["sense"] for row in rows])
     # the block run gives the rise of the law, the chain's own operating point its idle
     law, sense_max, law_miss = fit.detector_law(sense_levels, law_bias - law_bias[0] + idle_ma)

@@ -26,7 +26,7 @@ set pcval = "$&pc"
 * written nodes: rf, supply, enable, bias nodes, every hbt terminal, every sg13_lv terminal
 set nodes = ( v(s) v(rfout) i(vdd) v(en) v(vlogic) v(xdut.nodea) v(xdut.avep) v(xdut.vddb) v(xdut.ref) )
 set nodes = ( $nodes v(xdut.dete) v(xdut.xbias_gen.p) v(xdut.xbias_gen.q) v(xdut.pd) v(xdut.col) v(xdut.dbias) )
-set nodes = ( $nodes v(xdut.xpd_sw.enb) v(xdut.xpd_sw.en_lv) v(xdut.xpd_sw.pd_lv) )
+set nodes = ( $nodes v(xdut.xpd_sw.enb) v(xdut.xpd_sw.en_lv) v(xdut.xpd_sw.pd_lv) v(xdut.xpd_sw.dgate) )
 set nodes = ( $nodes v(xdut.xpd_sw.pdb) v(xdut.xpd_sw.nor1) v(xdut.xpd_sw.cl_lv) )
 set nodes = ( $nodes v(xdut.base) v(xdut.xout_pair.mid) v(xdut.xout_pair.tbb) v(xdut.xout_pair.eref) )
 set nodes = ( $nodes v(xdut.xout_pair.e0) v(xdut.xout_pair.e1) v(xdut.xout_pair.e2) v(xdut.xout_pair.e3) )

@@ -47,10 +47,10 @@ let a = 2*sqrt(2*50*1e-3*10^(pc/10))
 alterparam vs = $&a
 reset
 save v(rfin) v(rfout) i(vdd) v(xdut.xout_pair.e0)
-tran 4p 40n 0 4p
+tran 4p 60n 0 4p
 wrdata sparam_pc.txt v(rfin) v(rfout) i(vdd) v(xdut.xout_pair.e0)
 save all
-meas tran ve_pc avg v(xdut.xout_pair.e0) from=35n to=40n
+meas tran ve_pc avg v(xdut.xout_pair.e0) from=55n to=60n
 set target = "$&ve_pc"
 
 * bisect the pull voltage to that emitter drop at DC

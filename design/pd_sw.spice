@@ -1,22 +1,24 @@
 .subckt pd_sw EN VDD_LOGIC VDD VSS vddb pd nodea avep ref dete
 * input buffer on vdd_logic
-xmp_in enb EN VDD_LOGIC VDD_LOGIC sg13_lv_pmos w=1u l=0.13u ng=1 ; small input load
-xmn_in enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small input load
+xmp_in enb EN VDD_LOGIC VDD_LOGIC sg13_lv_pmos w=4u l=0.13u ng=1 ; also drives the reference clamp
+xmn_in enb EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; as xmp_in
 xmp_en en_lv enb VDD_LOGIC VDD_LOGIC sg13_lv_pmos w=4u l=0.13u ng=1 ; drives the shifter and detector switch
 xmn_en en_lv enb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; as xmp_en
+xmn_pull EN VDD_LOGIC VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 ; holds an open EN low
 
 * pass gate
-* the weak pull-up lets node a relax toward its idle level through the reference for a few
-* nanoseconds after the detector is cut, before the pass opens.
-xmp_pd pd_lv en_lv VDD_LOGIC VDD_LOGIC sg13_lv_pmos w=0.5u l=1u ng=1 ; slow rise, about 5 ns at tt
-xmn_pd pd_lv en_lv VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ; fast fall, the pass closes at wake
+* pdb falls slowly, so the pass opens a few ns after the clamp and node a drains into the clamp
+* first. The pass gate itself is driven hard, since the falling channel couples into it.
+xmp_pdb pdb enb VDD_LOGIC VDD_LOGIC sg13_lv_pmos w=1u l=0.13u ng=1 ; fast rise at wake
+xmn_pdb pdb enb VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 ; slow fall
+xmp_gate pd_lv pdb VDD_LOGIC VDD_LOGIC sg13_lv_pmos w=4u l=0.13u ng=1 ; opens the pass
+xmn_gate pd_lv vddb hold VSS sg13_hv_nmos w=8u l=0.45u ng=1 ; closes the pass at wake only once vddb is up
+xmn_hold hold pdb VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1 ; as xmn_gate
 
-* clamp and precharge gate, high only in power-down once the pass is open
-xmp_pdb pdb pd_lv VDD_LOGIC VDD_LOGIC sg13_lv_pmos w=1u l=0.13u ng=1 ; inverts the pass gate
-xmn_pdb pdb pd_lv VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as xmp_pdb
+* precharge gate, high only in power-down once the pass is open
 xmp_nor1 nor1 en_lv VDD_LOGIC VDD_LOGIC sg13_lv_pmos w=2u l=0.13u ng=1 ; nor of en_lv and pdb
 xmp_nor2 cl_lv pdb nor1 VDD_LOGIC sg13_lv_pmos w=2u l=0.13u ng=1 ; as xmp_nor1
-xmn_nor1 cl_lv en_lv VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; releases the clamp first at wake
+xmn_nor1 cl_lv en_lv VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; releases the precharge first at wake
 xmn_nor2 cl_lv pdb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; as xmn_nor1
 
 * single-ended level shifter
@@ -36,12 +38,18 @@ xmp_c4 pd en3 VDD VDD sg13_hv_pmos w=16u l=0.4u ng=2 ; power-down edge may be sl
 xmn_c4 pd en3 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 ; pulls the header gate down fast
 
 * switched rail
-xmp_head vddb pd VDD VDD sg13_hv_pmos w=1280u l=0.4u ng=128 ; about 20 mv at 2.5 ma, ss hot
+xmp_head vddb pd VDD VDD sg13_hv_pmos w=3072u l=0.4u ng=256 ; 34 mv at 10 ma, ss hot
 xmn_rail vddb pd VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; discharges the rail, small crowbar
 
 * lv switches
 xmp_pass avep pd_lv nodea nodea sg13_lv_pmos w=120u l=0.13u ng=24 ; about 25 ohm, cuts node a from the hbt mirror
-xmn_ref ref cl_lv VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ; holds the reference and output bases off
-xmn_pre VDD_LOGIC cl_lv nodea VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; precharges node a one vth below vdd_logic
-xmn_dete dete en_lv VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 ; about 20 ohm under the detector re
+xmn_ref ref enb VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 ; drains node a and holds the reference off
+xmn_keep ref pd VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; keeps the reference off at wake until the header is on
+xmn_pre VDD_LOGIC cl_lv prech VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; precharges node a one hv threshold below vdd_logic
+xmn_feed prech VDD nodea VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; no precharge without vdd
+* the detector switch closes slowly at wake, so that the detector starts only once the step that
+* the rising driver collector couples into its bases has decayed
+xmp_dg dgate enb VDD_LOGIC VDD_LOGIC sg13_lv_pmos w=0.15u l=4u ng=1 ; slow rise at wake
+xmn_dg dgate enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; fast fall at power-down
+xmn_dete dete dgate VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 ; about 20 ohm under the detector re
 .ends pd_sw

@@ -380,7 +380,9 @@ Third round
      - high
      - The driver collector hangs on vddb (D5), and a 4.7 pF capacitor from vddb to the driver
        reference delivers the 4 pC that the base and its input DC block need as the rail rises,
-       so the bias is up before the collector (doc/notes/wake.md).
+       so the bias is up before the collector (doc/notes/wake.md). pd_sw holds the output-pair
+       reference off until the header is on and starts the detector a few nanoseconds after the
+       rail, so node A does not overshoot at wake (doc/notes/pd_sw.md).
      - burst and burst_low print the largest Vce of every HBT over the whole record while its
        emitter current exceeds 0.1 mA, with the device named (rows burst_vce_max and
        burst_low_vce_max, at most 1.5 V)
@@ -508,10 +510,13 @@ Lesser remarks of the third round
      - Node A sagged 0.2 to 0.4 V for 20 to 30 ns after EN, because the falling driver collector
        pulled the AC-coupled detector bases down, and its precharge sat up to 0.3 V above idle.
      - low
-     - The driver collector now rises with vddb at wake instead of falling from VDD, so the
-       detector bases are pulled up, not down. The precharge level is unchanged; the wake rows
-       hold with it (doc/notes/pd_sw.md).
-     - burst prints nodea_wake_v; rows wake and wake_low_level
+     - The driver collector now rises with vddb at wake instead of falling from VDD, so its step
+       pulls the detector bases up, not down, and at fast_cold it made node A overshoot to 1.6 V
+       and the top devices conduct at 1.61 V. The detector switch now closes a few nanoseconds
+       after the rail, once that step has decayed. The precharge is one sg13_hv threshold below
+       VDD_LOGIC, about 0.1 V lower than before (doc/notes/pd_sw.md, doc/notes/wake.md).
+     - burst prints nodea_wake_v and the Vce of every HBT over the wake; rows wake,
+       wake_low_level, burst_vce_max and burst_low_vce_max
    * - L2
      - The top bases showed −0.5 to −1.5 Ω from 20 to 200 GHz at idle at fast_cold.
      - low
@@ -555,7 +560,8 @@ Lesser remarks of the third round
 sg13_hv devices
 ---------------
 
-Every sg13_hv device holds more than 1.65 V in some state. Every other MOS device is sg13_lv.
+Every sg13_hv device holds more than 1.65 V in some state, except the two whose reason is given
+in the table. Every other MOS device is sg13_lv.
 
 .. list-table::
    :header-rows: 1
@@ -575,6 +581,21 @@ Every sg13_hv device holds more than 1.65 V in some state. Every other MOS devic
      - power-down
    * - pd_sw xmn_rail
      - VDD from drain to source
+     - awake
+   * - pd_sw xmn_gate
+     - vddb (2.1 V) from gate to bulk
+     - awake
+   * - pd_sw xmn_keep
+     - pd (VDD) from gate to bulk
+     - power-down
+   * - pd_sw xmn_feed
+     - VDD from gate to bulk
+     - always
+   * - pd_sw xmn_pre
+     - under 1.65 V; its higher threshold sets the precharge of node A lower, nearer idle
+     - power-down
+   * - pd_sw xmn_hold
+     - under 1.65 V; in series with xmn_gate and drawn in its row
      - awake
    * - bias_gen xms
      - VDD from gate to well; up to VDD − 0.7 V from source to drain when node A starts from

@@ -1,13 +1,15 @@
 # device sizes from design/pd_sw.spice: total width, length, fingers (um)
 array set size {
-    mp_in    {1    0.13 1}
-    mn_in    {0.5  0.13 1}
+    mp_in    {4    0.13 1}
+    mn_in    {2    0.13 1}
     mp_en    {4    0.13 1}
     mn_en    {2    0.13 1}
-    mp_pd    {0.5  1    1}
-    mn_pd    {4    0.13 1}
+    mn_pull  {0.15 10   1}
     mp_pdb   {1    0.13 1}
-    mn_pdb   {0.5  0.13 1}
+    mn_pdb   {0.15 2    1}
+    mp_gate  {4    0.13 1}
+    mn_gate  {8    0.45 1}
+    mn_hold  {8    0.45 1}
     mp_nor1  {2    0.13 1}
     mp_nor2  {2    0.13 1}
     mn_nor1  {1    0.13 1}
@@ -22,15 +24,26 @@ array set size {
     mn_c3    {4    0.45 1}
     mp_c4    {16   0.4  2}
     mn_c4    {40   0.45 4}
-    mp_head  {1280 0.4  128}
+    mp_head  {3072 0.4  256}
     mn_rail  {2    0.45 1}
     mp_pass  {120  0.13 24}
-    mn_ref   {4    0.13 1}
-    mn_pre   {2    0.13 1}
+    mn_ref   {20   0.13 4}
+    mn_keep  {4    0.45 1}
+    mn_pre   {2    0.45 1}
+    mn_feed  {2    0.45 1}
+    mp_dg    {0.15 4    1}
+    mn_dg    {1    0.13 1}
     mn_dete  {20   0.13 4}
 }
 set head_rows 4
+set head_halves 2
 set pass_rows 2
+
+# header trunks in TopMetal1 over the header (um)
+set trunk_width 8.0
+
+# port lines of the switched nets, half width (um)
+set port_half 1.4
 
 # wiring pitches
 set track_pitch 0.65
@@ -63,7 +76,7 @@ proc vwire {layer x y1 y2 width} {
 set cuts {}
 proc cut {level x1 y1 x2 y2} {
     global cuts
-    set metals {m1 m2 m3 m4 m5}
+    set metals {m1 m2 m3 m4 m5 m6}
     foreach metal [lrange $metals [expr {$level - 1}] $level] {
         rect $metal [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
     }
@@ -79,7 +92,7 @@ proc stack {x y low high} {
     for {set level $low} {$level < $high} {incr level} {
         via $level $x $y
     }
-    set metals {m1 m2 m3 m4 m5}
+    set metals {m1 m2 m3 m4 m5 m6}
     for {set level [expr {$low + 1}]} {$level < $high} {incr level} {
         rect [lindex $metals [expr {$level - 1}]] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
@@ -104,9 +117,11 @@ proc finger {name} {
     return [expr {double($width) / $fingers}]
 }
 
+# the generator widens the ends of a finger under 0.3 um, which moves its contacts out
 proc pitch {name} {
     global size
-    return [expr {[lindex $size($name) 1] + 0.38}]
+    set extra [expr {[finger $name] < 0.3 ? 0.44 : 0.38}]
+    return [expr {[lindex $size($name) 1] + $extra}]
 }
 
 proc span {name} {
@@ -157,8 +172,13 @@ proc place {name type x y gate {rows 1}} {
     set per_row [expr {$fingers / $rows}]
     set topc [expr {$gate eq "top" || $gate eq "both"}]
     set botc [expr {$gate eq "bottom" || $gate eq "both"}]
+
+    # on a finger under 0.3 um the gate contact row is kept short and unjoined, because its
+    # metal1 otherwise comes within 0.18 um of the widened source and drain contacts (M1.b)
+    set narrow [expr {[finger $name] < 0.3}]
     set parameters [magic::gencell_defaults $type sg13g2 [list w [finger $name] l $length nf $per_row m $rows \
-        guard 0 viagate 0 topc $topc botc $botc conn_gates 1 poverlap [expr {$rows > 1}] doports 0]]
+        guard 0 viagate 0 topc $topc botc $botc conn_gates [expr {!$narrow}] polycov [expr {$narrow ? 50 : 100}] \
+        poverlap [expr {$rows > 1}] doports 0]]
 
     # one cell per device: the toolkit's hash of the parameters can give two sizes one cell name
     set cell pd_sw_$name
@@ -258,20 +278,24 @@ load pd_sw
 # rows, bottom to top: VDD_LOGIC rail, lv pmos, lv channel, lv nmos, VSS rail,
 # hv nmos, hv channel, hv pmos, VDD rail; the header is on the right
 
+set lv_pmos {mp_in mp_en mp_dg mp_pdb mp_gate mp_nor1 mp_nor2}
+set lv_nmos {mn_pull mn_in mn_en mn_dg mn_pdb mn_nor1 mn_nor2 mn_dete mn_ref mn_pre mn_feed}
 set logic_rail {0.4 1.6}
-set lvp_top [expr {max([lindex $logic_rail 1] + 0.3 + [widest {mp_in mp_en mp_pd mp_pdb mp_nor1 mp_nor2}], 1.0 + [height mp_pass $pass_rows])}]
+set lvp_top [expr {max([lindex $logic_rail 1] + 0.3 + [widest $lv_pmos], 1.0 + [height mp_pass $pass_rows])}]
 set lv_pgate [expr {$lvp_top + 0.22}]
 set lv_pbar [expr {$lv_pgate + $bar_offset}]
+
+# lv channel tracks: pd_lv, supplies, en_lv, EN and dgate, enb, pdb, cl_lv, ref
 set lv_t1 [expr {$lv_pbar + $bar_track}]
-set lv_t2 [expr {$lv_t1 + $track_pitch}]
-set lv_t3 [expr {$lv_t2 + $track_pitch}]
-set lv_t4 [expr {$lv_t3 + $track_pitch}]
-set lv_nbar [expr {$lv_t4 + $bar_track}]
+for {set index 2} {$index <= 8} {incr index} {
+    set lv_t$index [expr {$lv_t1 + ($index - 1) * $track_pitch}]
+}
+set lv_nbar [expr {$lv_t8 + $bar_track}]
 set lv_ngate [expr {$lv_nbar + $bar_offset}]
 set lvn_bottom [expr {$lv_ngate + 0.22}]
-set vss_bottom [expr {$lvn_bottom + [widest {mn_in mn_en mn_pd mn_pdb mn_nor1 mn_nor2 mn_ref mn_pre mn_dete}] + 0.4}]
+set vss_bottom [expr {$lvn_bottom + [widest $lv_nmos] + 0.4}]
 set vss_top [expr {$vss_bottom + $rail_height}]
-set hvn_top [expr {$vss_top + 0.4 + [widest {mn_shift mn_c1 mn_c2 mn_c3 mn_c4 mn_rail}]}]
+set hvn_top [expr {$vss_top + 0.4 + [widest {mn_shift mn_c1 mn_c2 mn_c3 mn_c4 mn_rail mn_keep mn_gate mn_hold}]}]
 set hv_ngate [expr {$hvn_top + 0.22}]
 set hv_nbar [expr {$hv_ngate + $bar_offset}]
 set hv_t1 [expr {$hv_nbar + $bar_track}]
@@ -291,13 +315,27 @@ foreach {label nmos pmos} {sh mn_shift mp_weak c1 mn_c1 mp_c1 c2 mn_c2 mp_c2 c3 
     place $pmos sg13_hv_pmos $x [expr {$hvp_bottom + [finger $pmos] / 2.0}] bottom
     set cursor [dict get $col($label) next]
 }
-set col(rail) [column $cursor mn_rail]
-place mn_rail sg13_hv_nmos [dict get $col(rail) x] [expr {$hvn_top - [finger mn_rail] / 2.0}] top
+foreach {label name} {rail mn_rail keep mn_keep ngate mn_gate hold mn_hold} {
+    set col($label) [column $cursor $name]
+    place $name sg13_hv_nmos [dict get $col($label) x] [expr {$hvn_top - [finger $name] / 2.0}] top
+    set cursor [dict get $col($label) next]
+}
 
-# lv columns
-set cursor 1.4
-foreach {label nmos pmos} {in mn_in mp_in en mn_en mp_en pd mn_pd mp_pd pdb mn_pdb mp_pdb \
-        nor1 mn_nor1 mp_nor1 nor2 mn_nor2 mp_nor2} {
+# lv columns, the EN pull-down first
+set col(pull) [column 1.4 mn_pull]
+place mn_pull sg13_lv_nmos [dict get $col(pull) x] [expr {$lvn_bottom + [finger mn_pull] / 2.0}] bottom
+set cursor [dict get $col(pull) next]
+foreach {label nmos pmos} {in mn_in mp_in en mn_en mp_en dg mn_dg mp_dg pdb mn_pdb mp_pdb} {
+    set col($label) [column $cursor [list $nmos $pmos]]
+    set x [dict get $col($label) x]
+    place $pmos sg13_lv_pmos $x [expr {$lvp_top - [finger $pmos] / 2.0}] top
+    place $nmos sg13_lv_nmos $x [expr {$lvn_bottom + [finger $nmos] / 2.0}] bottom
+    set cursor [dict get $col($label) next]
+}
+set col(pgate) [column $cursor mp_gate]
+place mp_gate sg13_lv_pmos [dict get $col(pgate) x] [expr {$lvp_top - [finger mp_gate] / 2.0}] top
+set cursor [dict get $col(pgate) next]
+foreach {label nmos pmos} {nor1 mn_nor1 mp_nor1 nor2 mn_nor2 mp_nor2} {
     set col($label) [column $cursor [list $nmos $pmos]]
     set x [dict get $col($label) x]
     place $pmos sg13_lv_pmos $x [expr {$lvp_top - [finger $pmos] / 2.0}] top
@@ -305,7 +343,7 @@ foreach {label nmos pmos} {in mn_in mp_in en mn_en mp_en pd mn_pd mp_pd pdb mn_p
     set cursor [dict get $col($label) next]
 }
 set logic_well_right 0
-foreach name {mp_in mp_en mp_pd mp_pdb mp_nor1 mp_nor2} {
+foreach name $lv_pmos {
     set logic_well_right [expr {max($logic_well_right, [center $name] + [span $name] + 0.15 + 0.35)}]
 }
 set logic_drop [expr {$logic_well_right + 1.0}]
@@ -320,24 +358,46 @@ foreach name {dete ref} {
     place mn_$name sg13_lv_nmos [dict get $col($name) x] [expr {$lvn_bottom + [finger mn_$name] / 2.0}] bottom
     set cursor [dict get $col($name) next]
 }
-# precharge switch over the pass switch, clear of its gate riser
-set col(pre) [column $cursor mn_pre]
-if {abs([dict get $col(pre) x] + [pitch mn_pre] / 2.0 - [dict get $col(pass) right]) < 0.7} {
-    set col(pre) [column [expr {[dict get $col(pass) right] + 0.7}] mn_pre]
+
+# precharge pair over the pass switch, spaced for the thick-oxide marker
+# The nodea stripe of xmn_feed runs down past the pass gate riser, so the pair moves right when
+# that stripe would come too close to it.
+set pre_start [expr {$cursor + 0.8}]
+for {set attempt 0} {$attempt < 4} {incr attempt} {
+    set col(pre) [column $pre_start mn_pre]
+    set col(feed) [column [dict get $col(pre) next] mn_feed]
+    set feed_nodea [expr {[dict get $col(feed) x] + [pitch mn_feed] / 2.0}]
+    if {abs($feed_nodea - [dict get $col(pass) right]) >= 0.7} {
+        break
+    }
+    set pre_start [expr {$pre_start + 0.7}]
 }
-place mn_pre sg13_lv_nmos [dict get $col(pre) x] [expr {$lvn_bottom + [finger mn_pre] / 2.0}] bottom
+foreach name {pre feed} {
+    place mn_$name sg13_hv_nmos [dict get $col($name) x] [expr {$lvn_bottom + [finger mn_$name] / 2.0}] bottom
+}
 
 # header on the right
-set transfer [expr {[dict get $col(rail) right] + 0.9}]
+set transfer [expr {[dict get $col(hold) right] + 0.9}]
 set rail_drop [expr {$transfer + 0.8}]
-set head_x [expr {max($rail_drop + 0.6, $nodea_well_right + 2.0, [dict get $col(pre) right] + 0.8) + 2.9}]
+set head_x [expr {max($rail_drop + 0.6, $nodea_well_right + 2.0, [dict get $col(feed) right] + 0.8) + 2.9}]
 set head_finger [finger mp_head]
 set head_pitch [expr {$head_finger + 0.44}]
 set head_y [expr {0.9 + 1.0 + $head_finger / 2.0 + 0.22}]
-set head_span [expr {[lindex $size(mp_head) 2] / $head_rows * [pitch mp_head] / 2.0}]
-place mp_head sg13_hv_pmos [expr {$head_x + $head_span}] \
-    [expr {$head_y + ($head_rows - 1) * $head_pitch / 2.0}] both $head_rows
-set head_end [expr {$head_x + 2 * $head_span}]
+
+# two halves with a well tie between them, for the latch-up distance (LU.a)
+lassign $size(mp_head) head_width head_length head_fingers
+set head_gap 2.7
+set head_starts {}
+for {set half 0} {$half < $head_halves} {incr half} {
+    set name mp_head$half
+    set size($name) [list [expr {$head_width / $head_halves}] $head_length [expr {$head_fingers / $head_halves}]]
+    set head_span [expr {[lindex $size($name) 2] / $head_rows * [pitch $name] / 2.0}]
+    set start [expr {$head_x + $half * (2 * $head_span + $head_gap)}]
+    lappend head_starts $start
+    place $name sg13_hv_pmos [expr {$start + $head_span}] \
+        [expr {$head_y + ($head_rows - 1) * $head_pitch / 2.0}] both $head_rows
+}
+set head_end [expr {[lindex $head_starts end] + 2 * $head_span}]
 set strap_low [expr {$head_y - $head_finger / 2.0 - 0.22}]
 set strap_high [expr {$strap_low + $head_rows * $head_pitch}]
 set ring_low [expr {$strap_low - 1.0}]
@@ -359,26 +419,62 @@ for {set row 0} {$row <= $head_rows} {incr row} {
 }
 vwire m1 [expr {$head_x - 0.85}] [expr {$strap_low - 0.08}] [expr {$strap_high + 0.08}] 0.4
 
-# header bands in metal3, VDD below each row center, vddb above
-set vdd_trunk [list [expr {$head_x - 2.75}] [expr {$head_x - 0.8}]]
-set vddb_trunk [list $head_end [expr {$head_end + 2.0}]]
+# middle tie in pieces, so that the gate rows cross it in metal1
+foreach start [lrange $head_starts 1 end] {
+    set tie_x [expr {$start - $head_gap / 2.0}]
+    for {set row 0} {$row <= $head_rows} {incr row} {
+        set y [expr {$strap_low + $row * $head_pitch}]
+        hwire m1 [expr {$start - $head_gap - 0.1}] [expr {$start + 0.1}] $y 0.16
+        if {$row < $head_rows} {
+            set middle [expr {$head_y + $row * $head_pitch}]
+            tap hvnsd [expr {$tie_x - 0.2}] [expr {$y + 0.5}] [expr {$tie_x + 0.2}] [expr {$y + $head_pitch - 0.5}]
+            foreach level {1 2} {
+                cut $level [expr {$tie_x - 0.1}] [expr {$middle - $head_finger / 2.0 + 0.45}] [expr {$tie_x + 0.1}] [expr {$middle - 0.45}]
+            }
+        }
+    }
+}
+
+# header bands in metal3 and metal4, VDD below each row center, vddb above
+# The TopMetal1 trunks sit a third of the way in from each end, so a band carries at most
+# two thirds of its row.
+set vdd_strap [list [expr {$head_x - 2.75}] [expr {$head_x - 0.8}]]
+set vdd_trunk_x [expr {$head_x + ($head_end - $head_x) / 3.0}]
+set vddb_trunk_x [expr {$head_x + 2.0 * ($head_end - $head_x) / 3.0}]
+set trunk_pad [expr {$trunk_width / 2.0 - 0.45}]
 for {set row 0} {$row < $head_rows} {incr row} {
     set middle [expr {$head_y + $row * $head_pitch}]
     set low [expr {$middle - $head_finger / 2.0 + 0.35}]
     set high [expr {$middle + $head_finger / 2.0 - 0.35}]
-    rect m3 [lindex $vdd_trunk 0] $low [expr {$head_end - [pitch mp_head] + 0.16}] [expr {$middle - 0.35}]
-    rect m3 [expr {$head_x - 0.16}] [expr {$middle + 0.35}] [lindex $vddb_trunk 1] $high
-    for {set index 0} {$index <= [stripes mp_head]} {incr index} {
-        set x [expr {$head_x + $index * [pitch mp_head]}]
-        if {$index % 2} {
-            cut 2 [expr {$x - 0.1}] [expr {$low + 0.06}] [expr {$x + 0.1}] [expr {$middle - 0.41}]
-        } else {
-            cut 2 [expr {$x - 0.1}] [expr {$middle + 0.41}] [expr {$x + 0.1}] [expr {$high - 0.06}]
+    set vdd_end [expr {$head_end - [pitch mp_head0] + 0.16}]
+    rect m3 [lindex $vdd_strap 0] $low $vdd_end [expr {$middle - 0.35}]
+    rect m4 [expr {$head_x - 0.16}] $low $vdd_end [expr {$middle - 0.35}]
+    rect m3 [expr {$head_x - 0.16}] [expr {$middle + 0.35}] [expr {$head_end + 0.16}] $high
+    rect m4 [expr {$head_x - 0.16}] [expr {$middle + 0.35}] [expr {$head_end + 0.16}] $high
+    cut 3 [expr {$head_x + 0.1}] [expr {$low + 0.1}] [expr {$vdd_end - 0.26}] [expr {$middle - 0.45}]
+    cut 3 [expr {$head_x + 0.1}] [expr {$middle + 0.45}] [expr {$head_end}] [expr {$high - 0.1}]
+    foreach {x y1 y2} [list $vdd_trunk_x [expr {$low + 0.1}] [expr {$middle - 0.45}] \
+            $vddb_trunk_x [expr {$middle + 0.45}] [expr {$high - 0.1}]] {
+        cut 4 [expr {$x - $trunk_pad}] $y1 [expr {$x + $trunk_pad}] $y2
+        cut 5 [expr {$x - $trunk_pad}] $y1 [expr {$x + $trunk_pad}] $y2
+    }
+    foreach start $head_starts {
+        for {set index 0} {$index <= [stripes mp_head0]} {incr index} {
+            set x [expr {$start + $index * [pitch mp_head0]}]
+            if {$index % 2} {
+                cut 2 [expr {$x - 0.1}] [expr {$low + 0.06}] [expr {$x + 0.1}] [expr {$middle - 0.41}]
+            } else {
+                cut 2 [expr {$x - 0.1}] [expr {$middle + 0.41}] [expr {$x + 0.1}] [expr {$high - 0.06}]
+            }
         }
     }
 }
-rect m3 [lindex $vdd_trunk 0] 0 [lindex $vdd_trunk 1] $block_top
-rect m3 [lindex $vddb_trunk 0] 0 [lindex $vddb_trunk 1] $block_top
+foreach x [list $vdd_trunk_x $vddb_trunk_x] {
+    rect m6 [expr {$x - $trunk_width / 2.0}] $ring_low [expr {$x + $trunk_width / 2.0}] $block_top
+}
+
+# VDD strap for the logic rail and the ring
+rect m3 [lindex $vdd_strap 0] 0 [lindex $vdd_strap 1] $block_top
 foreach {y1 y2} [list [expr {$ring_low + 0.5}] [expr {$ring_low + 2.5}] [expr {$ring_high - 2.5}] [expr {$ring_high - 0.5}] \
         [expr {$vdd_bottom + 0.2}] [expr {$vdd_top - 0.2}]] {
     foreach level {1 2} {
@@ -420,17 +516,32 @@ set vss_line [expr {$sh_left - 0.15 - 0.6}]
 hwire m1 [expr {$vss_line - 0.15}] [center mp_weak] $hv_pgate 0.16
 vwire m1 $vss_line $hv_pgate $vss_mid 0.3
 
-set rail_right [dict get $col(rail) right]
+# rail discharge, reference keeper, pass gate pull-down
+proc hv_gate {label name y} {
+    global col hv_ngate
+    set right [dict get $col($label) right]
+    gate_out $name $hv_ngate [expr {$right + 0.15}]
+    vwire m1 $right $hv_ngate $y 0.3
+}
 extend mn_rail 0 $hv_t1 m2
 extend mn_rail 1 $vss_mid m1
-gate_out mn_rail $hv_ngate [expr {$rail_right + 0.15}]
-vwire m1 $rail_right $hv_ngate $hv_t2 0.3
+hv_gate rail mn_rail $hv_t2
+extend mn_keep 0 $hv_nbar m2
+extend mn_keep 1 $vss_mid m1
+hv_gate keep mn_keep $hv_t2
+extend mn_gate 0 $hv_nbar m2
+extend mn_gate 1 $hv_nbar m2
+extend mn_hold 0 $hv_nbar m2
+hwire m2 [expr {[stripe mn_gate 1] - 0.15}] [expr {[stripe mn_hold 0] + 0.15}] $hv_nbar 0.3
+extend mn_hold 1 $vss_mid m1
+hv_gate ngate mn_gate $hv_t1
+hv_gate hold mn_hold $hv_nbar
 
 # hv channel tracks
 foreach {name track} {sh t2 c1 t1 c2 t2 c3 t1 c4 t2} {
     stack [dict get $col($name) left] [set hv_$track] 2 3
 }
-foreach {name track} {sh t1 c1 t2 c2 t1 c3 t2 c4 t1 rail t2} {
+foreach {name track} {sh t1 c1 t2 c2 t1 c3 t2 c4 t1 rail t2 keep t2 ngate t1} {
     stack [dict get $col($name) right] [set hv_$track] 1 3
 }
 stack [stripe mn_rail 0] $hv_t1 2 3
@@ -442,16 +553,29 @@ track $hv_t1 [dict get $col(c3) left] [dict get $col(c4) right]
 track $hv_t2 [dict get $col(c4) left] $transfer
 track $hv_t1 [stripe mn_rail 0] $rail_drop
 
-# pd to the header and top edge, vddb to its trunk
+# risers from the lv channel to the hv row, in metal4
+set riser(ref) [stripe mn_keep 0]
+set riser(pd_lv) [stripe mn_gate 0]
+set riser(pdb) [dict get $col(hold) right]
+foreach {name track low} {ref t8 2 pd_lv t1 2 pdb t6 1} {
+    stack $riser($name) $hv_nbar $low 4
+    via 3 $riser($name) [set lv_$track]
+    vwire m4 $riser($name) [set lv_$track] $hv_nbar 0.3
+}
+
+# pd to the header and top edge
 via 2 $transfer $hv_t2
 via 3 $transfer $hv_t2
 hwire m2 [expr {$transfer - 0.16}] [expr {$head_x - 0.85}] $hv_t2 0.3
 stack [expr {$head_x - 0.85}] $hv_t2 1 2
 vwire m4 $transfer $hv_t2 $block_top 0.3
-set vddb_x [expr {[lindex $vddb_trunk 0] + 1.0}]
+
+# vddb down to the header band of the nearest row, in metal4
+set tap_row [expr {max(0, min($head_rows - 1, round(($hv_t1 - $head_y - $head_finger / 4.0) / $head_pitch)))}]
+set tap_y [expr {$head_y + $tap_row * $head_pitch + $head_finger / 4.0}]
 via 3 $rail_drop $hv_t1
-hwire m4 [expr {$rail_drop - 0.16}] [expr {$vddb_x + 0.16}] $hv_t1 0.32
-via 3 $vddb_x $hv_t1
+vwire m4 $rail_drop $hv_t1 $tap_y 0.3
+hwire m4 [expr {$rail_drop - 0.15}] [expr {$head_x + 1.0}] $tap_y 2.0
 
 # lv wells and rails
 rect nwell 0 0 $logic_well_right [expr {$lvp_top + 0.4}]
@@ -461,16 +585,31 @@ tap nsd 0.3 0.6 [expr {$logic_well_right - 0.3}] 1.0
 cut 1 0.4 1.2 [expr {$logic_drop + 0.1}] 1.4
 set logic_mid 1.0
 
-# lv gates
-foreach name {in en pd pdb} {
+# EN pull-down, gate on the VDD_LOGIC rail at the left edge
+set pull_gate 0.6
+extend mn_pull 0 $lv_t4 m2
+stack [stripe mn_pull 0] $lv_t4 2 3
+extend mn_pull 1 $vss_mid m1
+gate_out mn_pull $lv_ngate [expr {$pull_gate - 0.15}]
+vwire m1 $pull_gate $lv_ngate $logic_mid 0.3
+
+# lv inverters
+foreach name {in en dg pdb} {
     pair mp_$name mn_$name $col($name) $logic_mid $vss_mid
 }
-foreach {name track} {in t2 en t3 pd t1 pdb t2} {
+foreach {name track} {in t5 en t3 dg t4 pdb t6} {
     stack [dict get $col($name) left] [set lv_$track] 2 3
 }
-foreach {name track} {in t1 en t2 pd t3 pdb t1 nor1 t3 nor2 t2} {
+foreach {name track} {in t4 en t5 dg t5 pdb t5 pgate t6 nor1 t3 nor2 t6} {
     stack [dict get $col($name) right] [set lv_$track] 1 3
 }
+
+# pass gate driver
+extend mp_gate 0 $lv_t1 m2
+stack [stripe mp_gate 0] $lv_t1 2 3
+extend mp_gate 1 $logic_mid m1
+gate_out mp_gate $lv_pgate [expr {[dict get $col(pgate) right] + 0.15}]
+vwire m1 [dict get $col(pgate) right] $lv_pgate $lv_t6 0.3
 
 # nor of en_lv and pdb, nor1 on the second pmos left stripe
 gates mp_nor1 mn_nor1 $col(nor1)
@@ -484,27 +623,59 @@ set nor_out [stripe mp_nor2 1]
 bar mn_nor1 0 $lv_nbar $nor_out
 bar mn_nor2 0 $lv_nbar $nor_out
 vwire m2 $nor_out [dict get $geometry(mp_nor2) y] $lv_nbar 0.2
-stack $nor_out $lv_t4 2 3
+stack $nor_out $lv_t7 2 3
 
-# lv switches
-bar mn_dete 0 $lv_nbar
-extend mn_dete 1 $vss_mid m1
-gate_out mn_dete $lv_ngate [expr {[dict get $col(dete) right] + 0.15}]
-vwire m1 [dict get $col(dete) right] $lv_ngate $lv_t3 0.3
-stack [dict get $col(dete) right] $lv_t3 1 3
+# detector and reference switches
+# Each drain stripe rises through vias along its length to a metal4 plate, and the plate to a
+# metal5 line down to the bottom edge, because a stripe alone is rated below the switch current.
+foreach {name track} {dete t4 ref t5} {
+    set low [expr {[dict get $geometry(mn_$name) y] - [finger mn_$name] / 2.0}]
+    set high [expr {$low + [finger mn_$name]}]
+    set first [stripe mn_$name 0]
+    set last [stripe mn_$name [stripes mn_$name]]
+    for {set index 0} {$index <= [stripes mn_$name]} {incr index 2} {
+        set x [stripe mn_$name $index]
+        foreach level {2 3} {
+            cut $level [expr {$x - 0.1}] [expr {$low + 0.3}] [expr {$x + 0.1}] [expr {$high - 0.3}]
+        }
+    }
+    # sources reach the VSS rail in metal1, metal2 and a bare metal3 strip, which just clears
+    # the metal3 over the drains
+    for {set index 1} {$index <= [stripes mn_$name]} {incr index 2} {
+        set x [stripe mn_$name $index]
+        vwire m2 $x [dict get $geometry(mn_$name) y] $vss_mid 0.26
+        rect m3 [expr {$x - 0.1}] [expr {$low + 0.3}] [expr {$x + 0.1}] [expr {$vss_top - 0.2}]
+        lappend cuts [list via2 [expr {$x - 0.1}] [expr {$low + 0.3}] [expr {$x + 0.1}] [expr {$high - 0.3}]]
+        lappend cuts [list via2 [expr {$x - 0.1}] [expr {$vss_bottom + 0.5}] [expr {$x + 0.1}] [expr {$vss_top - 0.2}]]
+    }
+    rect m4 [expr {$first - 0.2}] $low [expr {$last + 0.2}] $high
+    cut 4 [expr {$first - 0.1}] [expr {$low + 0.1}] [expr {$last + 0.1}] [expr {$high - 0.1}]
+    set port_x($name) [center mn_$name]
+    rect m5 [expr {$port_x($name) - $port_half}] 0 [expr {$port_x($name) + $port_half}] $high
+    extend mn_$name 1 $vss_mid m1
+    gate_out mn_$name $lv_ngate [expr {[dict get $col($name) right] + 0.15}]
+    vwire m1 [dict get $col($name) right] $lv_ngate [set lv_$track] 0.3
+    stack [dict get $col($name) right] [set lv_$track] 1 3
+}
 
-extend mn_ref 0 $lv_nbar m2
-extend mn_ref 1 $vss_mid m1
-gate_out mn_ref $lv_ngate [expr {[dict get $col(ref) right] + 0.15}]
-vwire m1 [dict get $col(ref) right] $lv_ngate $lv_t4 0.3
-stack [dict get $col(ref) right] $lv_t4 1 3
+# metal3 on the VSS rail as far as the switches, for their current
+set vss_end [expr {$port_x(ref) + $port_half + 0.2}]
+rect m3 0 $vss_bottom $vss_end $vss_top
+cut 2 0.4 [expr {$vss_mid - 0.3}] [expr {$vss_end - 0.4}] [expr {$vss_mid + 0.3}]
 
+# precharge through xmn_pre and xmn_feed
 extend mn_pre 0 $lv_t2 m2
 stack [stripe mn_pre 0] $lv_t2 2 3
-extend mn_pre 1 $lv_pbar m2
+extend mn_pre 1 $lv_nbar m2
+extend mn_feed 0 $lv_nbar m2
+hwire m2 [expr {[stripe mn_pre 1] - 0.15}] [expr {[stripe mn_feed 0] + 0.15}] $lv_nbar 0.3
 gate_out mn_pre $lv_ngate [expr {[dict get $col(pre) right] + 0.15}]
-vwire m1 [dict get $col(pre) right] $lv_ngate $lv_t4 0.3
-stack [dict get $col(pre) right] $lv_t4 1 3
+vwire m1 [dict get $col(pre) right] $lv_ngate $lv_t7 0.3
+stack [dict get $col(pre) right] $lv_t7 1 3
+extend mn_feed 1 $lv_pbar m2
+gate_out mn_feed $lv_ngate [expr {[dict get $col(feed) right] + 0.15}]
+vwire m1 [dict get $col(feed) right] $lv_ngate $lv_t2 0.3
+stack [dict get $col(feed) right] $lv_t2 1 3
 
 # pass switch in its own well on nodea
 set pass_bottom [bottom mp_pass]
@@ -512,35 +683,69 @@ rect nwell $nodea_well_left [expr {$pass_bottom - 0.4}] $nodea_well_right [expr 
 tap nsd [expr {$nodea_tie - 0.2}] $pass_bottom [expr {$nodea_tie + 0.2}] $lvp_top
 vwire m1 $nodea_tie $lvp_top $lv_pbar 0.4
 bar mp_pass 1 $lv_pbar $nodea_tie
-hwire m2 $nodea_tie [expr {[stripe mn_pre 1] + 0.1}] $lv_pbar 0.3
+hwire m2 $nodea_tie [expr {[stripe mn_feed 1] + 0.1}] $lv_pbar 0.3
 set avep_y [expr {$pass_bottom - 0.7}]
 bar mp_pass 0 $avep_y
 vwire m2 [stripe mp_pass 0] $avep_y 0 0.3
+
+# pass switch plates in metal4, nodea over the upper row, avep over the lower one
+# Sources leave through vias in the upper row and drains in the lower row, so that a stripe
+# carries only the far row's share in metal2 alone.
+set pass_finger [finger mp_pass]
+set pass_first [expr {[stripe mp_pass 0] - 0.2}]
+set pass_last [expr {[stripe mp_pass [stripes mp_pass]] + 0.2}]
+foreach {parity side} {1 1 0 -1} {
+    set middle [expr {[dict get $geometry(mp_pass) y] + $side * ($pass_finger + 0.44) / 2.0}]
+    set plate($parity) [list [expr {$middle - $pass_finger / 2.0}] [expr {$middle + $pass_finger / 2.0}]]
+    for {set index $parity} {$index <= [stripes mp_pass]} {incr index 2} {
+        set x [stripe mp_pass $index]
+        foreach level {2 3} {
+            cut $level [expr {$x - 0.1}] [expr {$middle - $pass_finger / 2.0 + 0.3}] [expr {$x + 0.1}] [expr {$middle + $pass_finger / 2.0 - 0.3}]
+        }
+    }
+}
+set arm_right [expr {$pass_first - 0.35}]
+set arm_left [expr {$arm_right - 2 * $port_half}]
+rect m4 $arm_left [lindex $plate(1) 0] $pass_last [lindex $plate(1) 1]
+rect m4 $arm_left 0 $arm_right [expr {$lv_pbar + 0.2}]
+rect m4 $pass_first 0 $pass_last [lindex $plate(0) 1]
 gate_out mp_pass $lv_pgate [expr {[dict get $col(pass) right] + 0.15}]
 vwire m1 [dict get $col(pass) right] $lv_pgate $lv_t1 0.3
 stack [dict get $col(pass) right] $lv_t1 1 3
 
+# nodea tie to the plate arm, reference keeper to the reference line
+stack $nodea_tie $lv_pbar 1 4
+set port_x(nodea) [expr {($arm_left + $arm_right) / 2.0}]
+set port_x(avep) [expr {($pass_first + $pass_last) / 2.0}]
+set keeper_x [stripe mn_ref 0]
+stack $keeper_x $lv_t8 3 5
+
 # lv channel tracks
-track $lv_t1 0.16 [dict get $col(in) right]
-track $lv_t1 [dict get $col(pd) left] [dict get $col(pass) right]
-track $lv_t2 [dict get $col(in) left] [dict get $col(en) right]
-track $lv_t2 [dict get $col(pdb) left] [dict get $col(nor2) right]
-track $lv_t2 $logic_drop [stripe mn_pre 0]
-track $lv_t3 0.4 [dict get $col(dete) right]
-track $lv_t4 $nor_out [dict get $col(pre) right]
+proc span_of {args} {
+    return [list [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args]]
+}
+set vdd_left [lindex $vdd_strap 0]
+foreach {track points} [list \
+        t1 [list [stripe mp_gate 0] [dict get $col(pass) right] $riser(pd_lv)] \
+        t2 [list $logic_drop [stripe mn_pre 0]] \
+        t2 [list [dict get $col(feed) right] [expr {$vdd_left + 0.3}]] \
+        t3 [list 0.4 [dict get $col(en) left] [dict get $col(nor1) right]] \
+        t4 [list 0.16 [stripe mn_pull 0] [dict get $col(in) right]] \
+        t4 [list [dict get $col(dg) left] [dict get $col(dete) right]] \
+        t5 [list [dict get $col(in) left] [dict get $col(ref) right]] \
+        t6 [list [dict get $col(pdb) left] [dict get $col(nor2) right] $riser(pdb)] \
+        t7 [list $nor_out [dict get $col(pre) right]] \
+        t8 [list $keeper_x $riser(ref)]] {
+    track [set lv_$track] {*}[span_of {*}$points]
+}
 stack $logic_drop $lv_t2 2 3
 vwire m2 $logic_drop $lv_t2 $logic_mid 0.3
 
-# en_lv riser, port lines to the bottom edge
-set riser 0.55
-via 3 $riser $lv_t3
-via 3 $riser $hv_t1
-vwire m4 $riser $lv_t3 $hv_t1 0.3
-foreach {name x y} [list dete [stripe mn_dete 0] $lv_nbar ref [stripe mn_ref 0] $lv_nbar nodea $nodea_tie $lv_pbar] {
-    stack $x $y [expr {$name eq "nodea" ? 1 : 2}] 4
-    vwire m4 $x $y 0 0.3
-    set port_x($name) $x
-}
+# en_lv riser at the left edge
+set riser(en_lv) 0.55
+via 3 $riser(en_lv) $lv_t3
+via 3 $riser(en_lv) $hv_t1
+vwire m4 $riser(en_lv) $lv_t3 $hv_t1 0.3
 
 # vias
 foreach entry $cuts {
@@ -548,21 +753,30 @@ foreach entry $cuts {
     rect $type $x1 $y1 $x2 $y2
 }
 
-# ports
+# ports and probed nets
 proc port_label {name layer x y} {
     box values [snap [expr {$x - 0.05}]]um [snap [expr {$y - 0.05}]]um [snap [expr {$x + 0.05}]]um [snap [expr {$y + 0.05}]]um
     label $name c $layer
 }
-port_label EN m3 0.15 $lv_t1
+port_label EN m3 0.15 $lv_t4
 port_label VDD_LOGIC m2 0.15 1.0
 port_label VSS m2 0.15 $vss_mid
-port_label VDD m3 [expr {[lindex $vdd_trunk 0] + 1.0}] [expr {$block_top - 0.3}]
-port_label vddb m3 [expr {[lindex $vddb_trunk 0] + 1.0}] [expr {$block_top - 0.3}]
+port_label VDD m6 $vdd_trunk_x [expr {$block_top - 1.0}]
+port_label vddb m6 $vddb_trunk_x [expr {$block_top - 1.0}]
 port_label pd m4 $transfer [expr {$block_top - 0.3}]
-port_label avep m2 [stripe mp_pass 0] 0.15
-foreach name {dete ref nodea} {
-    port_label $name m4 $port_x($name) 0.15
+foreach {name layer} {dete m5 ref m5 nodea m4 avep m4} {
+    port_label $name $layer $port_x($name) 0.15
 }
+port_label enb m3 [dict get $col(in) left] $lv_t5
+port_label en_lv m3 [dict get $col(en) left] $lv_t3
+port_label pd_lv m3 [stripe mp_gate 0] $lv_t1
+port_label pdb m3 [dict get $col(pdb) left] $lv_t6
+port_label nor1 m2 [expr {([stripe mp_nor1 0] + [stripe mp_nor2 0]) / 2.0}] $lv_pbar
+port_label cl_lv m3 $nor_out $lv_t7
+port_label prech m2 [expr {([stripe mn_pre 1] + [stripe mn_feed 0]) / 2.0}] $lv_nbar
+port_label dgate m3 [dict get $col(dg) left] $lv_t4
+port_label hold m2 [expr {([stripe mn_gate 1] + [stripe mn_hold 0]) / 2.0}] $hv_nbar
+port_label shift m2 $sh_left $hv_nbar
 
 select top cell
 puts "pd_sw size [snap $block_right] x [snap $block_top] um"

@@ -189,7 +189,7 @@ def step_time_constant(time, signal, frequency, t_step, t_end, settle=2e-9):
     return float(times[j - 1] + fraction * (times[j] - times[j - 1]) - t_step)
 
 
-def polynomial(amplitude, fundamental, second, gain, theta):
+def polynomial(amplitude, fundamental, second, gain, theta, weights=None):
     """Odd and even terms and the AM-PM weights from a sweep at fixed bias.
 
     amplitude: input amplitudes (V), the first well below compression; fundamental: complex
@@ -199,7 +199,8 @@ def polynomial(amplitude, fundamental, second, gain, theta):
 
         gain e^{j(theta + p2 A^2 + p4 A^4)} A + (3/4 a3 A^3 + 5/8 a5 A^5)
 
-    is fitted to them. Returns a2, a3, a4, a5, p2, p4.
+    is fitted to them, each tone's error scaled by its weight (default one). Returns a2, a3, a4,
+    a5, p2, p4.
     """
     amplitude = finite_array("input amplitude", amplitude, 4)
     fundamental = np.asarray(fundamental, dtype=complex)
@@ -210,6 +211,9 @@ def polynomial(amplitude, fundamental, second, gain, theta):
         raise MeasurementError("amplitudes must be positive and tones finite and non-zero")
     increasing("input amplitude", amplitude)
     gain = positive("gain", gain)
+    weights = np.ones(amplitude.size) if weights is None else finite_array("weights", weights, 1)
+    if weights.shape != amplitude.shape or np.any(weights <= 0):
+        raise MeasurementError("one positive weight is needed for each amplitude")
 
     transfer = fundamental / amplitude
     scale = gain / abs(transfer[0]) * np.exp(1j * (theta - np.angle(transfer[0])))
@@ -224,7 +228,7 @@ def polynomial(amplitude, fundamental, second, gain, theta):
         return linear * (1.0 + size) * np.exp(1j * phase)
 
     def residual(p):
-        error = (model(p) - measured) / gain
+        error = weights * (model(p) - measured) / gain
         return np.concatenate([error.real, error.imag])
 
     result = least_squares(residual, np.zeros(6), x_scale=[gain, gain, 1.0, 1.0, 0.01, 0.01])

@@ -115,6 +115,30 @@ def test_polynomial_recovered():
     assert (a2, a4) == pytest.approx((1.5, -4.0), rel=0.05)
 
 
+def test_polynomial_weights_pull_the_fit_to_one_point():
+    # a chain at fixed bias that limits harder than a fifth-order polynomial can follow
+    amplitude = np.array([0.0066, 0.021, 0.0419, 0.0664, 0.0938, 0.1325])
+    gain_db = np.array([20.955, 20.612, 19.475, 17.514, 15.237, 12.66])
+    fundamental = (amplitude * 10 ** (gain_db / 20)).astype(complex)
+    second = 1e-3 * amplitude**2
+    gain = 10 ** (gain_db[0] / 20)
+    miss = {}
+    for name, weights in (("even", None), ("fourth", [1, 1, 1, 10, 1, 1])):
+        a2, a3, a4, a5, p2, p4 = fit.polynomial(amplitude, fundamental, second, gain, 0.0, weights)
+        turn = p2 * amplitude**2 + p4 * amplitude**4
+        model = amplitude * (gain * np.exp(1j * turn) + 0.75 * a3 * amplitude**2 + 0.625 * a5 * amplitude**4)
+        miss[name] = abs(abs(model[3]) / abs(fundamental[3]) - 1)
+    assert miss["fourth"] < 0.5 * miss["even"]
+
+
+def test_polynomial_rejects_bad_weights():
+    amplitude = np.array([0.01, 0.03, 0.05, 0.07])
+    with pytest.raises(MeasurementError, match="weight"):
+        fit.polynomial(amplitude, np.ones(4), np.ones(4), 10.0, 0.0, [1, 1, 1])
+    with pytest.raises(MeasurementError, match="weight"):
+        fit.polynomial(amplitude, np.ones(4), np.ones(4), 10.0, 0.0, [1, 1, 0, 1])
+
+
 def test_polynomial_rejects_bad_sweeps():
     amplitude = np.array([0.01, 0.03, 0.05, 0.07])
     with pytest.raises(MeasurementError, match="differ in length"):

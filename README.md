@@ -21,10 +21,16 @@ current, and it wakes from power-down within 150 ns. Inductors are lumped models
 ```
 
 The driver (drv) is a common-emitter npn13G2 stage with shunt feedback, a series input inductor
-and a resistor-set 1:10 mirror bias. A DC block with a shunt L-C and a 670 Ω swamping resistor on
-the driver side (match_int) feeds a stacked npn13G2 cascode of sixteen one-emitter devices a level
-(out_pair), each bottom emitter on its own 200 Ω rppd, biased through a 1:16 mirror. A two-section
-low-pass L-C network (match_out) presents about 28 Ω to the collector.
+and a resistor-set 1:10 mirror bias, fed from the switched rail vddb. It is current-fed: part of
+its emitter resistor is bypassed, so it holds its mean current when it rectifies, compresses
+gently against the output pair's rise and saturates without folding back. A capacitor from vddb
+to its reference makes the bias follow the rail at wake. A DC block with a shunt L-C and a 670 Ω
+swamping resistor on the driver side (match_int) feeds a stacked npn13G2 cascode of sixteen
+one-emitter devices a level (out_pair), each bottom emitter on its own 200 Ω rppd, biased through
+a 1:16 mirror. Its top base comes from a divider with two diodes in its lower leg, so the mid
+node splits the supply at every temperature, and a swing clamp takes reference current once the
+collector swing passes about 0.6 V peak. A two-section low-pass L-C network (match_out) presents
+about 28 Ω to the collector.
 
 The adaptive bias generator (bias_gen) follows the bias law of the thesis Biasing Techniques for
 Linear Power Amplifiers (section 4.4, Adaptive Biasing). A degenerated npn13G2 detector senses the
@@ -33,22 +39,25 @@ rppd), and the 1:16 HBT mirror sets the output bias, so the idle current is n·m
 comes from six diodes at about three times the current density of the twelve devices of the law
 section. A threshold section of six devices, biased 0.15 V under Vb, idles at cut-off and adds
 current only near full power, so the current at Pc rises about four times while the back-off
-current stays close to idle. An sg13_hv cascode holds the detector Vce, an sg13_hv PMOS in series
-with the mirror output is off in power-down, and a start-up follower charges node A when it
-starts from 0 V.
+current stays close to idle. A further branch of the PMOS mirror, one eighth of its diode, adds to
+the driver's bias with level (section 4.4.2 of the thesis). An sg13_hv cascode holds the detector
+Vce, an sg13_hv PMOS in series with the mirror output is off in power-down, and a start-up
+follower charges node A when it starts from 0 V.
 
 pd_sw switches the bias rail vddb from VDD through a level shifter that rests in power-down
-whenever EN is low or VDD_LOGIC is absent. Its sg13_lv switches cut the detector, open node A from
-the HBT mirror, clamp the reference and precharge node A from VDD_LOGIC. doc/design_review.rst
-keeps the review of the plan and of the design, with the test or run that covers each finding.
+whenever EN is low or open or VDD_LOGIC is absent. Its switches cut the detector, open node A from
+the HBT mirror, clamp the reference and precharge node A from VDD_LOGIC while VDD is present. At
+wake they hold the reference off until the rail is up and start the detector a few nanoseconds
+later, so that no HBT conducts above 1.5 V on the way. doc/design_review.rst keeps the review of
+the plan and of the design, with the test or run that covers each finding.
 
 ## Ports
 
 | Port | Type | Range | Function |
 |---|---|---|---|
-| RFIN | input | 50 Ω | RF input, AC-coupled |
+| RFIN | input | 50 Ω | RF input, AC-coupled, rated to 0 dBm available |
 | RFOUT | output | 50 Ω | RF output, AC-coupled |
-| EN | input | 0 to VDD_LOGIC | high wakes the driver |
+| EN | input | 0 to VDD_LOGIC | high wakes the driver; open means power-down |
 | VDD | supply | 1.9 to 2.1 V | every RF and bias current |
 | VDD_LOGIC | supply | 1.08 to 1.32 V | enable input and switch gates, leakage only in power-down |
 | VSS | ground | | |
@@ -92,7 +101,7 @@ on the extracted block loaded by its neighbours, run by `signoff run signoff/NAM
 reference drawn short (tests/faults/out_pair_reference_strap.patch), which its LVS catches.
 signoff/tahbias.toml plants two circuit faults (doc/notes/faults.md): the driver's bias resistor on
 VDD instead of vddb, which the power-down row pd_nologic catches, and the driver's series input
-inductor ten times too large, which the model's gain row model_gain catches.
+inductor ten times too large, which the gain row of the sparam bench catches.
 
 The model bench fits the Verilog-A model at each corner from block runs of that corner and compares
 it with the transistors at Pc (row model_compression). The long records on the model are in

@@ -6,7 +6,7 @@ must turn a passing row into a failing one.
 | Fault | Slip | Row that catches it | Why that row |
 |---|---|---|---|
 | drv_bias_from_vdd | the driver's bias resistor on VDD instead of vddb | pd_nologic (pdown) | the driver keeps its bias in power-down, about 3 mA |
-| drv_input_inductor | the driver's series input inductor ten times too large | model_gain (model) | the fitted gain follows the chain's, about 6.5 dB at fast_cold |
+| drv_input_inductor | the driver's series input inductor ten times too large | gain (sparam) | the input is mismatched, 7.66 dB at fast_cold |
 | reference_strap (out_pair) | the collector-to-base strap of the mirror reference drawn short | LVS of signoff/out_pair.toml | the reference is no longer a diode |
 
 ## Failure
@@ -33,3 +33,10 @@ runs take as long as the clean ones.
 A trial with the DC block into the output-pair base written ten times too narrow cost
 only 3.4 dB of gain at fast_cold (19.3 to 15.9 dB), which the gain rows do not catch, so that slip
 was not used.
+
+The input-inductor fault first failed the model's gain row, model_gain, through the gain that the
+model bench fits from the chain. Under that row the fault reran the model bench at five corners,
+about 20 minutes of CI, so it now fails the gain row of the sparam bench, whose runs take about two
+minutes a corner. `signoff sim signoff/tahbias.toml sparam --corner fast_cold --schematic` on a
+copy with the patch applied gave 7.66 dB against the 12 dB of the row. The model's own gain row
+still follows the chain, since the model bench fits the small-signal gain of each corner from it.

@@ -9,6 +9,12 @@ and 1.5 V: in hand runs at Pc the driver Vce spans 0.70 to 1.33 V at fast_hot an
 at slow_hot. The driver current is set from vddb through a resistor, so the drop across the feed
 follows VDD and the centre holds from 1.9 to 2.1 V.
 
+The feed now hangs on vddb rather than VDD, so the driver has no collector voltage in
+power-down and its bias and collector rise together at wake (doc/notes/wake.md). The driver is
+current-fed: 100 Ω of its emitter resistor is bypassed by 5.4 pF and lifts the emitter about
+0.23 V, which lowers the Vce by as much, and holds the mean current when the stage rectifies, so
+the collector does not collapse in overdrive.
+
 ## Node A in overdrive
 
 Node A sits at the reference diode's Vbe plus the reference emitter drop plus the drop across the

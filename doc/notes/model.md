@@ -50,8 +50,11 @@ rose 6% within the last level. After the fast step (3 to 4 ns) a slower tail rem
 Fix. 20 ns a level and 45 ns for the step run. The bench prints the largest drift over the last two
 5 ns windows of every transient it reads (rows model_settled_current and model_settled_output).
 The chain runs at fixed node A first lasted 20 ns at eight levels; at slow_cold their supply
-current drifted 0.98%, and 1.06% once the levels were cut to six. They now last 25 ns at six levels
-(Pc − 20, − 10, − 4, 0, + 3 and + 6 dB), 0.30% at tt.
+current drifted 0.98%, and 1.06% once the levels were cut to six. They were then 25 and 30 ns long
+at six levels (Pc − 20, − 10, − 4, 0, + 3 and + 6 dB). With the current-fed driver and its
+level-dependent branch the output of the 30 ns runs still moved 0.044 to 0.050 dB over their last
+two windows at slow_cold, so they last 40 ns (0.029 dB), and the Pc record of the chain lasts 60 ns
+(doc/notes/settling.md).
 
 ## Wake of the model
 
@@ -68,3 +71,18 @@ to within 0.5 dB, and since the same poles also closed the model down, it still 
 into each power-down gap. The poles now fall with tau_sleep (1 ns) once EN is low. Written as a
 time constant that multiplies ddt, the enable-dependent pole drove ngspice to femtosecond steps;
 as a conductance beside a fixed ddt it runs as fast as before.
+
+## Fifth-order fit at slow_cold
+
+Failure. With the current-fed driver, the chain at fixed node A limits much harder past Pc at
+slow_cold than before: its gain falls 20.96, 20.61, 19.48, 17.51, 15.24 and 12.66 dB at Pc − 20,
+− 10, − 4, 0, + 3 and + 6 dB. No fifth-order polynomial follows that, and the fit, with every level
+weighed alike, missed the chain by 0.36 dB at Pc. The compression of the model at Pc then missed the
+transistors' by 0.61 dB (`signoff sim signoff/tahbias.toml model --corner slow_cold --schematic`),
+against 0.5 dB. At tt the same fit misses no level by more than 0.03 dB.
+
+Fix. The fit weighs Pc three times and Pc + 6 dB half as much as the other levels, since the model
+is judged at Pc. Refitted by hand on the same run folder, the miss at Pc fell to 0.17 dB and the
+one at Pc + 3 dB grew to 0.55 dB; tt was unchanged. The model past Pc at slow_cold is therefore
+coarser than at the other corners. The model of the specification's Design section is a fifth-order
+polynomial, so a limiter was not added.

@@ -1,26 +1,33 @@
 # pd_sw
 
 pd_sw holds the enable path of the driver and makes power-down the default state of the VDD
-domain. EN is buffered by sg13_lv inverters on VDD_LOGIC into en_lv. en_lv drives the gate of an
-sg13_hv NMOS pull-down in a single-ended level shifter, whose load is a long-channel sg13_hv PMOS
-pull-up to VDD. While EN is low, or while VDD_LOGIC is at 0 V, nothing pulls the shifter down and
-the pull-up holds it at VDD, which the rest of the block reads as power-down. A chain of four
-sg13_hv inverters turns the shifter output into pd, which drives the 1280 µm sg13_hv PMOS header
-from VDD to vddb, its pull-down, and the gate of xms in bias_gen.
+domain. EN is buffered by sg13_lv inverters on VDD_LOGIC into enb and en_lv, and a long-channel
+sg13_lv NMOS (0.15/10 µm, gate on VDD_LOGIC) pulls an open EN low, so an open EN means power-down.
+en_lv drives the gate of an sg13_hv NMOS pull-down in a single-ended level shifter, whose load is a
+long-channel sg13_hv PMOS pull-up to VDD. While EN is low, or while VDD_LOGIC is at 0 V, nothing
+pulls the shifter down and the pull-up holds it at VDD, which the rest of the block reads as
+power-down. A chain of four sg13_hv inverters turns the shifter output into pd, which drives the
+3072 µm sg13_hv PMOS header from VDD to vddb, its pull-down, and the gate of xms in bias_gen. The
+header also feeds the driver collector, and drops 34 mV at 10 mA at slow_hot.
 
-The sg13_lv switches sit on the Vbe-level nodes of the bias:
+The switches sit on the Vbe-level nodes of the bias:
 
-| Switch | Gate | Function |
-|---|---|---|
-| xmn_dete | en_lv | closes the detector's emitter path while awake |
-| xmp_pass | pd_lv | PMOS pass from node A to R_ave, its well on node A |
-| xmn_ref | cl_lv | holds the reference and the output-pair base at VSS in power-down |
-| xmn_pre | cl_lv | precharges node A to one threshold below VDD_LOGIC |
+| Switch | Type | Gate | Function |
+|---|---|---|---|
+| xmn_ref | sg13_lv | enb | holds the reference and the output-pair base at VSS in power-down, on at once when EN falls |
+| xmn_keep | sg13_hv | pd | holds the reference off at wake until the header is on |
+| xmp_pass | sg13_lv | pd_lv | PMOS pass from node A to R_ave, its well on node A |
+| xmn_pre, xmn_feed | sg13_hv | cl_lv, VDD | precharge node A to one threshold below VDD_LOGIC, only while VDD is present |
+| xmn_dete | sg13_lv | dgate | closes the detector's emitter path while awake |
 
-pd_lv rises slowly through a weak pull-up, so at power-down the detector is cut first and node A
-relaxes through the pass device before it opens. cl_lv is the NOR of en_lv and the inverted pass
-gate, so the clamp and the precharge come on only after the pass is open, and go off first at
-wake.
+At power-down the reference clamp comes on with EN, so node A drains into it through the pass
+device while the mirror dies. pdb falls slowly through a weak NMOS (0.15/2 µm), and only then does
+xmp_gate open the pass. cl_lv is the NOR of en_lv and pdb, so the precharge comes on only after the
+pass is open. At wake pdb rises at once and the precharge goes off, but pd_lv falls only through
+xmn_gate, whose gate is vddb, so the pass closes once the rail is up. dgate rises over a few
+nanoseconds through a weak PMOS (0.15/4 µm): the driver collector now rises with vddb, its step
+reaches the detector bases through the sense capacitors, and the detector must not start before
+that step has decayed (doc/notes/wake.md).
 
 ## Ports
 
@@ -39,17 +46,25 @@ wake.
 
 ## Power-down state
 
-| Node | EN low, VDD_LOGIC present | VDD_LOGIC absent |
-|------|---------------------------|------------------|
-| pd | VDD | VDD |
-| vddb | 0 V | 0 V |
-| pass device | off | on, node A drains into the reference |
-| reference clamp, precharge | on | off |
-| detector switch | off | off |
+| Node | EN low or open, both supplies | VDD_LOGIC absent | VDD absent |
+|------|---------------------------|------------------|------------|
+| pd | VDD | VDD | 0 V |
+| vddb | 0 V | 0 V | 0 V |
+| pass device | off | on, node A drains into the reference | on |
+| reference clamp | on | off | on |
+| precharge | on | off | off, xmn_feed has no gate drive |
+| detector switch | off | off | off |
 
 With VDD_LOGIC absent every sg13_lv gate is at 0 V, vddb is at 0 V and nothing feeds the bias, so
 node A and the reference discharge to VSS and no DC path from VDD remains. The next enable then
-starts node A from 0 V, which the start-up follower in bias_gen handles.
+starts node A from 0 V, which the start-up follower in bias_gen handles. With VDD absent the
+precharge path is cut by xmn_feed, so VDD_LOGIC does not feed the VDD domain through the drain
+junctions of the series PMOS and the mirror.
+
+The pdown bench holds these states at 125 °C: both supplies with EN low, VDD_LOGIC absent, EN open,
+and VDD held at 0 V through 10 kΩ. At tt (`signoff sim signoff/tahbias.toml pdown --corner tt
+--schematic`) the supply currents were 0.12 µA in the first three, and the current from VDD_LOGIC
+with VDD absent 0.024 µA (own row pd_backfeed, 1 µA).
 
 The row of the configuration signoff/pd_sw.toml holds the rise of vddb to 98% of VDD within 8 ns
 of the EN edge, on the extracted pd_sw loaded by the whole chain.
