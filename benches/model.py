@@ -29,6 +29,7 @@ FIXED_OFFSETS_DB = [-20, -10, -4, 0, 3, 6]
 # at slow_cold the chain limits past Pc harder than a fifth-order polynomial can follow, so the
 # fit leans on Pc, where the model is judged, and less on the deepest level
 FIXED_WEIGHTS = [1, 1, 1, 3, 1, 0.5]
+GAIN_LAW_FROM_IDLE = 0.5
 FIXED_NS = 40
 PC_NS = 60
 SENSE_STEP_V = 0.7
@@ -366,7 +367,12 @@ def fit_corner(runner):
     drifts.append(wake_drift)
 
     # fit
-    gain_coefficients, (theta1, theta2), gain_miss = fit.gain_law(sweep["bias_ma"], sweep["re"] + 1j * sweep["im"])
+    # below half the idle the gain falls steeply toward cut-off, which a cubic in ln(I) cannot
+    # follow without missing the idle and Pc, where the model is used
+    used = sweep["bias_ma"] >= GAIN_LAW_FROM_IDLE * idle_ma
+    bias_points = sweep["bias_ma"][used]
+    gain_coefficients, (theta1, theta2), gain_miss = fit.gain_law(
+        bias_points, (sweep["re"] + 1j * sweep["im"])[used])
     g_pc = 10 ** (fit.gain_db(gain_coefficients, bias_pc_ma) / 20)
     u_pc = math.log(bias_pc_ma)
     theta_pc = theta1 * u_pc + theta2 * u_pc**2
@@ -376,10 +382,15 @@ def fit_corner(runner):
     (s1, s_sat, s_smooth), sense_miss = fit.sense_law(amplitude, [row["sense"] for row in rows])
     # the block run gives the rise of the law, the chain's own operating point its idle
     law, sense_max, law_miss = fit.detector_law(sense_levels, law_bias - law_bias[0] + idle_ma)
+    # the block run's sense source is not the driver, and its rise reads 5 to 12% high, so the
+    # rise is scaled to the chain's own bias at Pc
+    pc_row = rows[FIXED_OFFSETS_DB.index(0)]
+    sense_pc = min(float(fit.rapp(pc_row["amplitude"], s1, s_sat, s_smooth)), sense_max)
+    law, law_scale = fit.anchor_law(law, sense_pc, bias_pc_ma)
     d0, d1, d2 = fit.supply_law(sweep["bias_ma"], sweep["idd"], amplitude,
                                 [row["idd"] for row in rows], bias_pc_ma)
     parameters = fit.ModelParameters(
-        *gain_coefficients, theta1, theta2, sweep["bias_ma"].min(), sweep["bias_ma"].max(), a2, a3, a4, a5, p2, p4,
+        *gain_coefficients, theta1, theta2, bias_points.min(), bias_points.max(), a2, a3, a4, a5, p2, p4,
         s1, s_sat, s_smooth, *law, sense_max, tau, tau_wake, d0, d1, d2)
     (folder / "model_parameters.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER"), "pc_dbm": pc_dbm, "bias_pc_ma": bias_pc_ma,
@@ -388,7 +399,7 @@ def fit_corner(runner):
     chain = {"pc_dbm": pc_dbm, "gain_ss_db": gain_ss_db, "compression_db": transistor_compression,
              "bias_pc_ma": bias_pc_ma, "drifts": drifts,
              "misses": {"gain_law_miss_db": gain_miss, "sense_law_miss_pct": 100 * sense_miss,
-                        "detector_law_miss_pct": 100 * law_miss}}
+                        "detector_law_miss_pct": 100 * law_miss, "law_scale": law_scale}}
     return parameters, chain
 
 

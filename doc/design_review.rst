@@ -452,13 +452,15 @@ Third round
        current spreads from 1.85 to 3.0 mA over the corners (doc/notes/gain_expansion.md,
        thirteen attempts).
      - row gain_flatness (pending); compress prints the transistors' AM-PM from Pc − 10 dB to
-       P1dB (row ampm_transistors, pending), H2 and H3
+       P1dB (row ampm_transistors, 8.2° at tt with the drawn blocks extracted), H2 and H3
    * - C11
      - ``.ci/run`` took 34 minutes on 8 cores.
      - medium
-     - The burst and burst_low records are 290 and 320 ns instead of 450 ns, each burst still
-       110 to 130 ns long and shown settled, and the model bench's detector, wake and fixed-bias
-       records are shorter.
+     - The burst and burst_low records are 200 and 250 ns instead of 450 ns, each burst still
+       80 to 100 ns long and shown settled. The input-inductor fault fails the gain row of the
+       sparam bench, about 2 minutes a corner, in place of the model's gain row, which reran the
+       model bench at five corners. compress runs four levels instead of six. The records that the
+       slow_cold creep needs grew to 60 ns (doc/notes/settling.md).
      - the CI time in the README
    * - D1
      - A linear law that holds the output pair's transconductance at idle needs only about

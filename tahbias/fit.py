@@ -145,6 +145,19 @@ def detector_law(sense, bias_ma):
     return (float(l0), float(l1), float(l2), float(l3), float(l4)), float(sense[-1]), miss
 
 
+def anchor_law(law, sense, bias_ma):
+    """Scales the rise of a detector law (l0..l4) so that it gives bias_ma at the sense amplitude
+    sense; returns the new coefficients and the factor."""
+    l0, *rise = law
+    value = l0 + sum(c * sense ** (k + 1) for k, c in enumerate(rise))
+    if not (math.isfinite(value) and value > l0):
+        raise MeasurementError(f"the law does not rise above its idle at {sense:g} V")
+    if not bias_ma > l0:
+        raise MeasurementError(f"the bias {bias_ma:g} mA lies under the idle {l0:g} mA of the law")
+    factor = (bias_ma - l0) / (value - l0)
+    return (l0, *(c * factor for c in rise)), factor
+
+
 def period_mean(time, signal, frequency):
     """Mean over one carrier period, slid along the record, as (times, means)."""
     time, signal = series(time, signal)

@@ -163,3 +163,20 @@ def test_model_card_names_every_parameter():
     assert all(f" {name}=" in card for name in names)
     text = (Path(__file__).parents[1] / "model" / "tahbias_pa.va").read_text()
     assert all(f"parameter real {name} " in text for name in names)
+
+
+def test_anchor_law_meets_the_bias_at_its_sense():
+    law = (0.2, 0.1, 0.5, 3.0, -1.0)
+    anchored, factor = fit.anchor_law(law, 0.3, 0.5)
+    value = np.polyval(list(anchored[::-1]), 0.3)
+    assert value == pytest.approx(0.5)
+    assert anchored[0] == 0.2
+    rise = np.polyval(list(law[::-1]), 0.3) - 0.2
+    assert factor == pytest.approx(0.3 / rise)
+
+
+def test_anchor_law_rejects_a_bias_under_idle():
+    with pytest.raises(MeasurementError, match="idle"):
+        fit.anchor_law((0.2, 0.1, 0.5, 3.0, -1.0), 0.3, 0.1)
+    with pytest.raises(MeasurementError, match="rise"):
+        fit.anchor_law((0.2, -1.0, 0.0, 0.0, 0.0), 0.3, 0.5)

@@ -74,26 +74,33 @@ corners.
 
 | Figure | From | Limit | tt | Worst | Mismatch at tt |
 |---|---|---|---|---|---|
-| Output 1 dB compression point (dBm) | transistors | ≥ 4, tt | 7.48 | | |
-| Small-signal gain at 5.8 GHz (dB) | transistors | ≥ 12 | 16.79 | 13.53, slow_hot | 16.21 to 17.19 |
-| Gain compression at Pc (dB) | transistors | ≤ 1 | −2.04 | −0.66, slow_hot | −2.09 to −1.84 |
-| Largest HBT Vce at Pc (V) | transistors | ≤ 1.5 | 1.35 | 1.42, fast_cold | |
-| Back-off current share (%) | transistors | ≤ 45 | 33.3 | 39.4, fast_hot | 32.7 to 34.3 |
-| Supply current at Pc (mA) | transistors | ≤ 40, tt | 25.3 | | |
-| Least Rollett K, 0.5 to 20 GHz | transistors | > 1 | 4.30 | 3.74, fast_cold | |
-| Largest \|Δ\|, 0.5 to 20 GHz | transistors | < 1 | 0.60 | 0.66, fast_cold | |
-| Wake at −10 dBm (ns) | transistors | ≤ 150 | 30.0 | 40.6, slow_hot | |
-| Wake at −30 dBm, node A from 0 V and after a gap (ns) | transistors | ≤ 150, own row | 52.1 | 68.2, slow_cold | |
-| Power-down current at 125 °C (µA) | transistors | ≤ 2, stretch | 0.053 | 0.154, fast corners | |
-| Model compression at Pc against transistors (dB) | model | ≤ 0.5 | 0.14 | 0.33, slow_cold | |
-| Model AM-PM, −20 dBm to P1dB (°) | model | ≤ 10, stretch, tt | 9.3 | | |
-| Averaging time constant, fitted (ns) | model | ≤ 10, own row | 3.07 | 3.80, slow_hot | |
-| Gain rise above small-signal (dB) | transistors | ≤ 0.5, own row | **2.04** | **2.31**, fast_hot | |
-| Largest HBT Vce, Pc − 10 dB to Pc + 6 dB (V) | transistors | ≤ 1.5, own row | 1.35 | **1.58**, fast_cold | |
+| Output 1 dB compression point (dBm) | transistors | ≥ 4, tt | 6.71 | | |
+| Small-signal gain at 5.8 GHz (dB) | transistors | ≥ 12 | 17.97 | 14.51, slow_hot | 17.42 to 18.46 |
+| Gain compression at Pc (dB) | transistors | ≤ 1 | −1.27 | 0.36, slow_hot | −1.35 to −1.07 |
+| Largest HBT Vce at Pc (V) | transistors | ≤ 1.5 | 1.22, driver | 1.33, driver, fast_cold | |
+| Back-off current share (%) | transistors | ≤ 45 | 36.3 | 43.9, fast_hot | 35.2 to 37.7 |
+| Supply current at Pc (mA) | transistors | ≤ 40, tt | 21.7 | | |
+| Least Rollett K, 0.5 to 20 GHz | transistors | > 1 | 3.53 | 3.07, fast_cold | |
+| Largest \|Δ\|, 0.5 to 20 GHz | transistors | < 1 | 0.65 | 0.69, fast_cold | |
+| Wake at −10 dBm (ns) | transistors | ≤ 150 | 18.3 | 36.0, slow_hot | |
+| Wake at −30 dBm, node A from 0 V and after a gap (ns) | transistors | ≤ 150, own row | 33.2 | 53.4, slow_cold | |
+| Largest conducting HBT Vce over the −10 dBm burst record (V) | transistors | ≤ 1.5, own row | 1.28, output top | 1.38, output top, fast_cold | |
+| Largest conducting HBT Vce over the −30 dBm wakes (V) | transistors | ≤ 1.5, own row | 1.20, driver | 1.28, driver, fast_cold | |
+| Largest conducting HBT Vce at Pc + 6 dB and 0 dBm (V) | transistors | ≤ 1.5, own row | 1.31, output top | 1.44, output top, fast_cold | |
+| Supply current at 0 dBm input (mA) | transistors | ≤ 40, own row | 27.0 | 31.8, fast_cold | |
+| Output at 0 dBm below that at Pc + 6 dB (dB) | transistors | ≤ 1, own row | 0.15 | 0.23, fast_cold | |
+| Largest HBT Vce, Pc − 10 dB to Pc + 6 dB (V) | transistors | ≤ 1.5, own row | 1.31 | 1.42, fast_hot | |
+| Power-down current at 125 °C (µA) | transistors | ≤ 2, stretch | 0.119 | 0.353, fast corners | |
+| Power-down current with EN open, 125 °C (µA) | transistors | ≤ 2, own row | 0.119 | 0.353, fast corners | |
+| Current from VDD_LOGIC with VDD absent, 125 °C (µA) | transistors | ≤ 1, own row | 0.024 | 0.128, fast corners | |
+| Transistor AM-PM, Pc − 10 dB to P1dB (°) | transistors | ≤ 10, own row, tt | 8.2 | | |
+| Model compression at Pc against transistors (dB) | model | ≤ 0.5 | MODEL_TT | MODEL_WORST | |
+| Model AM-PM, −20 dBm to P1dB (°) | model | ≤ 10, stretch, tt | MODEL_AMPM | | |
+| Averaging time constant, fitted (ns) | model | ≤ 10, own row | MODEL_TAU_TT | MODEL_TAU_WORST | |
+| Gain rise above small-signal (dB) | transistors | ≤ 0.5, own row | **1.27** | **1.74**, fast_hot | |
 
 Figures in bold miss their limit and are listed, with their attempts, in signoff/pending. The
-model's AM-PM reads some 3.5° below the transistors', which turn 12.8° from Pc − 10 dB to P1dB at tt
-(compress bench).
+device that sets a Vce figure is the one the bench names.
 
 The drawn blocks have their own configurations, each with the kit's DRC, an LVS match and one row
 on the extracted block loaded by its neighbours, run by `signoff run signoff/NAME.toml` in the same

@@ -7,18 +7,21 @@ half of its full-power current, and it wakes from power-down within 150 ns of it
 
 ## Description
 
-A common-emitter npn13G2 driver with shunt feedback and a resistor-set 1:10 bias mirror (drv)
-feeds a swamped L-C interstage (match_int) and a stacked npn13G2 cascode of sixteen one-emitter
-devices a level (out_pair), which reaches the 50 Ω load through a two-section low-pass L-C match
-(match_out). The adaptive bias generator (bias_gen) senses the driver collector with a degenerated
-npn13G2 detector, mirrors its current 1:4 through an sg13_lv PMOS mirror into node A (9.6 pF of
-cap_cmim and 50 Ω of rppd), and sets the output bias through a 1:16 HBT mirror, so that the idle
-current is n·m·(Vb − Vbe)/Re. This is the bias law of the thesis Biasing Techniques for Linear
-Power Amplifiers (section 4.4, Adaptive Biasing). A threshold section of the detector adds current
-only near full power. The power-down block (pd_sw) switches the bias rail vddb from VDD through a
-level shifter that rests in power-down whenever EN is low or VDD_LOGIC is absent, cuts both mirrors
-and precharges node A. The inductors are lumped models with a Q of 12 at 5.8 GHz and sit outside
-the drawn core.
+A common-emitter npn13G2 driver with shunt feedback and a resistor-set 1:10 bias mirror (drv),
+current-fed and supplied from the switched rail vddb, feeds a swamped L-C interstage (match_int)
+and a stacked npn13G2 cascode of sixteen one-emitter devices a level (out_pair), which reaches the
+50 Ω load through a two-section low-pass L-C match (match_out). The top bases of the cascode come
+from a divider that splits the supply between the two devices at every temperature, and a swing
+clamp takes reference current once the collector swing passes about 0.6 V peak. The adaptive bias
+generator (bias_gen) senses the driver collector with a degenerated npn13G2 detector, mirrors its
+current 1:4 through an sg13_lv PMOS mirror into node A (9.6 pF of cap_cmim and 50 Ω of rppd), and
+sets the output bias through a 1:16 HBT mirror, so that the idle current is n·m·(Vb − Vbe)/Re. This
+is the bias law of the thesis Biasing Techniques for Linear Power Amplifiers (section 4.4, Adaptive
+Biasing). A threshold section of the detector adds current only near full power, and a branch of
+the PMOS mirror adds to the driver's bias with level (section 4.4.2). The power-down block (pd_sw)
+switches vddb from VDD through a level shifter that rests in power-down whenever EN is low or open
+or VDD_LOGIC is absent, cuts both mirrors and precharges node A while VDD is present. The inductors
+are lumped models with a Q of 12 at 5.8 GHz and sit outside the drawn core.
 
 ```
             +------+   dcol  +-----------+  base  +----------+  col  +-----------+
@@ -48,30 +51,14 @@ the drawn core.
 
 ## Absolute maximum ratings
 
-The device limits below are those of the SG13G2 Process Specification. At every corner the benches
-hold each sg13_lv terminal pair under 1.65 V up to Pc + 8 dB, each reverse emitter-base voltage
-under 1.0 V, and each HBT collector-emitter voltage at Pc under the specification's 1.5 V. That
-voltage passes the open-base BVCEO of 1.4 V at fast_cold (1.42 V at Pc), and reaches 1.58 V at
-Pc + 6 dB there, above the own row vce_sweep, which stays open. Beyond the operating conditions
-below nothing was simulated.
-
-| Device limit | Value | SG13G2 Process Specification |
-|---|---|---|
-| npn13G2 collector-emitter breakdown, BVCEO | 1.4 V minimum | section 3.1, npn13g2 |
-| npn13G2 emitter-base breakdown, BVEBO | 1.0 V minimum | section 3.1, npn13g2 |
-| npn13G2 collector-base breakdown, BVCBO | 3.8 V minimum | section 3.1, npn13g2 |
-| sg13_lv gate voltage | 1.65 V at 125 °C | sections 2.1 and 2.2, NMOS and PMOS |
-| sg13_lv drain breakdown, L = 0.13 µm | 2.0 V minimum | section 2.1, NMOS |
-| sg13_hv gate voltage | 3.3 V | sections 2.4 and 2.5, HV-NMOS and HV-PMOS |
-| MIM capacitor breakdown | 15 V minimum | section 2.12, MIM Capacitor |
-
-| Rating of tahbias | Value |
-|---|---|
-| VDD | 2.1 V, the highest supply at which the stress rows were run |
-| VDD_LOGIC | 1.32 V |
-| EN | 0 V to VDD_LOGIC |
-| RF input | Pc + 8 dB, the highest level of the compress bench |
-| Junction temperature | −40 to 125 °C |
+The device limits below are those of the SG13G2 Process Specification. The RF input is rated at
+0 dBm available power. Up to that input, at every corner and over the whole of each bench's record
+(wake, burst, power-down edge and overdrive), the benches hold each sg13_lv terminal pair under
+1.65 V, each reverse emitter-base voltage under 1.0 V, and each HBT collector-emitter voltage under
+the specification's 1.5 V while the device conducts more than 0.1 mA; the device that sets each
+figure is printed by the bench and given in the README's results. Power-down holds with EN open,
+with VDD_LOGIC absent, and with VDD absent while VDD_LOGIC is present. Beyond 0 dBm input nothing
+was simulated.
 
 ## Operating conditions
 
@@ -170,10 +157,9 @@ The output network presents the load line of the output pair to the collector, n
 so the output reflection stays near −0.8 dB. The transistor AM-PM above runs from Pc − 10 dB, the
 model's row from −20 dBm.
 
-Not met: the own rows gain_flatness (gain rise above the small-signal gain, up to 2.3 dB against
-0.5 dB) and vce_sweep (HBT Vce from Pc − 10 dB to Pc + 6 dB, 1.58 V at fast_cold against 1.5 V).
-Both are listed with their attempts in signoff/pending. At Pc itself the largest HBT Vce stays
-under 1.5 V at every corner.
+Not met: the own rows gain_flatness (gain rise above the small-signal gain, 1.66 dB at fast_hot
+against 0.5 dB) and ampm_transistors (AM-PM of the transistors from Pc − 10 dB to P1dB, 13.6° at tt
+against 10°). Both are listed with their attempts in signoff/pending.
 
 ## Typical curves
 
@@ -218,9 +204,10 @@ signoff/pd_sw.toml). The pictures are drawn by layout/snapshot.py from the GDS o
 
 EN high wakes the chain. Raise it at least 150 ns before the first symbol of a burst; the output
 is then within 0.5 dB of its settled level at every corner, at −10 dBm and at −30 dBm input, also
-at the first enable after power-up, when node A starts from 0 V. EN low, or VDD_LOGIC absent,
-powers the chain down: vddb falls to VSS, both mirrors are cut, node A is held at its precharge
-level from VDD_LOGIC and the supply current falls to leakage. EN needs no clock and no sequence
+at the first enable after power-up, when node A starts from 0 V. EN low or open, or VDD_LOGIC
+absent, powers the chain down: vddb falls to VSS, both mirrors are cut, node A is held at its
+precharge level from VDD_LOGIC while VDD is present, and the supply current falls to leakage. An
+open EN is held low by a weak pull-down inside pd_sw. EN needs no clock and no sequence
 with the RF, and RF may be present at RFIN in power-down. VBADJ is left open.
 
 ## Behavioural model

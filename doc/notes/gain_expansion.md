@@ -66,3 +66,11 @@ gain_flatness stays open in signoff/pending with the figure of the whole run. Me
 driver current that tracks the output pair's gain over process, supply and temperature rather than
 a resistor-set one, which the specification's Design section (a driver biased by a resistor-set
 current mirror) leaves no room for without a second reference.
+
+The AM-PM of the transistors from Pc − 10 dB to P1dB (row ampm_transistors, 10° at tt) read 12.7
+to 15° on the schematics in three hand attempts (feedback resistor 37% larger, feedback capacitor
+halved, driver current 14% higher) and 13.6° in `signoff sim signoff/tahbias.toml compress
+--corner tt --schematic`. With out_pair, bias_gen and pd_sw extracted, in `signoff run
+signoff/tahbias.toml` of `.ci/run`, it reads 8.2° at tt, and the row is met there. The two runs
+differ in the wiring capacitance of the drawn blocks, which the schematics carry only as
+estimates.

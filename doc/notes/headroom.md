@@ -20,4 +20,5 @@ the collector does not collapse in overdrive.
 Node A sits at the reference diode's Vbe plus the reference emitter drop plus the drop across the
 pass device and R_ave. At Pc + 8 dB at fast_cold, with 150 Ω in the last two, it reached 1.59 V,
 close to the 1.65 V allowed across the sg13_lv pass device. With 75 Ω it stays under 1.51 V in the
-hand runs, and the row compress_lv_vmax holds it over the sweep to Pc + 8 dB.
+hand runs. The row compress_lv_vmax holds it over the compress sweep (to Pc + 6 dB since that
+sweep was cut to four levels), and overdrive_lv_vmax at Pc + 6 dB and at 0 dBm, the rated input.
