@@ -460,8 +460,9 @@ Third round
        80 to 100 ns long and shown settled. The input-inductor fault fails the gain row of the
        sparam bench, about 2 minutes a corner, in place of the model's gain row, which reran the
        model bench at five corners. compress runs four levels instead of six. The records that the
-       slow_cold creep needs grew to 60 ns (doc/notes/settling.md).
-     - the CI time in the README
+       slow_cold creep needs grew to 60 ns (doc/notes/settling.md). CI still took 50 minutes, so
+       the item stays open.
+     - the CI time in the README; signoff/pending (ci_time)
    * - D1
      - A linear law that holds the output pair's transconductance at idle needs only about
        7.5 mA at Pc and breaks the share row.

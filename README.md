@@ -94,9 +94,9 @@ corners.
 | Power-down current with EN open, 125 °C (µA) | transistors | ≤ 2, own row | 0.119 | 0.353, fast corners | |
 | Current from VDD_LOGIC with VDD absent, 125 °C (µA) | transistors | ≤ 1, own row | 0.024 | 0.128, fast corners | |
 | Transistor AM-PM, Pc − 10 dB to P1dB (°) | transistors | ≤ 10, own row, tt | 8.2 | | |
-| Model compression at Pc against transistors (dB) | model | ≤ 0.5 | MODEL_TT | MODEL_WORST | |
-| Model AM-PM, −20 dBm to P1dB (°) | model | ≤ 10, stretch, tt | MODEL_AMPM | | |
-| Averaging time constant, fitted (ns) | model | ≤ 10, own row | MODEL_TAU_TT | MODEL_TAU_WORST | |
+| Model compression at Pc against transistors (dB) | model | ≤ 0.5 | 0.03 | 0.25, slow_cold | |
+| Model AM-PM, −20 dBm to P1dB (°) | model | ≤ 10, stretch, tt | 4.7 | | |
+| Averaging time constant, fitted (ns) | model | ≤ 10, own row | 3.12 | 3.73, slow_hot | |
 | Gain rise above small-signal (dB) | transistors | ≤ 0.5, own row | **1.27** | **1.74**, fast_hot | |
 
 Figures in bold miss their limit and are listed, with their attempts, in signoff/pending. The
@@ -108,7 +108,9 @@ on the extracted block loaded by its neighbours, run by `signoff run signoff/NAM
 reference drawn short (tests/faults/out_pair_reference_strap.patch), which its LVS catches.
 signoff/tahbias.toml plants two circuit faults (doc/notes/faults.md): the driver's bias resistor on
 VDD instead of vddb, which the power-down row pd_nologic catches, and the driver's series input
-inductor ten times too large, which the gain row of the sparam bench catches.
+inductor ten times too large, which the gain row of the sparam bench catches. The same slip is
+listed against the model's gain row model_gain with `release = true`, so it runs only under
+`signoff run --release`, where the model bench is rerun at every corner.
 
 The model bench fits the Verilog-A model at each corner from block runs of that corner and compares
 it with the transistors at Pc (row model_compression). The long records on the model are in
@@ -142,11 +144,12 @@ the same benches on the schematics, and `make datasheet` then redraws the datash
 tables from both. `make records` runs the long records on the model at every corner, with the
 transistor runs that they are compared with at tt, and writes doc/records/. `.ci/run` installs the
 tools and packages, runs the tests, builds the model and the layouts, runs the four configurations
-and prints the open items. On 8 cores `.ci/run` on a clean clone with an empty HOME took 34
-minutes on an otherwise idle machine (commit 608efcc: 2022 s for the tests, layouts and sign-off,
-of which 1354 s for the rows of the chain and 606 s for its two faults). The specification aims
-at 30 minutes; the model bench, about 6 minutes a corner, and its rerun under the model fault
-account for the excess.
+and prints the open items. On 8 cores `.ci/run` on a clean clone with an empty HOME took 50
+minutes (3008 s for the tests, layouts and sign-off, of which 2640 s for the rows of the chain and
+218 s for its two faults), against the 30 minutes that the specification aims at. The chain's
+benches come to about 330 core-minutes at five corners and ten samples: compress 128 (its ten
+mismatch samples most of it), the model bench 82 (16 minutes a corner), burst and burst_low 64,
+sparam 31 and overdrive 24. The CI time is listed in signoff/pending.
 
 The IP has no logic, so it has no OpenROAD flow and no logic fault.
 

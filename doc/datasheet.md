@@ -83,9 +83,10 @@ mismatch column holds ten fixed-seed samples at tt.
 
 The column "drawn blocks extracted" is the run `signoff run signoff/tahbias.toml` of `.ci/run` on a
 clean clone, with out_pair, bias_gen and pd_sw simulated from their extracted layouts and drv,
-match_int and match_out from their schematics. The schematic column is the run
+match_int and match_out from their schematics. The schematic column is filled by the run
 `signoff sim signoff/tahbias.toml sparam compress burst burst_low pdown --schematic --samples 10`
-(`make schematic`) on every block's schematic. The model rows run only in the first. Each cell
+(`make schematic`) on every block's schematic; it was not rerun on the present circuit and reads
+"not run". The model rows run only in the first. Each cell
 gives the least figure with its corner, the figure at tt, and the greatest with its corner. The
 column "From" says whether a figure comes from the transistors or from the Verilog-A model.
 Rows marked stretch gate nothing.
@@ -93,45 +94,57 @@ Rows marked stretch gate nothing.
 <!-- electrical characteristics: written by benches/datasheet.py -->
 | Parameter | Limit | From | Schematic: least / tt / greatest | Drawn blocks extracted: least / tt / greatest | Mismatch, drawn blocks extracted |
 |---|---|---|---|---|---|
-| Output 1 dB compression point | ≥ 4 dBm | transistors | 7.392 (tt) / 7.392 / 7.392 (tt) | 7.482 (tt) / 7.482 / 7.482 (tt) |  |
-| Output at the compression point, woken from power-down | ≥ 3 dBm | transistors | 4.639 (slow_hot) / 5.987 / 6.435 (fast_hot) | 4.65 (slow_hot) / 6.024 / 6.296 (fast_hot) |  |
-| Small-signal gain at 5.8 GHz | ≥ 12 dB | transistors | 13.92 (slow_hot) / 17.05 / 19.5 (fast_cold) | 13.53 (slow_hot) / 16.79 / 19.34 (fast_cold) |  |
-| Gain compression at the compression point | ≤ 1 dB | transistors | -2.451 (fast_hot) / -2.001 / -0.6509 (slow_hot) | -2.311 (fast_hot) / -2.037 / -0.6602 (slow_hot) |  |
-| Largest HBT collector-emitter voltage at the compression point | ≤ 1.5 V | transistors | 1.211 (slow_hot) / 1.338 / 1.412 (fast_cold) | 1.202 (slow_hot) / 1.349 / 1.421 (fast_cold) |  |
-| Supply current 10 dB below the compression point, share of that at it | ≤ 45 % | transistors | 32.34 (tt) / 32.34 / 39.3 (slow_hot) | 33.34 (tt) / 33.34 / 39.43 (fast_hot) |  |
-| Supply current at the compression point | ≤ 40 mA | transistors | 26.78 (tt) / 26.78 / 26.78 (tt) | 25.26 (tt) / 25.26 / 25.26 (tt) |  |
-| Least Rollett K from 0.5 to 20 GHz | ≥ 1 | transistors | 3.098 (fast_cold) / 3.599 / 4.392 (slow_hot) | 3.735 (fast_cold) / 4.295 / 5.222 (slow_hot) |  |
-| Largest \|Delta\| from 0.5 to 20 GHz | ≤ 1 | transistors | 0.5711 (slow_hot) / 0.6275 / 0.6882 (fast_cold) | 0.5625 (slow_hot) / 0.5985 / 0.6616 (fast_cold) |  |
-| Enable edge to output within 0.5 dB of settled, -10 dBm input | ≤ 150 ns | transistors | 22.19 (fast_hot) / 27.91 / 36.91 (slow_hot) | 22.82 (fast_cold) / 30.03 / 40.62 (slow_hot) |  |
-| Small-signal gain at 5.8 GHz, mismatch samples | ≥ 12 dB | transistors |  |  | 16.21 to 17.19 |
-| Gain compression at the compression point, mismatch samples | ≤ 1 dB | transistors |  |  | -2.091 to -1.842 |
-| Back-off supply current share, mismatch samples | ≤ 45 % | transistors |  |  | 32.73 to 34.34 |
-| Model compression at the compression point against transistors | ≤ 0.5 dB | model | not run | 0.0434 (slow_hot) / 0.1379 / 0.3281 (slow_cold) |  |
-| Model AM-PM from -20 dBm input to P1dB (stretch) | ≤ 10 deg | model | not run | 9.266 (tt) / 9.266 / 9.266 (tt) |  |
-| Power-down supply current at 125 C (stretch) | ≤ 2 uA | transistors | 0.02219 (slow_cold temp=125) / 0.053 / 0.1553 (fast_cold temp=125) | 0.02219 (slow_cold temp=125) / 0.05291 / 0.154 (fast_cold temp=125) |  |
-| Output-pair DC current of the second stability point against its mean at Pc | ≤ 2 % | transistors | 0.001628 (fast_hot) / 0.002417 / 0.005912 (fast_cold) | 0.001694 (slow_cold) / 0.002957 / 0.00398 (slow_hot) |  |
-| Largest rise of gain above the small-signal gain, up to the 1 dB point | ≤ 0.5 dB | transistors | 0.6509 (slow_hot) / 2.001 / 2.451 (fast_hot) | 0.6602 (slow_hot) / 2.037 / 2.311 (fast_hot) |  |
-| Node A below VDD at the compression point | ≥ 0.3 V | transistors | 0.6141 (slow_cold) / 0.7199 / 0.9054 (fast_hot) | 0.6478 (slow_cold) / 0.7592 / 0.9589 (fast_hot) |  |
-| Least detector collector-emitter voltage, back-off and compression point | ≥ 0.5 V | transistors | 0.5702 (slow_hot) / 0.7292 / 0.89 (fast_cold) | 0.5993 (slow_hot) / 0.7528 / 0.93 (fast_cold) |  |
-| Largest HBT collector-emitter voltage from Pc - 10 dB to Pc + 6 dB | ≤ 1.5 V | transistors | 1.256 (slow_hot) / 1.352 / 1.62 (fast_cold) | 1.255 (slow_hot) / 1.349 / 1.584 (fast_cold) |  |
-| Largest voltage across any sg13_lv device, Pc - 10 dB to Pc + 8 dB | ≤ 1.65 V | transistors | 1.352 (slow_hot) / 1.506 / 1.564 (fast_cold) | 1.318 (slow_hot) / 1.466 / 1.523 (fast_cold) |  |
-| Enable edge to output within 0.5 dB of settled at -30 dBm input, node A from 0 V and after a gap | ≤ 150 ns | transistors | 39.46 (fast_hot) / 51.41 / 66.79 (slow_cold) | 39.74 (fast_hot) / 52.08 / 68.24 (slow_cold) |  |
-| Largest voltage across any sg13_lv device over the low-level wakes | ≤ 1.65 V | transistors | 1.268 (slow_hot) / 1.392 / 1.519 (fast_cold) | 1.222 (slow_hot) / 1.345 / 1.455 (fast_cold) |  |
-| Drift of the mean supply current over the last two 5 ns windows of each compress transient | ≤ 1 % | transistors | 0.06162 (fast_hot) / 0.1416 / 0.3756 (slow_cold) | 0.09336 (fast_hot) / 0.2183 / 0.506 (slow_cold) |  |
-| Drift of the output tone over the last two 5 ns windows of each compress transient | ≤ 0.05 dB | transistors | 0.001297 (fast_hot) / 0.004716 / 0.02685 (slow_cold) | 0.002091 (fast_hot) / 0.007377 / 0.03466 (slow_cold) |  |
-| Drift of the mean supply current over the last two 5 ns windows of each burst | ≤ 1 % | transistors | 0.0004568 (fast_hot) / 0.0009618 / 0.002895 (slow_hot) | 0.0002918 (fast_hot) / 0.002252 / 0.002252 (tt) |  |
-| Drift of the output tone over the last two 5 ns windows of each burst | ≤ 0.05 dB | transistors | 0.0001909 (tt) / 0.0001909 / 0.0005641 (fast_hot) | 2.261e-05 (fast_hot) / 0.0002339 / 0.0002569 (slow_cold) |  |
-| Drift of the mean supply current over the last two 5 ns windows of each low-level wake | ≤ 1 % | transistors | 5.798e-05 (slow_hot) / 0.0001157 / 0.0001723 (fast_cold) | 2.945e-05 (slow_hot) / 5.828e-05 / 0.0001379 (fast_cold) |  |
-| Drift of the output tone over the last two 5 ns windows of each low-level wake | ≤ 0.05 dB | transistors | 7.777e-06 (fast_hot) / 6.354e-05 / 0.0002118 (fast_cold) | 6.199e-05 (fast_hot) / 0.0001426 / 0.0001426 (tt) |  |
-| Drift of the mean supply current over the last two 5 ns windows of the Pc transient | ≤ 1 % | transistors | 0.172 (fast_hot) / 0.2918 / 0.5754 (slow_cold) | 0.2291 (fast_hot) / 0.4153 / 0.7541 (slow_cold) |  |
-| Drift of the output tone over the last two 5 ns windows of the Pc transient | ≤ 0.05 dB | transistors | 0.001019 (slow_hot) / 0.001166 / 0.003994 (fast_cold) | 0.002245 (tt) / 0.002245 / 0.008122 (fast_cold) |  |
-| Largest voltage across any sg13_lv device over a burst | ≤ 1.65 V | transistors | 1.269 (slow_hot) / 1.436 / 1.517 (fast_cold) | 1.223 (slow_hot) / 1.39 / 1.476 (fast_cold) |  |
-| Largest reverse emitter-base voltage of any HBT over a burst and its power-down | ≤ 1 V | transistors | 0.1914 (slow_cold) / 0.2638 / 0.3429 (fast_hot) | 0.1736 (slow_hot) / 0.2116 / 0.2923 (fast_hot) |  |
-| Supply current with VDD_LOGIC absent | ≤ 2 uA | transistors | 0.02239 (slow_cold temp=125) / 0.0533 / 0.1559 (fast_cold temp=125) | 0.0224 (slow_cold temp=125) / 0.0532 / 0.1544 (fast_cold temp=125) |  |
-| Small-signal gain of the fitted model at 5.8 GHz | ≥ 12 dB | model | not run | 13.64 (slow_hot) / 16.79 / 19.22 (fast_cold) |  |
-| Averaging time constant fitted from the node A step | ≤ 10 ns | model | not run | 2.736 (fast_cold) / 3.073 / 3.795 (slow_hot) |  |
-| Drift of the mean supply current over the last two 5 ns windows of each model-bench transient | ≤ 1 % | model | not run | 0.1083 (fast_hot) / 0.3004 / 0.5632 (slow_cold) |  |
-| Drift of the output tone over the last two 5 ns windows of each model-bench transient | ≤ 0.05 dB | model | not run | 0.004993 (fast_hot) / 0.006345 / 0.01723 (slow_cold) |  |
+| Output 1 dB compression point | ≥ 4 dBm | transistors | not run | 6.706 (tt) / 6.706 / 6.706 (tt) |  |
+| Output at the compression point, woken from power-down | ≥ 3 dBm | transistors | not run | 3.625 (slow_hot) / 5.28 / 5.735 (fast_hot) |  |
+| Small-signal gain at 5.8 GHz | ≥ 12 dB | transistors | not run | 14.51 (slow_hot) / 17.97 / 20.83 (fast_cold) |  |
+| Gain compression at the compression point | ≤ 1 dB | transistors | not run | -1.735 (fast_hot) / -1.266 / 0.3582 (slow_hot) |  |
+| Largest HBT collector-emitter voltage at the compression point | ≤ 1.5 V | transistors | not run | 1.16 (slow_hot) / 1.223 / 1.327 (fast_cold) |  |
+| Supply current 10 dB below the compression point, share of that at it | ≤ 45 % | transistors | not run | 36.31 (tt) / 36.31 / 43.88 (fast_hot) |  |
+| Supply current at the compression point | ≤ 40 mA | transistors | not run | 21.72 (tt) / 21.72 / 21.72 (tt) |  |
+| Least Rollett K from 0.5 to 20 GHz | ≥ 1 | transistors | not run | 3.069 (fast_cold) / 3.534 / 4.308 (slow_hot) |  |
+| Largest \|Delta\| from 0.5 to 20 GHz | ≤ 1 | transistors | not run | 0.616 (slow_hot) / 0.6507 / 0.6857 (fast_cold) |  |
+| Enable edge to output within 0.5 dB of settled, -10 dBm input | ≤ 150 ns | transistors | not run | 10.53 (fast_cold) / 18.28 / 36.04 (slow_hot) |  |
+| Small-signal gain at 5.8 GHz, mismatch samples | ≥ 12 dB | transistors |  |  | 17.42 to 18.46 |
+| Gain compression at the compression point, mismatch samples | ≤ 1 dB | transistors |  |  | -1.354 to -1.074 |
+| Back-off supply current share, mismatch samples | ≤ 45 % | transistors |  |  | 35.15 to 37.67 |
+| Model compression at the compression point against transistors | ≤ 0.5 dB | model | not run | 0.02124 (fast_cold) / 0.02714 / 0.2467 (slow_cold) |  |
+| Model AM-PM from -20 dBm input to P1dB (stretch) | ≤ 10 deg | model | not run | 4.721 (tt) / 4.721 / 4.721 (tt) |  |
+| Power-down supply current at 125 C (stretch) | ≤ 2 uA | transistors | not run | 0.0478 (slow_cold temp=125) / 0.1193 / 0.3533 (fast_cold temp=125) |  |
+| Output-pair DC current of the second stability point against its mean at Pc | ≤ 2 % | transistors | not run | 0.0002441 (tt) / 0.0002441 / 0.005735 (fast_cold) |  |
+| Largest rise of gain above the small-signal gain, up to the 1 dB point | ≤ 0.5 dB | transistors | not run | 0 (slow_cold) / 1.266 / 1.735 (fast_hot) |  |
+| Node A below VDD at the compression point | ≥ 0.3 V | transistors | not run | 0.7271 (slow_cold) / 0.8251 / 1.021 (fast_hot) |  |
+| Phase turn of the transistors from Pc - 10 dB to the 1 dB point | ≤ 10 deg | transistors | not run | 8.152 (tt) / 8.152 / 8.152 (tt) |  |
+| Least detector collector-emitter voltage, back-off and compression point | ≥ 0.5 V | transistors | not run | 0.6556 (slow_cold) / 0.7851 / 0.964 (fast_cold) |  |
+| Largest HBT collector-emitter voltage from Pc - 10 dB to Pc + 6 dB | ≤ 1.5 V | transistors | not run | 1.214 (slow_hot) / 1.309 / 1.423 (fast_hot) |  |
+| Largest voltage across any sg13_lv device, Pc - 10 dB to Pc + 6 dB | ≤ 1.65 V | transistors | not run | 1.213 (slow_hot) / 1.33 / 1.343 (fast_hot) |  |
+| Enable edge to output within 0.5 dB of settled at -30 dBm input, node A from 0 V and after a gap | ≤ 150 ns | transistors | not run | 18.39 (fast_hot) / 33.22 / 53.37 (slow_cold) |  |
+| Largest voltage across any sg13_lv device over the low-level wakes | ≤ 1.65 V | transistors | not run | 1.183 (slow_hot) / 1.309 / 1.429 (fast_cold) |  |
+| Drift of the mean supply current over the last two 5 ns windows of each compress transient | ≤ 1 % | transistors | not run | 0.1516 (fast_hot) / 0.3004 / 0.6017 (slow_cold) |  |
+| Drift of the output tone over the last two 5 ns windows of each compress transient | ≤ 0.05 dB | transistors | not run | 0.006873 (fast_hot) / 0.01176 / 0.03372 (slow_cold) |  |
+| Drift of the mean supply current over the last two 5 ns windows of each burst | ≤ 1 % | transistors | not run | 0.03528 (fast_hot) / 0.07706 / 0.3573 (slow_hot) |  |
+| Drift of the output tone over the last two 5 ns windows of each burst | ≤ 0.05 dB | transistors | not run | 0.001171 (fast_hot) / 0.002952 / 0.01457 (slow_hot) |  |
+| Drift of the mean supply current over the last two 5 ns windows of each low-level wake | ≤ 1 % | transistors | not run | 0.001717 (fast_cold) / 0.01086 / 0.03184 (slow_cold) |  |
+| Drift of the output tone over the last two 5 ns windows of each low-level wake | ≤ 0.05 dB | transistors | not run | 0.0001508 (fast_cold) / 0.0008164 / 0.002413 (slow_cold) |  |
+| Drift of the mean supply current over the last two 5 ns windows of the Pc transient | ≤ 1 % | transistors | not run | 0.1517 (fast_hot) / 0.3004 / 0.5992 (slow_cold) |  |
+| Drift of the output tone over the last two 5 ns windows of the Pc transient | ≤ 0.05 dB | transistors | not run | 0.00684 (fast_hot) / 0.01176 / 0.0338 (slow_cold) |  |
+| Largest voltage across any sg13_lv device over a burst | ≤ 1.65 V | transistors | not run | 1.183 (slow_hot) / 1.309 / 1.43 (fast_cold) |  |
+| Largest HBT collector-emitter voltage over a burst, its wake and its power-down edge, while the device conducts | ≤ 1.5 V | transistors | not run | 1.181 (slow_hot) / 1.284 / 1.38 (fast_cold) |  |
+| Largest HBT collector-emitter voltage over the low-level wakes and their power-down edge, while the device conducts | ≤ 1.5 V | transistors | not run | 1.101 (slow_hot) / 1.199 / 1.282 (fast_cold) |  |
+| Largest reverse emitter-base voltage of any HBT over a burst and its power-down | ≤ 1 V | transistors | not run | 0.3502 (slow_hot) / 0.3916 / 0.4646 (fast_cold) |  |
+| Largest HBT collector-emitter voltage while it conducts, 0 dBm available input and Pc + 6 dB | ≤ 1.5 V | transistors | not run | 1.256 (slow_hot) / 1.309 / 1.435 (fast_cold) |  |
+| Largest voltage across any sg13_lv device, 0 dBm available input and Pc + 6 dB | ≤ 1.65 V | transistors | not run | 1.21 (slow_hot) / 1.335 / 1.386 (fast_cold) |  |
+| Largest reverse emitter-base voltage of any HBT, 0 dBm available input and Pc + 6 dB | ≤ 1 V | transistors | not run | 0.1712 (slow_cold) / 0.2056 / 0.2775 (fast_cold) |  |
+| Supply current at 0 dBm available input | ≤ 40 mA | transistors | not run | 20.76 (slow_hot) / 27.01 / 31.78 (fast_cold) |  |
+| Output at Pc + 6 dB less the output at 0 dBm available input | ≤ 1 dB | transistors | not run | -0.1507 (fast_hot) / 0.1481 / 0.2263 (fast_cold) |  |
+| Drift of the mean supply current over the last two 5 ns windows of each overdrive transient | ≤ 1 % | transistors | not run | 0.2268 (fast_hot) / 0.3481 / 0.5123 (slow_cold) |  |
+| Drift of the output tone over the last two 5 ns windows of each overdrive transient | ≤ 0.05 dB | transistors | not run | 0.006403 (slow_hot) / 0.01047 / 0.02094 (slow_cold) |  |
+| Supply current with VDD_LOGIC absent | ≤ 2 uA | transistors | not run | 0.04795 (slow_cold temp=125) / 0.1195 / 0.3537 (fast_cold temp=125) |  |
+| Current from VDD_LOGIC with VDD absent, power-down (design review C4) | ≤ 1 uA | transistors | not run | 0.003441 (slow_cold temp=125) / 0.02401 / 0.1278 (fast_cold temp=125) |  |
+| Supply current with EN open (design review C5) | ≤ 2 uA | transistors | not run | 0.0478 (slow_cold temp=125) / 0.1193 / 0.3533 (fast_cold temp=125) |  |
+| Small-signal gain of the fitted model at 5.8 GHz | ≥ 12 dB | model | not run | 14.62 (slow_hot) / 17.96 / 20.83 (fast_cold) |  |
+| Averaging time constant fitted from the node A step | ≤ 10 ns | model | not run | 2.895 (slow_cold) / 3.124 / 3.729 (slow_hot) |  |
+| Drift of the mean supply current over the last two 5 ns windows of each model-bench transient | ≤ 1 % | model | not run | 0.1627 (fast_hot) / 0.3004 / 0.6012 (slow_cold) |  |
+| Drift of the output tone over the last two 5 ns windows of each model-bench transient | ≤ 0.05 dB | model | not run | 0.01758 (slow_hot) / 0.02343 / 0.03407 (slow_cold) |  |
 <!-- end of electrical characteristics -->
 
 Figures that no row holds, from the same run with the drawn blocks extracted:
@@ -139,27 +152,26 @@ Figures that no row holds, from the same run with the drawn blocks extracted:
 <!-- other figures: written by benches/datasheet.py -->
 | Figure | From | Bench | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| Output 1 dB compression point (dBm) | transistors | compress | 7.482 | 5.157 | 5.17 | 8.929 | 9.55 |
-| Input 1 dB compression point (dBm) | transistors | compress | -8.309 | -9.514 | -7.362 | -9.415 | -7.22 |
-| Supply current at Pc − 10 dB (mA) | transistors | compress | 8.422 | 7.025 | 8.408 | 8.908 | 11.04 |
-| Supply current at Pc (mA) | transistors | compress | 25.26 | 20.69 | 21.62 | 23.67 | 27.99 |
-| AM-PM from Pc − 10 dB to P1dB (°) | transistors | compress | 12.75 | 8.624 | 7.66 | 12.2 | 16.94 |
-| Second harmonic at Pc (dBc) | transistors | compress | -26 | -20.03 | -21.65 | -24.32 | -27.73 |
-| Third harmonic at Pc (dBc) | transistors | compress | -25.65 | -17.98 | -18.98 | -35.83 | -35.98 |
-| Input reflection at 5.8 GHz, idle (dB) | transistors | sparam | -12.55 | -11.41 | -10.27 | -15.01 | -13.79 |
-| Output reflection at 5.8 GHz, idle (dB) | transistors | sparam | -0.8261 | -0.8605 | -0.8742 | -0.7899 | -0.7966 |
-| Output 1 dB compression point (dBm) | model | model | 7.993 | 5.357 | 5.17 | 9.46 | 9.887 |
-| Back-off current share (%) | model | model | 30.23 | 26.82 | 33.44 | 38.46 | 38.55 |
-| Wake time constant, each of two poles (ns) | model | model | 10.45 | 12.83 | 12.18 | 8.931 | 8.339 |
+| Output 1 dB compression point (dBm) | transistors | compress | 6.706 | 4.102 | 3.826 | 8.893 | 8.694 |
+| Input 1 dB compression point (dBm) | transistors | compress | -10.26 | -11.79 | -9.683 | -10.94 | -9.163 |
+| Supply current at Pc − 10 dB (mA) | transistors | compress | 7.886 | 6.502 | 8.107 | 8.085 | 10.47 |
+| Supply current at Pc (mA) | transistors | compress | 21.72 | 17.29 | 18.8 | 19.74 | 23.87 |
+| AM-PM from Pc − 10 dB to P1dB (°) | transistors | compress | 6.55 | 3.955 | 2.225 | 3.247 | 6.499 |
+| Second harmonic at Pc (dBc) | transistors | compress | -23.3 | -20.68 | -23.04 | -20.71 | -23.27 |
+| Third harmonic at Pc (dBc) | transistors | compress | -28.35 | -24.11 | -21.94 | -31.21 | -32.87 |
+| Input reflection at 5.8 GHz, idle (dB) | transistors | sparam | -16.38 | -14.53 | -11.98 | -26.72 | -18.15 |
+| Output reflection at 5.8 GHz, idle (dB) | transistors | sparam | -0.8765 | -0.934 | -0.9395 | -0.8298 | -0.8201 |
+| Output 1 dB compression point (dBm) | model | model | 6.962 | 4.18 | 4.031 | 8.462 | 8.771 |
+| Back-off current share (%) | model | model | 32.99 | 32.55 | 40.36 | 40.71 | 40.17 |
+| Wake time constant, each of two poles (ns) | model | model | 4.69 | 8.007 | 8.296 | 2.048 | 4.645 |
 <!-- end of other figures -->
 
 The output network presents the load line of the output pair to the collector, not its conjugate,
 so the output reflection stays near −0.8 dB. The transistor AM-PM above runs from Pc − 10 dB, the
 model's row from −20 dBm.
 
-Not met: the own rows gain_flatness (gain rise above the small-signal gain, 1.66 dB at fast_hot
-against 0.5 dB) and ampm_transistors (AM-PM of the transistors from Pc − 10 dB to P1dB, 13.6° at tt
-against 10°). Both are listed with their attempts in signoff/pending.
+Not met: the own row gain_flatness (gain rise above the small-signal gain, 1.74 dB at fast_hot
+against 0.5 dB), listed with its attempts in signoff/pending.
 
 ## Typical curves
 
@@ -171,10 +183,11 @@ same sign-off run, with the drawn blocks extracted.
 ![AM-AM and AM-PM of the model and the transistors](img/ampm_tt.png)
 
 The model curve comes from the model bench at tt; the transistor points are the compress bench's,
-whose phase is referred to Pc − 10 dB. Above Pc the model's phase turns less than the transistors':
-from Pc − 10 dB to P1dB the transistors turn 12.8° at tt and the model about 9°, so the model's
-AM-PM row (9.3°, stretch) reads low by some 3 to 4°. The model fits its AM-PM terms at the bias of
-Pc, and above Pc the bias keeps rising.
+whose phase is referred to Pc − 10 dB. From Pc − 10 dB to P1dB the transistors turn 8.2° at tt
+with the drawn blocks extracted. The model fits its AM-PM terms at the bias of Pc, and above Pc
+the bias keeps rising, so its phase turn past Pc is only approximate. The fit leans on Pc, and
+past about Pc + 6 dB its fifth-order polynomial turns up again (at tt above −7 dBm input), so the
+model is not valid there.
 
 ![S-parameters and stability at idle](img/sparam_tt.png)
 
@@ -244,34 +257,34 @@ The fitted parameters of the extracted run are:
 <!-- model parameters: written by benches/datasheet.py -->
 | Parameter | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| g0 | 19.96 | 19.24 | 16.91 | 22.28 | 20.39 |
-| g1 | 0.9085 | 0.4187 | 0.9021 | 0.7562 | 1.337 |
-| g2 | -0.4788 | -0.6618 | -1.021 | -0.5786 | -0.6124 |
-| g3 | 0.1071 | 0.0365 | -0.09743 | 0.04899 | 0.07538 |
-| theta1 | 0.005192 | -0.02371 | -0.04389 | -0.005294 | 0.006312 |
-| theta2 | -0.02354 | -0.03518 | -0.06867 | -0.023 | -0.02766 |
-| bias_min | 0.07185 | 0.005721 | 0.2264 | 0.009318 | 0.3035 |
+| g0 | 21.18 | 20.46 | 17.92 | 23.75 | 21.53 |
+| g1 | 0.9042 | 0.6174 | 0.8522 | 0.8185 | 1.342 |
+| g2 | -0.5066 | -0.3748 | -1.101 | -0.3667 | -0.6939 |
+| g3 | 0.1001 | 0.1105 | -0.1222 | 0.1203 | 0.02498 |
+| theta1 | 0.004239 | 0.0002147 | -0.04878 | 0.008948 | -0.005612 |
+| theta2 | -0.02552 | -0.02583 | -0.07241 | -0.01561 | -0.04292 |
+| bias_min | 0.1438 | 0.08234 | 0.2264 | 0.1156 | 0.3038 |
 | bias_max | 1.874 | 1.54 | 1.963 | 1.896 | 2.377 |
-| a2 | 16.07 | 17.58 | 6.897 | 41 | 14.02 |
-| a3 | -453.3 | -556.4 | -269.7 | -574.8 | -278.3 |
-| a4 | -584.9 | -585.9 | -154.7 | -2910 | -717 |
-| a5 | 7688 | 1.211e+04 | 3696 | 4074 | -1098 |
-| p2 | -10.9 | -11.29 | -6.008 | 2.012 | -5.047 |
-| p4 | 245 | 218.1 | 92.21 | -624.7 | -39.5 |
-| s1 | 5 | 5.054 | 4.155 | 5.512 | 4.81 |
-| s_sat | 0.6258 | 0.4758 | 0.4833 | 0.89 | 0.8381 |
-| s_smooth | 1.307 | 1.686 | 1.797 | 1.06 | 1.17 |
-| l0 | 0.1983 | 0.1374 | 0.2212 | 0.1906 | 0.3014 |
-| l1 | 0.6092 | 0.3366 | 0.3715 | 3.699 | 0.292 |
-| l2 | -13.65 | -8.888 | -7.625 | -53.6 | -6.688 |
-| l3 | 122.7 | 87.43 | 86.99 | 284.9 | 107.4 |
-| l4 | -166.6 | -116.2 | -119.9 | -364.1 | -155.1 |
-| sense_max | 0.4392 | 0.4306 | 0.4462 | 0.4316 | 0.4451 |
-| tau_ave | 3.073e-09 | 2.863e-09 | 3.795e-09 | 2.736e-09 | 3.172e-09 |
-| tau_wake | 1.045e-08 | 1.283e-08 | 1.218e-08 | 8.931e-09 | 8.339e-09 |
-| d0 | 0.003943 | 0.003042 | 0.003797 | 0.004468 | 0.005311 |
-| d1 | 15.39 | 15.59 | 13.13 | 16.4 | 15.27 |
-| d2 | 0.09364 | 0.04331 | -0.02117 | 0.4623 | 0.2206 |
+| a2 | 20.67 | 18.44 | 8.167 | 65.22 | 29.67 |
+| a3 | -907.4 | -1068 | -476.6 | -1753 | -653 |
+| a4 | -1021 | -731.6 | -188.3 | -4275 | -1365 |
+| a5 | 2.966e+04 | 3.936e+04 | 9889 | 9.809e+04 | 9895 |
+| p2 | -6.44 | -0.118 | -7.162 | 2.837 | -8.877 |
+| p4 | 110.2 | -95.46 | 146.5 | -294.3 | 128.8 |
+| s1 | 5.786 | 6.049 | 4.753 | 6.567 | 5.439 |
+| s_sat | 0.585 | 0.5357 | 0.4422 | 0.662 | 0.6112 |
+| s_smooth | 0.9928 | 0.8174 | 1.233 | 0.9465 | 1.348 |
+| l0 | 0.198 | 0.1372 | 0.2207 | 0.1903 | 0.3009 |
+| l1 | 0.296 | 0.334 | 0.2649 | 2.856 | 0.2521 |
+| l2 | -9.007 | -8.88 | -6.327 | -40.36 | -5.472 |
+| l3 | 96.38 | 81.64 | 74.09 | 213.6 | 92.12 |
+| l4 | -124.7 | -106.7 | -100.9 | -245.7 | -121.3 |
+| sense_max | 0.4603 | 0.4369 | 0.4468 | 0.4892 | 0.4825 |
+| tau_ave | 3.124e-09 | 2.895e-09 | 3.729e-09 | 3.027e-09 | 3.246e-09 |
+| tau_wake | 4.69e-09 | 8.007e-09 | 8.296e-09 | 2.048e-09 | 4.645e-09 |
+| d0 | 0.003458 | 0.002599 | 0.003605 | 0.003678 | 0.004792 |
+| d1 | 15.37 | 15.59 | 13.12 | 16.38 | 15.23 |
+| d2 | 0.1559 | 0.1914 | 0.0342 | 0.6095 | -0.004093 |
 <!-- end of model parameters -->
 
 To use it in ngspice, load the compiled model (`pre_osdi build/model/tahbias_pa.osdi` in a

@@ -7,6 +7,7 @@ must turn a passing row into a failing one.
 |---|---|---|---|
 | drv_bias_from_vdd | the driver's bias resistor on VDD instead of vddb | pd_nologic (pdown) | the driver keeps its bias in power-down, about 3 mA |
 | drv_input_inductor | the driver's series input inductor ten times too large | gain (sparam) | the input is mismatched, 7.66 dB at fast_cold |
+| drv_input_inductor_model | the same slip, release only | model_gain (model) | the fitted gain follows the chain's |
 | reference_strap (out_pair) | the collector-to-base strap of the mirror reference drawn short | LVS of signoff/out_pair.toml | the reference is no longer a diode |
 
 ## Failure
@@ -38,5 +39,7 @@ The input-inductor fault first failed the model's gain row, model_gain, through 
 model bench fits from the chain. Under that row the fault reran the model bench at five corners,
 about 20 minutes of CI, so it now fails the gain row of the sparam bench, whose runs take about two
 minutes a corner. `signoff sim signoff/tahbias.toml sparam --corner fast_cold --schematic` on a
-copy with the patch applied gave 7.66 dB against the 12 dB of the row. The model's own gain row
-still follows the chain, since the model bench fits the small-signal gain of each corner from it.
+copy with the patch applied gave 7.66 dB against the 12 dB of the row. The same patch is listed a second
+time as drv_input_inductor_model, failing model_gain, with release = true: it runs only under
+`signoff run --release`, so the circuit fault that moves a figure of the model is still checked
+before a release, but not in CI. That entry was not run here.

@@ -81,20 +81,26 @@ weighed alike, missed the chain by 0.36 dB at Pc. The compression of the model a
 transistors' by 0.61 dB (`signoff sim signoff/tahbias.toml model --corner slow_cold --schematic`),
 against 0.5 dB. At tt the same fit misses no level by more than 0.03 dB.
 
-On the extracted blocks (`signoff run signoff/tahbias.toml` in `.ci/run`) the same fit still
+Fix. The fit weighs Pc three times and Pc + 6 dB half as much as the other levels, since the model
+is judged at Pc. Refitted by hand on the schematic run folder, the miss at Pc fell to 0.17 dB and
+the one at Pc + 3 dB grew to 0.55 dB, with tt unchanged, and the same bench gave 0.42 dB. The
+model past Pc at slow_cold is therefore coarser than at the other corners. The model of the
+specification's Design section is a fifth-order polynomial, so a limiter was not added.
+
+On the extracted blocks (`signoff run signoff/tahbias.toml` in `.ci/run`) the weighted fit still
 missed by 0.55 dB at slow_cold, for two more reasons. The cubic gain law was also fitted to the
 sweep points far under idle (down to 0.006 mA, where the gain falls to −4.6 dB), and missed the
 idle and Pc by up to 0.17 dB. The detector law from the block run, whose sense source is not the
-driver, gave 0.94 mA at Pc where the chain carried 0.85 mA.
+driver, gave 0.94 mA at Pc where the chain carried 0.85 mA. The gain law is now fitted to the
+sweep points at or above half the chain's idle (miss 0.012 dB at slow_cold), and the rise of the
+detector law is scaled so that it gives the chain's own bias at Pc, as its idle is already taken
+from the chain (the bench prints the factor as law_scale, 0.88 to 0.95 over the corners).
+Refitted by hand on the extracted run folders, the errors came to 0.02 (tt), 0.24 (slow_cold),
+0.24 (slow_hot), 0.02 (fast_cold) and 0.10 dB (fast_hot), and `signoff sim signoff/tahbias.toml
+model --corner slow_cold` and `--corner slow_hot` on the extracted blocks gave 0.25 and 0.16 dB.
 
-Fix. The fit weighs Pc three times and Pc + 6 dB half as much as the other levels, since the model
-is judged at Pc. The gain law is fitted to the sweep points at or above half the chain's idle
-(miss 0.012 dB at slow_cold), and the rise of the detector law is scaled so that it gives the
-chain's own bias at Pc, as its idle is already taken from the chain (the bench prints the factor
-as law_scale, 0.88 to 0.95 over the corners). On the same extracted run folders refitted by hand
-the errors came to 0.02 (tt), 0.24 (slow_cold), 0.24 (slow_hot), 0.02 (fast_cold) and 0.10 dB
-(fast_hot), and `signoff sim signoff/tahbias.toml model --corner slow_cold` and `--corner
-slow_hot` on the extracted blocks gave 0.25 and 0.16 dB. Refitted by hand on the schematic run folder, the weighting alone took the miss at Pc to 0.17 dB and the
-one at Pc + 3 dB grew to 0.55 dB; tt was unchanged. The model past Pc at slow_cold is therefore
-coarser than at the other corners. The model of the specification's Design section is a fifth-order
-polynomial, so a limiter was not added.
+The weighted fit has a cost that the rows do not see: in the model bench's sweep at tt (the
+AM-AM plot of the datasheet, from the run of `.ci/run`) the model's gain turns up again past
+about Pc + 6 dB, from 15.3 dB at −7 dBm to 19.1 dB at −5 dBm input, because the fifth-order term
+is no longer held by a deep level. The model is valid up to about Pc + 6 dB; the fit on a grid of
+drive and bias is later work (signoff/pending, model_grid).
