@@ -2,8 +2,10 @@
 import json
 import math
 import os
+import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -44,6 +46,9 @@ WAKE_NS = 80
 # a step through two equal poles stays within 0.5 dB of its end after 4.61 time constants
 TWO_POLE_SETTLE = 4.61
 SWEEP_PAST_PC_DB = 9.0
+# the block runs are independent but for the fixed levels, which need node A of the Pc record, so
+# four at a time bring the bench's wall time down to that chain of two records
+WORKERS = 4
 
 CHAIN_NODESET = """.nodeset v(xdut.vddb)={vdd} v(xdut.pd)=0 v(xdut.dcol)=1.2 v(xdut.col)={vdd}
 + v(xdut.base)=0.8 v(refop)=0.8 v(xdut.nodea)=0.9 v(vbadj)=0.5 v(xdut.xout_pair.mid)=1.05
@@ -100,14 +105,22 @@ class Runner:
         (folder / ".spiceinit").write_text(init)
         (folder / "chain.spice").write_text(split_chain((ROOT / "design" / "tahbias.spice").read_text()))
 
+    def place(self, name):
+        """The folder of one run: each run has its own, so that runs can go in parallel."""
+        return self.folder / name
+
     def run(self, name, body, kit=True):
-        includes = f".include {self.header}\n.include {self.netlist}\n.include chain.spice\n" if kit else ""
+        place = self.place(name)
+        place.mkdir(exist_ok=True)
+        shutil.copy(self.folder / ".spiceinit", place / ".spiceinit")
+        chain = self.folder / "chain.spice"
+        includes = f".include {self.header}\n.include {self.netlist}\n.include {chain}\n" if kit else ""
         deck = f"{name}\n{includes}{body}.end\n"
-        (self.folder / f"{name}.sp").write_text(deck)
-        with open(self.folder / f"{name}.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, env=self.env,
+        (place / f"{name}.sp").write_text(deck)
+        with open(place / f"{name}.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=place, env=self.env,
                                     stdout=log, stderr=subprocess.STDOUT).returncode
-        text = (self.folder / f"{name}.log").read_text()
+        text = (place / f"{name}.log").read_text()
         errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
         if status != 0 or errors:
             raise MeasurementError(f"ngspice run {name} failed (status {status}): {errors[:3]}")
@@ -128,8 +141,8 @@ rload rfout 0 50
 {extra}{nodeset}"""
 
 
-def adaptive(runner):
-    """Whole chain as designed, with a zero-volt probe in the reference: gain and Pc."""
+def small_signal(runner):
+    """Whole chain as designed, with a zero-volt probe in the reference: idle and gain."""
     body = chain_source("") + CONTROL + f"""op
 let idle = i(vprobe)
 echo "idle_bias $&idle"
@@ -137,21 +150,26 @@ ac lin 1 {F0:g} {F0:g}
 let gre = real(2*v(rfout))
 let gim = imag(2*v(rfout))
 echo "small_signal $&gre $&gim"
-let pc = 4 - db(2*v(rfout))
-let a = 2*sqrt(2*50*1e-3*10^(pc/10))
-alterparam vs = $&a
+.endc
+"""
+    log = runner.run("small_signal", body)
+    small = fit.records(log, "small_signal", ["re", "im"])
+    idle = fit.records(log, "idle_bias", ["current"])
+    return complex(small["re"][0], small["im"][0]), 1e3 * float(idle["current"][0])
+
+
+def adaptive(runner, pc_dbm):
+    """Whole chain as designed at Pc."""
+    body = chain_source("") + CONTROL + f"""alterparam vs = {source_amplitude(pc_dbm):.9g}
 reset
 save v(s) v(rfout) i(vdd) i(vprobe) v(nodea)
 tran 4p {PC_NS}n 0 4p
 wrdata adaptive_pc.txt v(s) v(rfout) i(vdd) i(vprobe) v(nodea)
 .endc
 """
-    log = runner.run("adaptive", body)
-    small = fit.records(log, "small_signal", ["re", "im"])
-    idle = fit.records(log, "idle_bias", ["current"])
-    gain = complex(small["re"][0], small["im"][0])
-    data = table(runner.folder / "adaptive_pc.txt", ["v(s)", "v(rfout)", "i(vdd)", "i(vprobe)", "v(nodea)"])
-    return gain, 1e3 * float(idle["current"][0]), data
+    runner.run("adaptive", body)
+    return table(runner.place("adaptive") / "adaptive_pc.txt",
+                 ["v(s)", "v(rfout)", "i(vdd)", "i(vprobe)", "v(nodea)"])
 
 
 def wake(runner, pc_dbm):
@@ -166,7 +184,7 @@ wrdata wake.txt v(s) v(rfout) i(vdd)
 .endc
 """
     runner.run("wake", body)
-    data = distinct_times(table(runner.folder / "wake.txt", ["v(s)", "v(rfout)", "i(vdd)"]))
+    data = distinct_times(table(runner.place("wake") / "wake.txt", ["v(s)", "v(rfout)", "i(vdd)"]))
     time, output = data["time"], data["v(rfout)"]
     centres, amplitude = envelope(time, output, F0)
     tau = settle_time(centres, amplitude, WAKE_EDGE_NS * 1e-9, final_window=WINDOW) / TWO_POLE_SETTLE
@@ -200,9 +218,10 @@ echo "bias_point $&gre $&gim $&sense"
     return points
 
 
-def detector(runner):
+def detector_record(runner, name):
     """bias_gen loaded by pd_sw, the output pair and the driver's reference, its sense input
-    driven through 200 ohm."""
+    driven through 200 ohm: a sense step (name "detector_step") or a staircase of sense levels
+    ("detector_levels")."""
     levels = [0.0] + SENSE_LEVELS_V
     ramp = 0.1
     pwl = ["0 0"]
@@ -210,7 +229,11 @@ def detector(runner):
         start = SENSE_LEVEL_NS * i
         pwl += [f"{start}n {levels[i - 1]}", f"{start + ramp}n {level}"]
     staircase = " ".join(pwl)
-    body = f""".param amp_step=0 stair=0
+    if name == "detector_step":
+        amp_step, stair, stop = SENSE_STEP_V, 0, SENSE_STEP_NS
+    else:
+        amp_step, stair, stop = 0, 1, SENSE_LEVEL_NS * len(levels)
+    body = f""".param amp_step={amp_step} stair={stair}
 vdd vdd 0 {{vdd}}
 vlogic vlogic 0 {{vdd_logic}}
 ven ensrc 0 {{vdd_logic}}
@@ -228,29 +251,23 @@ xmatch_int sense base 0 match_int
 xout_pair base col ref vddb 0 out_pair
 xmatch_out col rfout vdd 0 match_out
 rload rfout 0 50
-{CONTROL}alterparam amp_step = {SENSE_STEP_V}
-reset
-save v(sense) i(vprobe) v(am2)
-tran 4p {SENSE_STEP_NS}n 0 4p
-wrdata detector_step.txt v(sense) i(vprobe) v(am2)
-alterparam amp_step = 0
-alterparam stair = 1
-reset
-save v(sense) i(vprobe) v(am2)
-tran 4p {SENSE_LEVEL_NS * len(levels)}n 0 4p
-wrdata detector_levels.txt v(sense) i(vprobe) v(am2)
+{CONTROL}save v(sense) i(vprobe) v(am2)
+tran 4p {stop}n 0 4p
+wrdata {name}.txt v(sense) i(vprobe) v(am2)
 .endc
 """
-    runner.run("detector", body)
-    names = ["v(sense)", "i(vprobe)", "v(am2)"]
-    step = table(runner.folder / "detector_step.txt", names)
-    stair = table(runner.folder / "detector_levels.txt", names)
+    runner.run(name, body)
+    return table(runner.place(name) / f"{name}.txt", ["v(sense)", "i(vprobe)", "v(am2)"])
 
+
+def detector(step, stair):
+    """Sense amplitude and reference current at the end of each level, and the averaging time
+    constant, from the two detector records."""
     tau = fit.step_time_constant(step["time"], step["i(vprobe)"], F0, SENSE_STEP_AT_NS * 1e-9,
                                  SENSE_STEP_NS * 1e-9)
     step_time = SENSE_STEP_AT_NS * 1e-9
     windows = [(step_time, step, False), (SENSE_STEP_NS * 1e-9, step, True)]
-    windows += [(SENSE_LEVEL_NS * 1e-9 * (i + 1), stair, True) for i in range(1, len(levels))]
+    windows += [(SENSE_LEVEL_NS * 1e-9 * (i + 1), stair, True) for i in range(1, len(SENSE_LEVELS_V) + 1)]
     sense, bias = [], []
     for end, data, driven in windows:
         end = min(end, float(data["time"][-1]))
@@ -261,38 +278,34 @@ wrdata detector_levels.txt v(sense) i(vprobe) v(am2)
     return np.array(sense), np.array(bias), tau
 
 
-def fixed(runner, pc_dbm, node_a_v):
-    """Chain with node A held at its level of Pc: AM-AM, AM-PM and sense."""
+def fixed(runner, pc_dbm, node_a_v, offset):
+    """Chain with node A held at its level of Pc, driven at Pc + offset: AM-AM, AM-PM and sense."""
+    name = f"fixed_{offset}"
     extra = f"vhold nodea 0 dc {node_a_v:.6g}\n"
-    steps = ""
-    for offset in FIXED_OFFSETS_DB:
-        amplitude = source_amplitude(pc_dbm + offset)
-        steps += f"""alterparam vs = {amplitude:.9g}
+    body = f"""alterparam vs = {source_amplitude(pc_dbm + offset):.9g}
 reset
 save v(s) v(rfout) v(xdut.dcol) i(vdd) i(vhold) i(vprobe)
 tran 4p {FIXED_NS}n 0 4p
-wrdata fixed_{offset}.txt v(s) v(rfout) v(xdut.dcol) i(vdd) i(vhold) i(vprobe)
+wrdata {name}.txt v(s) v(rfout) v(xdut.dcol) i(vdd) i(vhold) i(vprobe)
+.endc
 """
-    runner.run("fixed", chain_source(extra) + CONTROL + steps + ".endc\n")
-    rows = []
-    for offset in FIXED_OFFSETS_DB:
-        data = table(runner.folder / f"fixed_{offset}.txt",
-                     ["v(s)", "v(rfout)", "v(xdut.dcol)", "i(vdd)", "i(vhold)", "i(vprobe)"])
-        time = data["time"]
-        start = time[-1] - WINDOW
-        supply = -data["i(vdd)"] - data["i(vhold)"]
-        vin = tone(time, data["v(s)"], F0, start=start) / 2.0
-        rows.append({
-            "offset": offset,
-            "amplitude": abs(vin),
-            "fundamental": tone(time, data["v(rfout)"], F0, start=start) * abs(vin) / vin,
-            "second": abs(tone(time, data["v(rfout)"], F0, harmonic=2, start=start)),
-            "sense": abs(tone(time, data["v(xdut.dcol)"], F0, start=start)),
-            "idd": window_mean(time, supply, start, time[-1]),
-            "bias_ma": 1e3 * window_mean(time, data["i(vprobe)"], start, time[-1]),
-            "drift": drift(time, supply, data["v(rfout)"], F0, WINDOW),
-        })
-    return rows
+    runner.run(name, chain_source(extra) + CONTROL + body)
+    data = table(runner.place(name) / f"{name}.txt",
+                 ["v(s)", "v(rfout)", "v(xdut.dcol)", "i(vdd)", "i(vhold)", "i(vprobe)"])
+    time = data["time"]
+    start = time[-1] - WINDOW
+    supply = -data["i(vdd)"] - data["i(vhold)"]
+    vin = tone(time, data["v(s)"], F0, start=start) / 2.0
+    return {
+        "offset": offset,
+        "amplitude": abs(vin),
+        "fundamental": tone(time, data["v(rfout)"], F0, start=start) * abs(vin) / vin,
+        "second": abs(tone(time, data["v(rfout)"], F0, harmonic=2, start=start)),
+        "sense": abs(tone(time, data["v(xdut.dcol)"], F0, start=start)),
+        "idd": window_mean(time, supply, start, time[-1]),
+        "bias_ma": 1e3 * window_mean(time, data["i(vprobe)"], start, time[-1]),
+        "drift": drift(time, supply, data["v(rfout)"], F0, WINDOW),
+    }
 
 
 def model_runs(runner, parameters, levels, name="model"):
@@ -325,7 +338,7 @@ echo "model_small_signal $&gre $&gim"
     small = fit.records(log, "model_small_signal", ["re", "im"])
     rows = []
     for i, level in enumerate(levels):
-        data = table(runner.folder / f"{name}_{i}.txt", ["v(s)", "v(rfout)", "i(vdd)"])
+        data = table(runner.place(name) / f"{name}_{i}.txt", ["v(s)", "v(rfout)", "i(vdd)"])
         time = data["time"]
         start = time[-1] - WINDOW
         vin = tone(time, data["v(s)"], F0, start=start)
@@ -344,26 +357,39 @@ def fit_corner(runner):
     """Block runs of this corner and the fit; returns the parameters and the chain's figures."""
     folder = runner.folder
 
-    # transistor chain as designed
-    small_gain, idle_ma, pc_run = adaptive(runner)
+    # small signal of the chain as designed, then the block runs of the corner
+    small_gain, idle_ma = small_signal(runner)
     gain_ss_db = 20 * math.log10(abs(small_gain))
     pc_dbm = TARGET_DBM - gain_ss_db
-    time = pc_run["time"]
-    start = time[-1] - WINDOW
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    try:
+        pc_job = pool.submit(adaptive, runner, pc_dbm)
+        stair_job = pool.submit(detector_record, runner, "detector_levels")
+        wake_job = pool.submit(wake, runner, pc_dbm)
+        step_job = pool.submit(detector_record, runner, "detector_step")
+        sweep_job = pool.submit(bias_sweep, runner)
+
+        pc_run = pc_job.result()
+        time = pc_run["time"]
+        start = time[-1] - WINDOW
+        node_a_pc = window_mean(time, pc_run["v(nodea)"], start, time[-1])
+        fixed_jobs = [pool.submit(fixed, runner, pc_dbm, node_a_pc, offset) for offset in FIXED_OFFSETS_DB]
+
+        sweep = sweep_job.result()
+        sense_levels, law_bias, tau = detector(step_job.result(), stair_job.result())
+        tau_wake, wake_drift = wake_job.result()
+        rows = [job.result() for job in fixed_jobs]
+    finally:
+        pool.shutdown(cancel_futures=True)
+
+    # the chain at Pc
     vin = tone(time, pc_run["v(s)"], F0, start=start)
     vout = tone(time, pc_run["v(rfout)"], F0, start=start)
     gain_pc_db = power_dbm(vout) - available_power_dbm(vin)
     transistor_compression = gain_ss_db - gain_pc_db
     bias_pc_ma = 1e3 * window_mean(time, pc_run["i(vprobe)"], start, time[-1])
     drifts = [drift(time, -pc_run["i(vdd)"], pc_run["v(rfout)"], F0, WINDOW)]
-
-    # block runs
-    sweep = bias_sweep(runner)
-    sense_levels, law_bias, tau = detector(runner)
-    node_a_pc = window_mean(time, pc_run["v(nodea)"], start, time[-1])
-    rows = fixed(runner, pc_dbm, node_a_pc)
     drifts += [row["drift"] for row in rows]
-    tau_wake, wake_drift = wake(runner, pc_dbm)
     drifts.append(wake_drift)
 
     # fit

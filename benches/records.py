@@ -72,7 +72,7 @@ rsrc s rfin 50
                           AWAKE_NODESET if chain else ""), kit=chain)
     rows = []
     for i, level in enumerate(levels):
-        data = table(runner.folder / f"{name}_{i}.txt", ["v(s)", "v(rfout)", "i(vdd)"])
+        data = table(runner.place(name) / f"{name}_{i}.txt", ["v(s)", "v(rfout)", "i(vdd)"])
         time = data["time"]
         start = time[-1] - bench.WINDOW
         vin = tone(time, data["v(s)"], F0, start=start)
@@ -104,7 +104,7 @@ wrdata {name}.txt v(s) v(rfout) i(vdd)
 """
     runner.run(name, deck(CHAIN_DUT if chain else MODEL_DUT, parameters, sources, analysis, chain,
                           POWER_DOWN_NODESET if chain else ""), kit=chain)
-    data = distinct_times(table(runner.folder / f"{name}.txt", ["v(s)", "v(rfout)", "i(vdd)"]))
+    data = distinct_times(table(runner.place(name) / f"{name}.txt", ["v(s)", "v(rfout)", "i(vdd)"]))
     rows = []
     for (offset, _, _), (rise, fall) in zip(BURSTS, edges):
         inside = (data["time"] >= (rise - 2) * 1e-9) & (data["time"] <= fall * 1e-9)
@@ -145,7 +145,7 @@ rsrc s rfin 50
                           AWAKE_NODESET if chain else ""), kit=chain)
     rows = []
     for i, offset in enumerate((-10, 0)):
-        data = table(runner.folder / f"{name}_{i}.txt", ["v(s)", "v(rfout)"])
+        data = table(runner.place(name) / f"{name}_{i}.txt", ["v(s)", "v(rfout)"])
         result = two_tone(data["time"], data["v(rfout)"], F1, F2)
         tone_dbm = power_dbm(result["tone1"])
         rows.append({"offset_db": offset, "tone_dbm": tone_dbm, "im3_dbc": result["im3_dbc"],
