@@ -46,8 +46,8 @@ WAKE_NS = 80
 # a step through two equal poles stays within 0.5 dB of its end after 4.61 time constants
 TWO_POLE_SETTLE = 4.61
 SWEEP_PAST_PC_DB = 9.0
-# the block runs are independent but for the fixed levels, which need node A of the Pc record, so
-# four at a time bring the bench's wall time down to that chain of two records
+# four runs at a time bring the bench's wall time down to its longest chain, the Pc record and then
+# one fixed level
 WORKERS = 4
 
 CHAIN_NODESET = """.nodeset v(xdut.vddb)={vdd} v(xdut.pd)=0 v(xdut.dcol)=1.2 v(xdut.col)={vdd}
@@ -218,10 +218,9 @@ echo "bias_point $&gre $&gim $&sense"
     return points
 
 
-def detector_record(runner, name):
+def detector_record(runner, step):
     """bias_gen loaded by pd_sw, the output pair and the driver's reference, its sense input
-    driven through 200 ohm: a sense step (name "detector_step") or a staircase of sense levels
-    ("detector_levels")."""
+    driven through 200 ohm: a sense step, or else a staircase of sense levels."""
     levels = [0.0] + SENSE_LEVELS_V
     ramp = 0.1
     pwl = ["0 0"]
@@ -229,10 +228,10 @@ def detector_record(runner, name):
         start = SENSE_LEVEL_NS * i
         pwl += [f"{start}n {levels[i - 1]}", f"{start + ramp}n {level}"]
     staircase = " ".join(pwl)
-    if name == "detector_step":
-        amp_step, stair, stop = SENSE_STEP_V, 0, SENSE_STEP_NS
+    if step:
+        name, amp_step, stair, stop = "detector_step", SENSE_STEP_V, 0, SENSE_STEP_NS
     else:
-        amp_step, stair, stop = 0, 1, SENSE_LEVEL_NS * len(levels)
+        name, amp_step, stair, stop = "detector_levels", 0, 1, SENSE_LEVEL_NS * len(levels)
     body = f""".param amp_step={amp_step} stair={stair}
 vdd vdd 0 {{vdd}}
 vlogic vlogic 0 {{vdd_logic}}
@@ -364,9 +363,9 @@ def fit_corner(runner):
     pool = ThreadPoolExecutor(max_workers=WORKERS)
     try:
         pc_job = pool.submit(adaptive, runner, pc_dbm)
-        stair_job = pool.submit(detector_record, runner, "detector_levels")
+        stair_job = pool.submit(detector_record, runner, False)
         wake_job = pool.submit(wake, runner, pc_dbm)
-        step_job = pool.submit(detector_record, runner, "detector_step")
+        step_job = pool.submit(detector_record, runner, True)
         sweep_job = pool.submit(bias_sweep, runner)
 
         pc_run = pc_job.result()

@@ -460,9 +460,12 @@ Third round
        80 to 100 ns long and shown settled. The input-inductor fault fails the gain row of the
        sparam bench, about 2 minutes a corner, in place of the model's gain row, which reran the
        model bench at five corners. compress runs four levels instead of six. The records that the
-       slow_cold creep needs grew to 60 ns (doc/notes/settling.md). CI still took 50 minutes, so
-       the item stays open.
-     - the CI time in the README; signoff/pending (ci_time)
+       slow_cold creep needs grew to 60 ns (doc/notes/settling.md). CI still took 50 minutes,
+       because the model bench ran its eleven chain runs one after another and started late. It
+       now runs four of them at a time, each in its own folder, and the three block
+       configurations run beside the chain's, so ``.ci/run`` on a clean clone took 25.7 minutes
+       (doc/notes/ci_time.md).
+     - the CI time in the README
    * - D1
      - A linear law that holds the output pair's transconductance at idle needs only about
        7.5 mA at Pc and breaks the share row.

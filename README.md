@@ -143,13 +143,15 @@ runs the whole sign-off of the chain at every corner with the mismatch samples, 
 the same benches on the schematics, and `make datasheet` then redraws the datasheet's plots and
 tables from both. `make records` runs the long records on the model at every corner, with the
 transistor runs that they are compared with at tt, and writes doc/records/. `.ci/run` installs the
-tools and packages, runs the tests, builds the model and the layouts, runs the four configurations
-and prints the open items. On 8 cores `.ci/run` on a clean clone with an empty HOME took 50
-minutes (3008 s for the tests, layouts and sign-off, of which 2640 s for the rows of the chain and
-218 s for its two faults), against the 30 minutes that the specification aims at. The chain's
-benches come to about 330 core-minutes at five corners and ten samples: compress 128 (its ten
-mismatch samples most of it), the model bench 82 (16 minutes a corner), burst and burst_low 64,
-sparam 31 and overdrive 24. The CI time is listed in signoff/pending.
+tools and packages, runs the tests, builds the model and the layouts, runs the chain's configuration
+with the three block configurations beside it, and prints the open items. On 8 cores `.ci/run` on
+a clean clone with an empty HOME took 25.7 minutes (1541 s, of which 1332 s for the rows of the
+chain and 189 s for its two faults), within the 30 minutes that the specification aims at. The
+chain's benches other than the model bench come to about 117 core-minutes at five corners and ten
+samples: compress 62 (its ten mismatch samples most of it), sparam 14, burst 14, burst_low 13,
+overdrive 12 and pdown 2. The model bench takes about 7 core-minutes a corner at tt and runs four
+of its block runs at a time, so that at tt on an idle machine it takes 2.5 minutes in place of 6.7
+(doc/notes/ci_time.md).
 
 The IP has no logic, so it has no OpenROAD flow and no logic fault.
 
