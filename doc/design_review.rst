@@ -463,7 +463,7 @@ Third round
        slow_cold creep needs grew to 60 ns (doc/notes/settling.md). CI still took 50 minutes,
        because the model bench ran its eleven chain runs one after another and started late. It
        now runs four of them at a time, each in its own folder, and the three block
-       configurations run beside the chain's, so ``.ci/run`` on a clean clone took 25.7 minutes
+       configurations run beside the chain's, so ``.ci/run`` on a clean clone took 23.6 minutes
        (doc/notes/ci_time.md).
      - the CI time in the README
    * - D1

@@ -145,8 +145,9 @@ tables from both. `make records` runs the long records on the model at every cor
 transistor runs that they are compared with at tt, and writes doc/records/. `.ci/run` installs the
 tools and packages, runs the tests, builds the model and the layouts, runs the chain's configuration
 with the three block configurations beside it, and prints the open items. On 8 cores `.ci/run` on
-a clean clone with an empty HOME took 25.7 minutes (1541 s, of which 1332 s for the rows of the
-chain and 189 s for its two faults), within the 30 minutes that the specification aims at. The
+a clean clone with an empty HOME took 23.6 minutes on commit 990bcad (1415 s, of which 1230 s for
+the rows of the chain and 168 s for its two faults), within the 30 minutes that the specification
+aims at. The
 chain's benches other than the model bench come to about 117 core-minutes at five corners and ten
 samples: compress 62 (its ten mismatch samples most of it), sparam 14, burst 14, burst_low 13,
 overdrive 12 and pdown 2. The model bench takes about 7 core-minutes a corner at tt and runs four

@@ -44,8 +44,10 @@ While the model bench runs, up to twenty ngspice processes share the 8 cores. Th
 same, and cores that the end of the run would leave idle are used. The three drawn blocks'
 configurations run beside the chain's in `.ci/run`, and their output is printed after it.
 
-`.ci/run` on a clean clone with an empty HOME then took 1541 s (25.7 minutes): 1332 s for the
-rows of the chain and 189 s for its two faults. The fault runs are given two cores each, and the
+`.ci/run` on a clean clone with an empty HOME then took 1541 s (25.7 minutes) on commit 5a21e15,
+with 1332 s for the rows of the chain and 189 s for its two faults, and 1415 s (23.6 minutes) on
+commit 990bcad, with 1230 s and 168 s. The fault runs are given two cores each, and the
 input-inductor fault reruns sparam at five corners, so they take about 3 minutes with at most four
-cores busy. The verdicts were those of the run before: tahbias SIGNOFF OPEN with gain_flatness the
-only failing row, both circuit faults caught, and SIGNOFF PASS for out_pair, bias_gen and pd_sw.
+cores busy. Both runs gave the verdicts and figures of the run before: tahbias SIGNOFF OPEN with
+gain_flatness the only failing row, both circuit faults caught, and SIGNOFF PASS for out_pair,
+bias_gen and pd_sw.
