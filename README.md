@@ -68,8 +68,9 @@ the plan and of the design, with the test or run that covers each finding.
 [doc/datasheet.md](doc/datasheet.md) is the reference for every figure: each row of the specification and each own
 row at the five corners and in ten mismatch samples, schematic and extracted side by side, the
 main curves, the model's parameters and how to use the enable. The headline figures below come
-from the same run, `signoff run signoff/tahbias.toml` in `.ci/run` on a clean clone, with out_pair,
-bias_gen and pd_sw simulated from their extracted layouts. "Worst" is the worst of the five
+from one run, `signoff run signoff/tahbias.toml` in `.ci/run` on a clean clone of commit 452e887,
+with out_pair, bias_gen and pd_sw simulated from their extracted layouts. The clean-clone runs after the
+model bench was made parallel agree with it where they were compared (doc/notes/ci_time.md). "Worst" is the worst of the five
 corners.
 
 | Figure | From | Limit | tt | Worst | Mismatch at tt |

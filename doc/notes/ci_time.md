@@ -48,6 +48,9 @@ configurations run beside the chain's in `.ci/run`, and their output is printed 
 with 1332 s for the rows of the chain and 189 s for its two faults, and 1415 s (23.6 minutes) on
 commit 990bcad, with 1230 s and 168 s. The fault runs are given two cores each, and the
 input-inductor fault reruns sparam at five corners, so they take about 3 minutes with at most four
-cores busy. Both runs gave the verdicts and figures of the run before: tahbias SIGNOFF OPEN with
-gain_flatness the only failing row, both circuit faults caught, and SIGNOFF PASS for out_pair,
-bias_gen and pd_sw.
+cores busy. Both runs gave the verdicts of the run before: tahbias SIGNOFF OPEN with gain_flatness the
+only failing row, both circuit faults caught, and SIGNOFF PASS for out_pair, bias_gen and pd_sw.
+The worst-corner and mismatch figures of the README's results table were compared with the run of
+commit 5a21e15 and agree to the digits printed there. In the run of commit 990bcad the worst
+figures of gain, compression, vce_max, backoff_current, rollett_k, delta, wake, wake_low_level,
+burst_vce_max, overdrive_vce_max, model_compression and gain_flatness were compared and agree.
