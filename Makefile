@@ -1,11 +1,11 @@
 CONFIG = signoff/tahbias.toml
 CORNER = tt
-BENCHES = sparam compress burst burst_low pdown
+BENCHES = sparam compress curve burst burst_low pdown
 DRAWN = out_pair pd_sw bias_gen
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all test signoff lock lock-copy layout crossings model model-bench records datasheet schematic $(BENCHES)
+.PHONY: all test signoff lock lock-copy layout crossings backoff-fast-hot model model-bench records datasheet schematic $(BENCHES)
 .SECONDARY:
 
 all: test model layout
@@ -57,6 +57,11 @@ build/gds/%.gds: layout/%.tcl layout/fix_gds.py
 CROSSINGS = ss_cold,ff_hot_low,ss_bcs_hot,ff_wcs_cold
 crossings: layout
 	signoff sim benches/crossings.toml out_pair bias_gen pd_sw sparam compress --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# ten mismatch samples of the back-off share at fast_hot, outside CI for their 35 core-minutes;
+# recorded in doc/notes/backoff_share.md
+backoff-fast-hot: model layout
+	signoff sim benches/backoff.toml compress --corner fast_hot --samples 10 -j 4 --out build/backoff_fast_hot
 
 # datasheet plots and tables from the last whole sign-off (make signoff) and a schematic run
 SCHEMATIC = build/schematic/spec

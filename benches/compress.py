@@ -9,8 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tahbias.compression import am_pm_deg, am_pm_to_deg, one_db_point  # noqa: E402
 from tahbias.errors import MeasurementError  # noqa: E402
-from tahbias.runs import figure, run_dir, run_post, table  # noqa: E402
+from tahbias.runs import distinct_times, figure, run_dir, run_post, table  # noqa: E402
 from tahbias.settling import drift  # noqa: E402
+from tahbias.staircase import plateaus, step_record  # noqa: E402
 from tahbias.spectrum import (available_power_dbm, harmonic_dbc, power_dbm, time_average,  # noqa: E402
                               tone)
 from tahbias.waveform import LV_DEVICES, device_spread  # noqa: E402
@@ -19,7 +20,7 @@ F0 = 5.8e9
 WINDOW = 5e-9
 TARGET_DBM = 4.0
 HEADROOM_OFFSET_DB = 6.0
-NODES = ["v(s)", "v(rfout)", "i(vdd)", "v(vdd)", "v(xdut.col)", "v(xdut.xout_pair.mid)",
+NODES = ["v(s)", "v(offset)", "v(rfout)", "i(vdd)", "v(vdd)", "v(xdut.col)", "v(xdut.xout_pair.mid)",
          "v(xdut.xout_pair.tb)", "v(xdut.xout_pair.e0)", "v(xdut.xout_pair.e15)", "v(xdut.base)",
          "v(xdut.ref)", "v(xdut.xout_pair.eref)", "v(xdut.dcol)", "v(xdut.xdrv.e)", "v(xdut.xdrv.b)",
          "v(xdut.dbias)", "v(xdut.xdrv.eb)", "v(xdut.xbias_gen.dc)", "v(xdut.xbias_gen.ed)",
@@ -41,8 +42,7 @@ VCE = {
 }
 
 
-def transient(path):
-    data = table(path, NODES)
+def transient(data):
     time = data["time"]
     start = time[-1] - WINDOW
     inside = time >= start
@@ -67,8 +67,18 @@ def transient(path):
     }
 
 
-def small_signal(folder):
-    ac = table(folder / "compress_ac.txt", ["real(v(rfout))", "imag(v(rfout))"], scale="frequency")
+def steps(path, nodes=NODES):
+    """Each flat step of a staircase record, by its level in dB against Pc. Every figure of a step
+    is read in its last window, and its drift over its last two."""
+    data = distinct_times(table(path, nodes))
+    runs = {}
+    for level, start, end in plateaus(data["time"], data["v(offset)"]):
+        runs[round(level, 3)] = transient(step_record(data, start, end, 2 * WINDOW))
+    return runs
+
+
+def small_signal(folder, name="compress"):
+    ac = table(folder / f"{name}_ac.txt", ["real(v(rfout))", "imag(v(rfout))"], scale="frequency")
     if ac["real(v(rfout))"].size != 1:
         raise MeasurementError(f"the ac table holds {ac['real(v(rfout))'].size} points, expected one")
     vout = complex(ac["real(v(rfout))"][0], ac["imag(v(rfout))"][0])
@@ -78,11 +88,7 @@ def small_signal(folder):
 def main():
     folder = run_dir()
     gain_ss, phase_ss = small_signal(folder)
-    runs = {}
-    for path in folder.glob("compress_*.txt"):
-        tag = path.stem.split("_", 1)[1]
-        if tag != "ac":
-            runs[float(tag)] = transient(path)
+    runs = steps(folder / "compress.txt")
     for offset in (-10.0, 0.0, HEADROOM_OFFSET_DB):
         if offset not in runs:
             raise MeasurementError(f"no transient at Pc {offset:+g} dB in {folder}")

@@ -1,11 +1,18 @@
 compress: small-signal gain, compression point, back-off current and headroom
 .include ../design/tahbias.spice
-.param vs=0.001
+.param pcdbm=-10
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd_logic}
 ven ensrc 0 {vdd_logic}
 ren ensrc en 1k
-vsrc s 0 dc 0 ac 1 sin(0 {vs} 5.8e9)
+
+* the level in dB against pc: back-off, pc, and three steps of 2 dB that bracket the 1 dB point
+* (near Pc + 3.8 dB at tt), one staircase with 0.5 ns ramps. The first two steps are longer, since
+* the bias starts from idle and then climbs 10 dB; the post script reads the schedule back from
+* v(offset).
+voffset offset 0 pwl(0 -10 60n -10 60.5n 0 120n 0 120.5n 2 160n 2 160.5n 4 200n 4 200.5n 6 240n 6)
+bstair stair 0 v = {2*sqrt(0.1)} * pow(10, (pcdbm + v(offset)) / 20) * sin(2*pi*5.8e9*time)
+vac s stair dc 0 ac 1
 rsrc s rfin 50
 xdut rfin rfout en vdd vlogic 0 vbadj tahbias
 rload rfout 0 50
@@ -28,7 +35,7 @@ print pc
 * kept as a variable, since each transient makes a new current plot
 set pcval = "$&pc"
 
-set nodes = ( v(s) v(rfout) i(vdd) v(vdd) v(xdut.col) v(xdut.xout_pair.mid) v(xdut.xout_pair.tb) )
+set nodes = ( v(s) v(offset) v(rfout) i(vdd) v(vdd) v(xdut.col) v(xdut.xout_pair.mid) v(xdut.xout_pair.tb) )
 set nodes = ( $nodes v(xdut.xout_pair.e0) v(xdut.xout_pair.e15) v(xdut.base) v(xdut.ref) v(xdut.xout_pair.eref) )
 set nodes = ( $nodes v(xdut.dcol) v(xdut.xdrv.e) v(xdut.xdrv.b) v(xdut.dbias) v(xdut.xdrv.eb) )
 set nodes = ( $nodes v(xdut.xbias_gen.dc) v(xdut.xbias_gen.ed) v(xdut.xbias_gen.et) v(xdut.nodea) )
@@ -36,17 +43,10 @@ set nodes = ( $nodes v(en) v(vlogic) v(xdut.avep) v(xdut.vddb) v(xdut.dete) v(xd
 set nodes = ( $nodes v(xdut.xbias_gen.q) v(xdut.xpd_sw.enb) v(xdut.xpd_sw.en_lv) v(xdut.xpd_sw.pd_lv) v(xdut.xpd_sw.dgate) )
 set nodes = ( $nodes v(xdut.xpd_sw.pdb) v(xdut.xpd_sw.nor1) v(xdut.xpd_sw.cl_lv) )
 
-* back-off, Pc, and two levels that bracket the 1 dB point (near Pc + 3.8 dB at tt)
-* 60 ns a record: at slow_cold the bias still creeps with a time constant near 15 ns
-* (doc/notes/settling.md), and the last two 5 ns windows must agree
-foreach offset -10 0 3 6
-  let p = $pcval + ($offset)
-  let a = 2*sqrt(2*50*1e-3*10^(p/10))
-  alterparam vs = $&a
-  reset
-  save $nodes
-  tran 4p 60n 0 4p
-  wrdata compress_{$offset}.txt $nodes
-end
+alterparam pcdbm = $pcval
+reset
+save $nodes
+tran 4p 240n 0 4p
+wrdata compress.txt $nodes
 .endc
 .end

@@ -18,34 +18,42 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import burst  # noqa: E402
 import compress  # noqa: E402
 import skrf  # noqa: E402
-from tahbias.runs import table  # noqa: E402
+from tahbias.runs import distinct_times, table  # noqa: E402
 from tahbias.settling import envelope  # noqa: E402
+from tahbias.staircase import plateaus  # noqa: E402
 from tahbias.spectrum import available_power_dbm, power_dbm, tone  # noqa: E402
 from tahbias.stability import rollett  # noqa: E402
 
 
-def compression_plot(folder, out, label):
-    runs = []
-    for path in folder.glob("compress_*.txt"):
-        tag = path.stem.split("_", 1)[1]
-        if tag != "ac":
-            runs.append(compress.transient(path))
-    if not runs:
-        sys.exit(f"no compress transients in {folder}")
-    runs.sort(key=lambda run: run["pin"])
-    pin = np.array([run["pin"] for run in runs])
-    pout = np.array([run["pout"] for run in runs])
-    idd = np.array([run["idd_ma"] for run in runs])
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 
-    figure, (gain_axis, current_axis) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
-    gain_axis.plot(pout, pout - pin, "o-")
-    gain_axis.set_ylabel("gain (dB)")
-    gain_axis.set_title(f"compress, {label}")
-    gain_axis.grid(True)
-    current_axis.plot(pout, idd, "o-")
-    current_axis.set_xlabel("output power (dBm)")
+
+def curve_runs(folder):
+    """Small-signal gain and phase, and the steps of the curve staircase in input order."""
+    gain_ss, phase_ss = compress.small_signal(folder, "curve")
+    runs = compress.steps(folder / "curve.txt")
+    return gain_ss, phase_ss, [runs[offset] for offset in sorted(runs)]
+
+
+def curve_plot(spec, out, label):
+    figure, (gain_axis, phase_axis, current_axis) = plt.subplots(3, 1, figsize=(5, 7), sharex=True)
+    for corner in CORNERS:
+        gain_ss, phase_ss, runs = curve_runs(spec / "curve" / corner)
+        pout = np.array([run["pout"] for run in runs])
+        pin = np.array([run["pin"] for run in runs])
+        phase = np.degrees(np.unwrap(np.radians([run["phase"] - phase_ss for run in runs])))
+        gain_axis.plot(pout, pout - pin - gain_ss, "o-", markersize=3, label=corner)
+        phase_axis.plot(pout, phase - phase[0], "o-", markersize=3, label=corner)
+        current_axis.plot(pout, [run["idd_ma"] for run in runs], "o-", markersize=3, label=corner)
+    gain_axis.set_ylabel("gain - small-signal (dB)")
+    gain_axis.set_title(f"curve, Pc - 12 dB to Pc + 6 dB, {label}")
+    gain_axis.axhline(0.5, color="grey", linewidth=0.5)
+    gain_axis.legend(fontsize=7)
+    phase_axis.set_ylabel("phase change (deg)")
     current_axis.set_ylabel("supply current (mA)")
-    current_axis.grid(True)
+    current_axis.set_xlabel("output power (dBm)")
+    for axis in (gain_axis, phase_axis, current_axis):
+        axis.grid(True)
     finish(figure, out)
 
 
@@ -63,9 +71,12 @@ def finish(figure, out):
 
 
 def collector_plot(folder, out, label):
-    data = table(folder / "compress_0.txt", compress.NODES)
+    data = distinct_times(table(folder / "compress.txt", compress.NODES))
+    pc = [step for step in plateaus(data["time"], data["v(offset)"]) if abs(step[0]) < 1e-6]
+    if not pc:
+        sys.exit(f"no step at Pc in {folder}")
     time = data["time"]
-    last = time >= time[-1] - 2 / compress.F0
+    last = (time >= pc[0][2] - 2 / compress.F0) & (time <= pc[0][2])
 
     window = {name: values[last] for name, values in data.items()}
     figure, axis = plt.subplots(figsize=(6, 3.5))
@@ -98,9 +109,8 @@ def burst_plot(folder, out, label):
     finish(figure, out)
 
 
-def ampm_plot(compress_dir, model_dir, out, label):
-    runs = sorted((compress.transient(path) for path in compress_dir.glob("compress_*.txt")
-                   if path.stem != "compress_ac"), key=lambda run: run["pin"])
+def ampm_plot(curve_dir, model_dir, out, label):
+    runs = curve_runs(curve_dir)[2]
     model = []
     for path in sorted(model_dir.glob("model_*.txt"), key=lambda p: int(p.stem.split("_")[1])):
         data = table(path, ["v(s)", "v(rfout)", "i(vdd)"])
@@ -109,7 +119,7 @@ def ampm_plot(compress_dir, model_dir, out, label):
         vout = tone(data["time"], data["v(rfout)"], compress.F0, start=start)
         model.append((available_power_dbm(vin), power_dbm(vout), np.degrees(np.angle(vout / vin))))
     if not runs or not model:
-        sys.exit(f"no compress or model transients in {compress_dir} and {model_dir}")
+        sys.exit(f"no curve or model transients in {curve_dir} and {model_dir}")
     model.sort()
     phase_model = np.unwrap(np.radians([m[2] for m in model]))
     phase_model = np.degrees(phase_model - phase_model[0])
@@ -124,7 +134,7 @@ def ampm_plot(compress_dir, model_dir, out, label):
     gain_axis.legend(fontsize=8)
     gain_axis.grid(True)
     phase_axis.plot([m[0] for m in model], phase_model, "-", label="model, from -20 dBm")
-    phase_axis.plot([r["pin"] for r in runs], phase_chain, "o", label="transistors, from Pc - 10 dB")
+    phase_axis.plot([r["pin"] for r in runs], phase_chain, "o", label="transistors, from Pc - 12 dB")
     phase_axis.set_xlabel("input power (dBm)")
     phase_axis.set_ylabel("phase change (deg)")
     phase_axis.legend(fontsize=8)
@@ -159,10 +169,10 @@ def main():
     spec, out_dir = Path(sys.argv[1]), Path(sys.argv[2])
     out_dir.mkdir(parents=True, exist_ok=True)
     label = "tt, drawn blocks extracted"
-    compression_plot(spec / "compress" / "tt", out_dir / "compress_tt.png", label)
+    curve_plot(spec, out_dir / "curve.png", "drawn blocks extracted")
     collector_plot(spec / "compress" / "tt", out_dir / "collectors_tt.png", label)
     burst_plot(spec / "burst" / "tt", out_dir / "burst_tt.png", label)
-    ampm_plot(spec / "compress" / "tt", spec / "model" / "tt", out_dir / "ampm_tt.png", label)
+    ampm_plot(spec / "curve" / "tt", spec / "model" / "tt", out_dir / "ampm_tt.png", label)
     sparam_plot(spec / "sparam" / "tt", out_dir / "sparam_tt.png", label)
 
 

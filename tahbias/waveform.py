@@ -105,9 +105,25 @@ def reverse_veb_max(data, pairs):
     return max(float(np.max(net(emitter) - net(base))) for emitter, base in pairs)
 
 
-def conducting_vce(data, devices, threshold=1e-4):
+# a device counts as conducting once its emitter current passes a share of its own peak in the
+# record, capped at 0.1 mA (3% of the 3.5 mA that the kit rates one npn13G2 emitter for), so that
+# the detector devices (tens of microamperes) count too; never below 1 uA, which is more than the
+# whole chain leaks in power-down at 125 C
+CONDUCTING_SHARE = 0.05
+CONDUCTING_CAP = 1e-4
+CONDUCTING_FLOOR = 1e-6
+
+
+def conducting_threshold(peak):
+    """Emitter current above which a device whose largest current in the record is peak counts
+    as conducting."""
+    return min(CONDUCTING_CAP, max(CONDUCTING_FLOOR, CONDUCTING_SHARE * peak))
+
+
+def conducting_vce(data, devices, threshold=None):
     """Largest collector-emitter voltage of each device over the points where its emitter current
-    exceeds threshold, as {name: (volts, time)}; a device that never conducts maps to None."""
+    exceeds threshold (by default conducting_threshold of its own peak), as {name: (volts, time)};
+    a device that never conducts maps to None."""
     if not devices:
         raise MeasurementError("no devices given")
     missing = [net for net in hbt_nets(devices) if net not in data]
@@ -125,7 +141,9 @@ def conducting_vce(data, devices, threshold=1e-4):
             on = np.ones(time.shape, dtype=bool)
         else:
             current = np.mean([(net(plus) - net(minus)) / ohms for plus, minus, ohms in device.current], axis=0)
-            on = current / device.share > threshold
+            current = current / device.share
+            limit = conducting_threshold(float(np.max(current))) if threshold is None else threshold
+            on = current > limit
         if not np.any(on):
             result[name] = None
             continue
@@ -134,7 +152,7 @@ def conducting_vce(data, devices, threshold=1e-4):
     return result
 
 
-def worst_conducting_vce(data, devices, threshold=1e-4):
+def worst_conducting_vce(data, devices, threshold=None):
     """The largest conducting vce over all devices, as (volts, time, device name)."""
     found = [(value[0], value[1], name) for name, value in conducting_vce(data, devices, threshold).items()
              if value is not None]
@@ -149,7 +167,7 @@ def group_name(device):
     return "_".join(words)
 
 
-def conducting_vce_by_group(data, devices, threshold=1e-4):
+def conducting_vce_by_group(data, devices, threshold=None):
     """Largest conducting vce of each group of devices (see group_name), leaving out groups
     that never conduct."""
     groups = {}

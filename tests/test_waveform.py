@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tahbias.errors import MeasurementError
-from tahbias.waveform import (VSS, Hbt, conducting_vce, device_spread, reverse_veb_max, window_mean,
+from tahbias.waveform import (VSS, Hbt, conducting_threshold, conducting_vce, device_spread, reverse_veb_max, window_mean,
                              worst_conducting_vce)
 
 
@@ -89,3 +89,15 @@ def test_conducting_vce_fails_on_a_missing_net_or_no_conduction():
         worst_conducting_vce(_record(), {"q": Hbt("c", "e", [("e", VSS, 1e6)], 1)})
     with pytest.raises(MeasurementError):
         conducting_vce(_record(), {})
+
+
+def test_default_threshold_follows_each_devices_own_peak():
+    # peak 40 uA: a point at 10 uA counts (threshold 2 uA); peak 4 mA: 50 uA does not (cap 0.1 mA)
+    time = np.array([0.0, 1.0, 2.0])
+    small = {"time": time, "c": np.array([1.6, 1.1, 0.9]), "e": np.array([0.001, 0.01, 0.04])}
+    assert conducting_vce(small, {"q": Hbt("c", "e", [("e", VSS, 1000.0)], 1)})["q"][0] == pytest.approx(1.09)
+    large = {"time": time, "c": np.array([1.6, 1.1, 0.9]), "e": np.array([0.05, 0.2, 4.0])}
+    assert conducting_vce(large, {"q": Hbt("c", "e", [("e", VSS, 1000.0)], 1)})["q"][0] == pytest.approx(0.9)
+    assert conducting_threshold(4e-3) == pytest.approx(1e-4)
+    assert conducting_threshold(40e-6) == pytest.approx(2e-6)
+    assert conducting_threshold(1e-9) == pytest.approx(1e-6)
