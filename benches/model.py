@@ -15,6 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from tahbias import fit  # noqa: E402
 from tahbias.compression import am_pm_deg, one_db_point  # noqa: E402
+from tahbias.envelope import (decibels, largest_difference, one_pole, staircase, step_settle,  # noqa: E402
+                              tail_poles)
 from tahbias.errors import MeasurementError  # noqa: E402
 from tahbias.runs import distinct_times, figure, table  # noqa: E402
 from tahbias.settling import drift, envelope, settle_time  # noqa: E402
@@ -39,16 +41,24 @@ SENSE_LEVELS_V = [0.3, 0.5, 0.6, 0.8, 0.9, 1.0]
 SENSE_LEVEL_NS = 15
 SENSE_STEP_AT_NS = 10
 SENSE_STEP_NS = 35
-MODEL_NS = 40
+MODEL_NS = 80
 SWEEP_FROM_DBM = -20.0
 WAKE_EDGE_NS = 5
 WAKE_NS = 80
 # a step through two equal poles stays within 0.5 dB of its end after 4.61 time constants
 TWO_POLE_SETTLE = 4.61
 SWEEP_PAST_PC_DB = 9.0
-# four runs at a time bring the bench's wall time down to its longest chain, the Pc record and then
-# one fixed level
-WORKERS = 4
+# envelope steps of 3 dB around Pc, each held until its last two windows agree; the step down to
+# Pc - 3 dB ends at the lowest bias and settles slowest, so it is held longest
+ENVELOPE_OFFSETS_DB = [0, -3, 0, 3, 0]
+ENVELOPE_FIRST_NS = 40
+ENVELOPE_HOLDS_NS = [55, 50, 35, 40]
+ENVELOPE_RAMP_NS = 0.1
+ENVELOPE_SKIP_NS = 1.0
+# settling band of each step, and the tail past which the bias state gets a second pole
+ENVELOPE_TOLERANCE_DB = 0.1
+# four runs at a time bring the bench's wall time down to its longest run, the envelope steps
+WORKERS = int(os.environ.get("MODEL_WORKERS", "4"))
 
 CHAIN_NODESET = """.nodeset v(xdut.vddb)={vdd} v(xdut.pd)=0 v(xdut.dcol)=1.2 v(xdut.col)={vdd}
 + v(xdut.base)=0.8 v(refop)=0.8 v(xdut.nodea)=0.9 v(vbadj)=0.5 v(xdut.xout_pair.mid)=1.05
@@ -127,14 +137,16 @@ class Runner:
         return text
 
 
-def chain_source(extra, enable="{vdd_logic}", nodeset=CHAIN_NODESET):
+SINE = f"vsrc s 0 dc 0 ac 1 sin(0 {{vs}} {F0:g})\n"
+
+
+def chain_source(extra, enable="{vdd_logic}", nodeset=CHAIN_NODESET, source=SINE):
     return f""".param vs=0.001
 vdd vdd 0 {{vdd}}
 vlogic vlogic 0 {{vdd_logic}}
 ven ensrc 0 {enable}
 ren ensrc en 1k
-vsrc s 0 dc 0 ac 1 sin(0 {{vs}} {F0:g})
-rsrc s rfin 50
+{source}rsrc s rfin 50
 xdut rfin rfout en vdd vlogic 0 vbadj refop refbg nodea tahbias_split
 vprobe refbg refop dc 0
 rload rfout 0 50
@@ -307,6 +319,20 @@ wrdata {name}.txt v(s) v(rfout) v(xdut.dcol) i(vdd) i(vhold) i(vprobe)
     }
 
 
+def model_deck(parameters, analysis, source=SINE):
+    return f""".param vs=0.001
+vdd vdd 0 {{vdd}}
+ven ensrc 0 1.2
+ren ensrc en 1k
+{source}rsrc s rfin 50
+n1 rfin rfout en vdd 0 pa
+{parameters.model_card()}
+rload rfout 0 50
+.param vdd={os.environ.get('SIGNOFF_VDD', '2.0')}
+{CONTROL}{analysis}.endc
+"""
+
+
 def model_runs(runner, parameters, levels, name="model"):
     """The model alone: small-signal gain, and one transient at each input level (dBm)."""
     steps = ""
@@ -317,23 +343,12 @@ save v(s) v(rfout) i(vdd)
 tran 4p {MODEL_NS}n 0 4p
 wrdata {name}_{i}.txt v(s) v(rfout) i(vdd)
 """
-    body = f""".param vs=0.001
-vdd vdd 0 {{vdd}}
-ven ensrc 0 1.2
-ren ensrc en 1k
-vsrc s 0 dc 0 ac 1 sin(0 {{vs}} {F0:g})
-rsrc s rfin 50
-n1 rfin rfout en vdd 0 pa
-{parameters.model_card()}
-rload rfout 0 50
-.param vdd={os.environ.get('SIGNOFF_VDD', '2.0')}
-{CONTROL}ac lin 1 {F0:g} {F0:g}
+    analysis = f"""ac lin 1 {F0:g} {F0:g}
 let gre = real(2*v(rfout))
 let gim = imag(2*v(rfout))
 echo "model_small_signal $&gre $&gim"
-{steps}.endc
-"""
-    log = runner.run(name, body, kit=False)
+{steps}"""
+    log = runner.run(name, model_deck(parameters, analysis), kit=False)
     small = fit.records(log, "model_small_signal", ["re", "im"])
     rows = []
     for i, level in enumerate(levels):
@@ -352,6 +367,97 @@ echo "model_small_signal $&gre $&gim"
     return complex(small["re"][0], small["im"][0]), rows
 
 
+def envelope_source(pc_dbm):
+    """Source of the envelope steps: a carrier whose amplitude follows a staircase of levels."""
+    amplitudes = [source_amplitude(pc_dbm + offset) for offset in ENVELOPE_OFFSETS_DB]
+    holds = [1e-9 * hold for hold in ENVELOPE_HOLDS_NS]
+    points, steps, end = staircase(amplitudes, ENVELOPE_FIRST_NS * 1e-9, holds, ENVELOPE_RAMP_NS * 1e-9)
+    pwl = " ".join(f"{1e9 * time:.6g}n {value:.9g}" for time, value in points)
+    source = f"vam am 0 pwl({pwl})\nbsrc s 0 v = v(am) * sin({2 * math.pi * F0:.9g} * time)\n"
+    return source, steps, end
+
+
+def envelope_names():
+    names, counts = [], {"up": 0, "down": 0}
+    for before, after in zip(ENVELOPE_OFFSETS_DB, ENVELOPE_OFFSETS_DB[1:]):
+        way = "up" if after > before else "down"
+        counts[way] += 1
+        names.append(f"{way}{counts[way]}")
+    return names
+
+
+def envelope_record(runner, pc_dbm, parameters=None):
+    """The envelope steps on the chain, with its reference current, or on the model when parameters
+    are given."""
+    source, steps, end = envelope_source(pc_dbm)
+    if parameters is None:
+        name, columns = "envelope", ["v(s)", "v(rfout)", "i(vdd)", "i(vprobe)"]
+    else:
+        name, columns = "model_envelope", ["v(s)", "v(rfout)", "i(vdd)"]
+    vectors = " ".join(columns)
+    analysis = f"""save {vectors}
+tran 4p {1e9 * end:.6g}n 0 4p
+wrdata {name}.txt {vectors}
+"""
+    if parameters is None:
+        runner.run(name, chain_source("", source=source) + CONTROL + analysis + ".endc\n")
+    else:
+        runner.run(name, model_deck(parameters, analysis, source), kit=False)
+    data = distinct_times(table(runner.place(name) / f"{name}.txt", columns))
+    return envelope_steps(data, steps, end)
+
+
+def envelope_steps(data, steps, end):
+    """Settling, drift and output in dB of each step of an envelope record, and the reference
+    current in mA where the record has it."""
+    time, output, current = data["time"], data["v(rfout)"], -data["i(vdd)"]
+    centres, amplitude = envelope(time, output, F0)
+    # windows that reach into the next ramp are left out
+    bounds = [*steps, end]
+    ends = [bound - 0.5 / F0 for bound in bounds[1:]]
+    result = {"centres": centres, "amplitude": amplitude, "steps": steps, "ends": ends,
+              "settle": [], "times": [], "levels": [], "bias_times": [], "bias": []}
+    if "i(vprobe)" in data:
+        bias_centres, bias = fit.period_mean(time, 1e3 * data["i(vprobe)"], F0)
+        stride = max(1, round(0.25 / F0 / (bias_centres[1] - bias_centres[0])))
+        bias_centres, bias = bias_centres[::stride], bias[::stride]
+    for start, stop in zip(steps, ends):
+        result["settle"].append(step_settle(centres, amplitude, start, stop, ENVELOPE_TOLERANCE_DB, WINDOW))
+        inside = (centres >= start) & (centres <= stop)
+        result["times"].append(centres[inside] - start)
+        result["levels"].append(decibels(amplitude[inside]))
+        if "i(vprobe)" in data:
+            inside = (bias_centres >= start) & (bias_centres <= stop)
+            result["bias_times"].append(bias_centres[inside] - start)
+            result["bias"].append(bias[inside])
+    result["drift"] = []
+    for stop in bounds:
+        keep = time <= stop
+        result["drift"].append(drift(time[keep], current[keep], output[keep], F0, WINDOW))
+    return result
+
+
+def envelope_poles(steps):
+    """Poles of the bias state, fitted to the chain's reference current over the envelope steps.
+
+    The second pole is kept where its share of the output's change after the first nanosecond of a
+    step, the tail, exceeds the tolerance and it cuts the rms miss of one pole by a fifth or more;
+    else one pole is fitted. Returns the poles, the share of the second, the tail in dB and the
+    largest miss of the fit against the largest step of the current.
+    """
+    skip = ENVELOPE_SKIP_NS * 1e-9
+    tau1, tau2, share, rows, miss, rms = tail_poles(steps["bias_times"], steps["bias"], skip)
+    tail = 0.0
+    for times, levels in zip(steps["times"], steps["levels"]):
+        final = float(np.mean(levels[times >= times[-1] - WINDOW]))
+        tail = max(tail, abs(share * (float(np.interp(skip, times, levels)) - final)))
+    tau, one_rows, one_miss, one_rms = one_pole(steps["bias_times"], steps["bias"], skip)
+    if tail <= ENVELOPE_TOLERANCE_DB or rms > 0.8 * one_rms:
+        tau1, tau2, share, rows, miss = tau, tau, 0.0, one_rows, one_miss
+    largest = max(abs(size) for _, size in rows)
+    return tau1, tau2, share, tail, miss / largest
+
+
 def fit_corner(runner):
     """Block runs of this corner and the fit; returns the parameters and the chain's figures."""
     folder = runner.folder
@@ -362,6 +468,7 @@ def fit_corner(runner):
     pc_dbm = TARGET_DBM - gain_ss_db
     pool = ThreadPoolExecutor(max_workers=WORKERS)
     try:
+        envelope_job = pool.submit(envelope_record, runner, pc_dbm)
         pc_job = pool.submit(adaptive, runner, pc_dbm)
         stair_job = pool.submit(detector_record, runner, False)
         wake_job = pool.submit(wake, runner, pc_dbm)
@@ -378,6 +485,7 @@ def fit_corner(runner):
         sense_levels, law_bias, tau = detector(step_job.result(), stair_job.result())
         tau_wake, wake_drift = wake_job.result()
         rows = [job.result() for job in fixed_jobs]
+        steps = envelope_job.result()
     finally:
         pool.shutdown(cancel_futures=True)
 
@@ -390,6 +498,9 @@ def fit_corner(runner):
     drifts = [drift(time, -pc_run["i(vdd)"], pc_run["v(rfout)"], F0, WINDOW)]
     drifts += [row["drift"] for row in rows]
     drifts.append(wake_drift)
+    # the first level starts from the idle bias and is only the ground of the first step, so its
+    # drift is printed but left out of the settling rows
+    drifts += steps["drift"][1:]
 
     # fit
     # below half the idle the gain falls steeply toward cut-off, which a cubic in ln(I) cannot
@@ -414,15 +525,17 @@ def fit_corner(runner):
     law, law_scale = fit.anchor_law(law, sense_pc, bias_pc_ma)
     d0, d1, d2 = fit.supply_law(sweep["bias_ma"], sweep["idd"], amplitude,
                                 [row["idd"] for row in rows], bias_pc_ma)
+    tau1, tau2, share, tail, tail_miss = envelope_poles(steps)
     parameters = fit.ModelParameters(
         *gain_coefficients, theta1, theta2, bias_points.min(), bias_points.max(), a2, a3, a4, a5, p2, p4,
-        s1, s_sat, s_smooth, *law, sense_max, tau, tau_wake, d0, d1, d2)
+        s1, s_sat, s_smooth, *law, sense_max, tau1, tau2, share, tau_wake, d0, d1, d2)
     (folder / "model_parameters.json").write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER"), "pc_dbm": pc_dbm, "bias_pc_ma": bias_pc_ma,
          "parameters": parameters.__dict__}, indent=1) + "\n")
 
     chain = {"pc_dbm": pc_dbm, "gain_ss_db": gain_ss_db, "compression_db": transistor_compression,
-             "bias_pc_ma": bias_pc_ma, "drifts": drifts,
+             "bias_pc_ma": bias_pc_ma, "drifts": drifts, "envelope": steps, "node_a_tau": tau,
+             "envelope_tail_db": tail, "bias_fit_miss_pct": 100 * tail_miss,
              "misses": {"gain_law_miss_db": gain_miss, "sense_law_miss_pct": 100 * sense_miss,
                         "detector_law_miss_pct": 100 * law_miss, "law_scale": law_scale}}
     return parameters, chain
@@ -435,11 +548,22 @@ def main():
     pc_dbm, transistor_compression = chain["pc_dbm"], chain["compression_db"]
     bias_pc_ma, drifts = chain["bias_pc_ma"], chain["drifts"]
 
-    # model against transistors
+    # model against transistors, along the sweep and on the envelope steps
     levels = np.arange(SWEEP_FROM_DBM, pc_dbm + SWEEP_PAST_PC_DB + 0.01, 1.0)
     levels = np.sort(np.append(levels, [pc_dbm, pc_dbm - 10]))
-    model_small, model_rows = model_runs(runner, parameters, levels)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sweep_job = pool.submit(model_runs, runner, parameters, levels)
+        steps_job = pool.submit(envelope_record, runner, pc_dbm, parameters)
+        model_small, model_rows = sweep_job.result()
+        model_steps = steps_job.result()
     drifts += [row["drift"] for row in model_rows]
+    drifts += model_steps["drift"][1:]
+    steps = chain["envelope"]
+    spans = [(start + ENVELOPE_SKIP_NS * 1e-9, stop) for start, stop in zip(steps["steps"], steps["ends"])]
+    envelope_error = largest_difference(steps["centres"], steps["amplitude"], model_steps["centres"],
+                                        model_steps["amplitude"], spans)
+    envelope_shape_error = largest_difference(steps["centres"], steps["amplitude"], model_steps["centres"],
+                                              model_steps["amplitude"], spans, settled=WINDOW)
     model_ss_db = 20 * math.log10(abs(model_small))
     at_pc = int(np.argmin(np.abs(levels - pc_dbm)))
     model_compression = model_ss_db - (model_rows[at_pc]["pout"] - model_rows[at_pc]["pin"])
@@ -451,8 +575,24 @@ def main():
     figure("compression_error_db", abs(model_compression - transistor_compression))
     figure("compression_db", model_compression)
     figure("transistor_compression_db", transistor_compression)
-    figure("tau_ns", parameters.tau_ave * 1e9)
+    figure("tau_ns", chain["node_a_tau"] * 1e9)
+    figure("bias_tau_ns", parameters.tau_ave * 1e9)
+    figure("bias_tau_slow_ns", parameters.tau_slow * 1e9)
+    figure("slow_share", parameters.slow_share)
     figure("wake_tau_ns", parameters.tau_wake * 1e9)
+    figure("envelope_settle_ns", 1e9 * max(steps["settle"]))
+    figure("model_envelope_settle_ns", 1e9 * max(model_steps["settle"]))
+    figure("envelope_error_db", envelope_error)
+    figure("envelope_shape_error_db", envelope_shape_error)
+    figure("envelope_tail_db", chain["envelope_tail_db"])
+    figure("bias_fit_miss_pct", chain["bias_fit_miss_pct"])
+    for name, settle, model_settle in zip(envelope_names(), steps["settle"], model_steps["settle"]):
+        figure(f"envelope_settle_{name}_ns", 1e9 * settle)
+        figure(f"model_envelope_settle_{name}_ns", 1e9 * model_settle)
+    for name, (_, output) in zip(["start"] + envelope_names(), steps["drift"]):
+        figure(f"envelope_drift_{name}_db", output)
+    figure("envelope_drift_start_pct", steps["drift"][0][0])
+    figure("envelope_drift_idd_pct", max(abs(current) for current, _ in steps["drift"][1:]))
     figure("gain_db", model_ss_db)
     figure("idd_pc_ma", idd_pc * 1e3)
     figure("backoff_current_pct", 100 * model_rows[backoff]["idd"] / idd_pc)

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+PARTS = {"sweep", "burst", "intermod"}
 COMMAND = "make records"
 ORIGIN = ("Written by benches/records_doc.py from the run folders of `make records`, which runs "
           "`signoff sim benches/records.toml records` at each corner.")
@@ -17,12 +18,34 @@ def load(runs):
     for corner in CORNERS:
         path = runs / corner / "records.json"
         if path.is_file():
-            records[corner] = json.loads(path.read_text())
+            record = json.loads(path.read_text())
+            missing = PARTS - set(record.get("parts", []))
+            if missing or "commit" not in record:
+                failures[corner] = f"partial record, without {', '.join(sorted(missing)) or 'its commit'}"
+            else:
+                records[corner] = record
             continue
         log = runs / corner / "command.log"
         lines = log.read_text().strip().splitlines() if log.is_file() else ["no run folder"]
         failures[corner] = lines[-1] if lines else "empty log"
     return records, failures
+
+
+def provenance(records):
+    """The commit that each corner's record ran on, and whether the tree differed from it."""
+    runs = {}
+    for corner, record in records.items():
+        key = (record["commit"], tuple(record["changed"]))
+        runs.setdefault(key, []).append(corner)
+    text = []
+    for (commit, changed), corners in runs.items():
+        where = "" if len(runs) == 1 else f" ({', '.join(corners)})"
+        if changed:
+            text.append(f"The records{where} ran on commit {commit} with uncommitted changes to "
+                        f"{', '.join(changed)}.")
+        else:
+            text.append(f"The records{where} ran on commit {commit}, with no uncommitted change.")
+    return " ".join(text)
 
 
 def failed(failures):
@@ -38,7 +61,7 @@ def nearest(rows, pin):
 
 
 def compression(records, failures):
-    text = ["# Compression and AM-PM records on the model", "", ORIGIN, "",
+    text = ["# Compression and AM-PM records on the model", "", ORIGIN, "", provenance(records), "",
             "Input power is the available source power, output power the power into 50 Ω. The sweep",
             "runs from −30 dBm to 3 dB past the model's input P1dB in 0.5 dB steps; AM-PM is the",
             "spread of output phase from −30 dBm up to P1dB. Every figure comes from the model.", "",
@@ -78,7 +101,7 @@ def compression(records, failures):
 
 
 def burst(records, failures):
-    text = ["# Burst records on the model", "", ORIGIN, "",
+    text = ["# Burst records on the model", "", ORIGIN, "", provenance(records), "",
             "Four bursts of 110 ns follow each other with 40 ns power-down gaps between them, at Pc − 10 dB,",
             "Pc, Pc − 20 dB and Pc + 3 dB of input. The RF is applied 5 ns before each enable edge. The",
             "supply current is the mean of the last 5 ns of each burst, the wake is the time from the",
@@ -105,32 +128,47 @@ def burst(records, failures):
         worst = max(abs(m["idd_ma"] / c["idd_ma"] - 1) for m, c in pairs)
         text += ["", f"The settled supply current of the model is within {100 * worst:.0f}% of the "
                  f"transistors in every burst. The model wakes through two fitted poles, tau_wake from "
-                 f"a wake of the chain at Pc - 10 dB and tau_ave from the node A step, so its wake at other "
+                 f"a wake of the chain at Pc - 10 dB, and its bias follows through tau_ave and tau_slow from "
+                 f"the chain's envelope steps, so its wake at other "
                  f"levels can differ from the transistors'.", ""]
     return "\n".join(text)
 
 
+def level_name(row):
+    level = "Pc" if row["offset_db"] == 0 else f"Pc {row['offset_db']:+d} dB"
+    return f"{level}, {row['spacing_mhz']:g} MHz"
+
+
 def intermod(records, failures):
-    text = ["# Two-tone IM3 records on the model", "", ORIGIN, "",
-            "Two tones at 5.795 and 5.805 GHz, each 3 dB below the stated level, so that together they",
-            "carry its mean power. IM3 is the larger product at 5.785 or 5.815 GHz against the smaller",
-            "tone, over 200 ns after 30 ns of settling. Every figure comes from the model.", "",
-            "| Corner | Level | Tone (dBm out) | IM3 (dBc) | OIP3 (dBm) |", "|---|---|---|---|---|"]
+    text = ["# Two-tone IM3 records on the model", "", ORIGIN, "", provenance(records), "",
+            "Two tones spaced 10, 20 or 40 MHz about 5.8 GHz, each 3 dB below the stated level, so that",
+            "together they carry its mean power. The lower and upper products (2·f1 − f2 and 2·f2 − f1)",
+            "are given against the smaller tone, and IM3 is the larger of the two. Each record settles for",
+            "60 ns and is then read over whole periods of all four frequencies, two beats or more; the",
+            "mean supply current of its last beat differs from the one before by the drift given.",
+            "Every figure of the first table comes from the model.", "",
+            "| Corner | Level, spacing | Tones (dBm out) | Lower (dBc) | Upper (dBc) | IM3 (dBc) | OIP3 (dBm) | Drift (%) |",
+            "|---|---|---|---|---|---|---|---|"]
     for corner, record in records.items():
         for row in record["intermod"]:
-            level = "Pc" if row["offset_db"] == 0 else f"Pc {row['offset_db']:+d} dB"
-            text.append(f"| {corner} | {level} | {row['tone_dbm']:.2f} | {row['im3_dbc']:.1f} | {row['oip3_dbm']:.1f} |")
+            text.append(f"| {corner} | {level_name(row)} | {row['tone1_dbm']:.2f} / {row['tone2_dbm']:.2f} "
+                        f"| {row['lower_dbc']:.1f} | {row['upper_dbc']:.1f} | {row['im3_dbc']:.1f} "
+                        f"| {row['oip3_dbm']:.1f} | {row['drift_idd_pct']:.3f} |")
     text.append(failed(failures))
     if "tt" in records and "chain_intermod" in records["tt"]:
         pairs = list(zip(records["tt"]["intermod"], records["tt"]["chain_intermod"]))
         text += ["## Agreement with the transistors at tt", "",
-                 "The transistor chain (extracted blocks) ran the same two tones at tt:", "",
-                 "| Level | IM3 model (dBc) | IM3 transistors (dBc) | Tone model / transistors (dBm) |",
-                 "|---|---|---|---|"]
+                 "The transistor chain (extracted blocks) ran the same two tones at tt. Each cell gives the",
+                 "model, then the transistors:", "",
+                 "| Level, spacing | Tones (dBm out) | Lower (dBc) | Upper (dBc) | IM3 (dBc) | Drift (%) |",
+                 "|---|---|---|---|---|---|"]
         for model, chain in pairs:
-            level = "Pc" if model["offset_db"] == 0 else f"Pc {model['offset_db']:+d} dB"
-            text.append(f"| {level} | {model['im3_dbc']:.1f} | {chain['im3_dbc']:.1f} | "
-                        f"{model['tone_dbm']:.2f} / {chain['tone_dbm']:.2f} |")
+            text.append(f"| {level_name(model)} | {model['tone1_dbm']:.2f} / {model['tone2_dbm']:.2f}, "
+                        f"{chain['tone1_dbm']:.2f} / {chain['tone2_dbm']:.2f} "
+                        f"| {model['lower_dbc']:.1f}, {chain['lower_dbc']:.1f} "
+                        f"| {model['upper_dbc']:.1f}, {chain['upper_dbc']:.1f} "
+                        f"| {model['im3_dbc']:.1f}, {chain['im3_dbc']:.1f} "
+                        f"| {model['drift_idd_pct']:.3f}, {chain['drift_idd_pct']:.3f} |")
         text.append("")
     return "\n".join(text)
 
@@ -142,7 +180,7 @@ def main():
     (out / "compression.md").write_text(compression(records, failures) + "\n")
     (out / "burst.md").write_text(burst(records, failures) + "\n")
     (out / "intermod.md").write_text(intermod(records, failures) + "\n")
-    fitted = {"written_by": ORIGIN}
+    fitted = {"written_by": ORIGIN, "ran_on": provenance(records)}
     fitted.update((corner, record["parameters"]) for corner, record in records.items())
     (out / "parameters.json").write_text(json.dumps(fitted, indent=1) + "\n")
 

@@ -8,7 +8,8 @@ module tahbias_pa(rfin, rfout, en, vdd, vss);
 
     // internal states, each a node of 1 S to ground
     electrical env2;    // mean square of the input, V^2
-    electrical bias;    // output-pair reference current, mA
+    electrical fast;    // output-pair reference current through the first pole, mA
+    electrical slow;    // its share through the second pole, mA
     electrical waking;  // first of the two wake poles
     electrical awake;   // rail, driver bias and precharge released, 0 to 1
 
@@ -52,6 +53,8 @@ module tahbias_pa(rfin, rfout, en, vdd, vss);
 
     // time constants
     parameter real tau_ave = 3e-9 from (0:inf);
+    parameter real tau_slow = 10e-9 from (0:inf);
+    parameter real slow_share = 0.0 from [-1:2];
     parameter real tau_env = 0.5e-9 from (0:inf);
     parameter real tau_wake = 10e-9 from (0:inf);
     parameter real tau_sleep = 1e-9 from (0:inf);
@@ -61,7 +64,7 @@ module tahbias_pa(rfin, rfout, en, vdd, vss);
     parameter real d1 = 13.0;
     parameter real d2 = 0.0;
 
-    real x, dx, amplitude, drive, sense, law, enable, tau, state, u, gain, theta, y, target;
+    real x, dx, amplitude, drive, sense, law, enable, tau, state, u, gain, theta, y, target, bias;
 
     analog begin
         x = V(rfin, vss);
@@ -72,14 +75,18 @@ module tahbias_pa(rfin, rfout, en, vdd, vss);
         I(env2) <+ tau_env * ddt(V(env2));
         amplitude = sqrt(max(V(env2), 0.0) + 1e-12);
 
-        // detector law through the averaging pole; in power-down node A holds its precharge
+        // detector law through the averaging pole and a slower one, the loop through the driver
+        // branch of the mirror; in power-down node A holds its precharge
         drive = s1 * amplitude;
         sense = min(drive / pow(1.0 + pow(drive / s_sat, 2.0 * s_smooth), 0.5 / s_smooth), sense_max);
         law = l0 + sense * (l1 + sense * (l2 + sense * (l3 + sense * l4)));
         enable = 0.5 * (1.0 + tanh((V(en, vss) - en_threshold) / 0.05));
         target = enable * law + (1.0 - enable) * l0;
-        I(bias) <+ V(bias) - target;
-        I(bias) <+ tau_ave * ddt(V(bias));
+        I(fast) <+ V(fast) - (1.0 - slow_share) * target;
+        I(fast) <+ tau_ave * ddt(V(fast));
+        I(slow) <+ V(slow) - slow_share * target;
+        I(slow) <+ tau_slow * ddt(V(slow));
+        bias = V(fast) + V(slow);
 
         // two poles give the wake its delay before the rise; the rail falls at once with EN
         tau = tau_sleep + (tau_wake - tau_sleep) * enable;
@@ -90,7 +97,7 @@ module tahbias_pa(rfin, rfout, en, vdd, vss);
         state = max(V(awake), 0.0);
 
         // bias-dependent linear term with its quadrature part
-        u = ln(min(max(V(bias), bias_min), bias_max));
+        u = ln(min(max(bias, bias_min), bias_max));
         gain = pow(10.0, (g0 + g1 * u + g2 * u * u + g3 * u * u * u) / 20.0);
         theta = theta1 * u + theta2 * u * u + amplitude * amplitude * (p2 + p4 * amplitude * amplitude);
         y = gain * (cos(theta) * x + sin(theta) * dx)
@@ -99,6 +106,6 @@ module tahbias_pa(rfin, rfout, en, vdd, vss);
         // 50 ohm ports
         I(rfin, vss) <+ V(rfin, vss) / r0;
         I(rfout, vss) <+ (V(rfout, vss) - 2.0 * state * y) / r0;
-        I(vdd, vss) <+ state * (d0 + d1 * 1e-3 * max(V(bias), 0.0) + d2 * amplitude * amplitude);
+        I(vdd, vss) <+ state * (d0 + d1 * 1e-3 * max(bias, 0.0) + d2 * amplitude * amplitude);
     end
 endmodule

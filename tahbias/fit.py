@@ -36,6 +36,8 @@ class ModelParameters:
     l4: float
     sense_max: float
     tau_ave: float
+    tau_slow: float
+    slow_share: float
     tau_wake: float
     d0: float
     d1: float

@@ -100,7 +100,8 @@ def test_polynomial_recovered():
     parameters = fit.ModelParameters(
         g0=20.0, g1=0.0, g2=0.0, g3=0.0, theta1=0.3, theta2=0.0, bias_min=0.1, bias_max=2.5,
         a2=1.5, a4=-4.0, s1=5.0, s_sat=0.5, s_smooth=1.0, l0=0.2, l1=0.0, l2=0.0, l3=0.0, l4=0.0,
-        sense_max=0.5, tau_ave=3e-9, tau_wake=2e-9, d0=5e-3, d1=17.0, d2=0.0, **truth)
+        sense_max=0.5, tau_ave=3e-9, tau_slow=12e-9, slow_share=0.3, tau_wake=2e-9, d0=5e-3, d1=17.0,
+        d2=0.0, **truth)
     amplitude = np.array([0.01, 0.03, 0.05, 0.07, 0.09, 0.11, 0.13, 0.15])
     bias = 1.3
     fundamental = fit.model_fundamental(parameters, amplitude, bias)

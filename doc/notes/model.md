@@ -104,3 +104,26 @@ AM-AM plot of the datasheet, from the run of `.ci/run`) the model's gain turns u
 about Pc + 6 dB, from 15.3 dB at −7 dBm to 19.1 dB at −5 dBm input, because the fifth-order term
 is no longer held by a deep level. The model is valid up to about Pc + 6 dB; the fit on a grid of
 drive and bias is later work (signoff/pending, model_grid).
+
+## Time constants from the envelope steps
+
+Failure. The bias state followed the detector law through one pole, the 63% time of the node A
+step in the bias_gen block run (3.1 ns at tt). In the chain the bias keeps creeping after that
+step, with a time constant of 13 to 14 ns at fast_cold (design review, fourth round, E5), because
+the driver branch of the PMOS mirror closes a loop through the driver's bias. A model with the fast
+pole alone settles a level change too soon and its bias follows a two-tone beat with too little lag.
+
+Fix. The bias state has two poles. The reference current follows the detector law through tau_ave
+with the share 1 − slow_share and through tau_slow with slow_share. All three are fitted to the
+chain's reference current over an envelope-step record of 3 dB steps around Pc, which the bench
+runs at every corner (doc/notes/envelope.md). The second pole is kept only where it carries more
+than 0.1 dB of a step's output and improves the fit. At tt the fit gives 2.1 and 13.8 ns with a
+share of 0.45, and at slow_cold, where the whole bias rises with about 12 ns, one pole of 11.7 ns.
+The node A step is still run for its points of the detector law, and its 63% time is still printed
+as tau_ns.
+The model's own records at fixed level last 80 ns, so that its second pole settles.
+
+The fast response remains wrong. At a bias other than Pc's the model compresses less than the
+transistors do at that instant, so after a 3 dB step its output differs from theirs by up to 1.4 dB
+(tt) to 1.9 dB (fast_cold) for a few nanoseconds. The same cause leaves the model's two-tone products
+nearly symmetric where the transistors' differ by 4 to 8.5 dB (doc/notes/envelope.md).
