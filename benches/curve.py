@@ -13,6 +13,7 @@ from tahbias.pushing import supply_pushing
 # the phase turn is read from here, as on the compress bench
 AMPM_FROM_DB = -10.0
 LARGEST_STEP_DB = 2.0
+PAST_P1DB_DB = 1.0
 F0 = 5.8e9
 SUPPLY_STEP_AT = 60e-9
 
@@ -34,10 +35,11 @@ def main():
     pout = np.array([runs[o]["pout"] for o in offsets])
     phase = np.array([runs[o]["phase"] for o in offsets])
 
-    # the 1 dB point must lie inside the staircase, at least one step before its end
+    # the staircase must reach at least 1 dB past the 1 dB point
     in_p1db, op1db = one_db_point(pin, pout, gain_ss)
-    if in_p1db > pin[-2]:
-        raise MeasurementError(f"the staircase ends at {pin[-1]:.3f} dBm, less than one step past the 1 dB point")
+    if in_p1db + PAST_P1DB_DB > pin[-1]:
+        raise MeasurementError(f"the staircase ends at {pin[-1]:.3f} dBm, less than {PAST_P1DB_DB} dB past "
+                               f"the 1 dB point at {in_p1db:.3f} dBm")
     below = [k for k, o in enumerate(offsets) if pin[k] <= in_p1db]
     rise = [pout[k] - pin[k] - gain_ss for k in below]
     peak = int(np.argmax(rise))

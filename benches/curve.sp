@@ -1,4 +1,4 @@
-curve: gain and phase from Pc - 12 dB to past the 1 dB point, one staircase of 2 dB steps
+curve: gain and phase from Pc - 12 dB to Pc + 8 dB, past the 1 dB point at every corner, one staircase of 2 dB steps
 .include ../design/tahbias.spice
 .param pcdbm=-10 pushing=0
 * the supply steps up by 20 mV at 60 ns in the pushing record only
@@ -12,7 +12,7 @@ ren ensrc en 1k
 * two 5 ns windows of each step must agree. The first step is longer, since the bias starts from
 * idle. The post script reads the schedule back from v(offset).
 voffset offset 0 pwl(0 -12 50n -12 50.5n -10 95n -10 95.5n -8 140n -8 140.5n -6 185n -6 185.5n -4
-+ 230n -4 230.5n -2 275n -2 275.5n 0 320n 0 320.5n 2 365n 2 365.5n 4 410n 4 410.5n 6 455n 6)
++ 230n -4 230.5n -2 275n -2 275.5n 0 320n 0 320.5n 2 365n 2 365.5n 4 410n 4 410.5n 6 455n 6 455.5n 8 500n 8)
 bsrc stair 0 v = {2*sqrt(0.1)} * pow(10, (pcdbm + (1 - pushing) * v(offset)) / 20) * sin(2*pi*5.8e9*time)
 vac s stair dc 0 ac 1
 rsrc s rfin 50
@@ -45,7 +45,7 @@ set nodes = ( $nodes v(en) v(vlogic) v(xdut.avep) v(xdut.vddb) v(xdut.dete) v(xd
 set nodes = ( $nodes v(xdut.xbias_gen.q) v(xdut.xpd_sw.enb) v(xdut.xpd_sw.en_lv) v(xdut.xpd_sw.pd_lv) v(xdut.xpd_sw.dgate) )
 set nodes = ( $nodes v(xdut.xpd_sw.pdb) v(xdut.xpd_sw.nor1) v(xdut.xpd_sw.cl_lv) )
 save $nodes
-tran 4p 455n 0 4p
+tran 4p 500n 0 4p
 wrdata curve.txt $nodes
 
 * supply pushing at pc: 60 ns to settle from idle, then the step

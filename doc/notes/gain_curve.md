@@ -26,10 +26,12 @@ current over its last two 5 ns windows from each step (tahbias/staircase.py).
 
 | Bench | Steps (dB against Pc) | Record | Runs | Rows |
 |---|---|---|---|---|
-| curve | −12 to +6 in 2 dB steps, 50 ns then 45 ns each | 455 ns, then 80 ns for the supply pushing | five corners, nominal | gain_flatness, ampm_transistors, curve_settled_current, curve_settled_output |
+| curve | −12 to +8 in 2 dB steps, 50 ns then 45 ns each | 500 ns, then 80 ns for the supply pushing | five corners, nominal | gain_flatness, ampm_transistors, curve_settled_current, curve_settled_output |
 | compress | −10, 0, +2, +4, +6, 60 ns, 60 ns, then 40 ns each | 240 ns | five corners and ten mismatch samples | the locked rows, vce_sweep, compress_lv_vmax and the rest |
 
-The curve prints the level at which the rise peaks (gain_peak_at_db), its own 1 dB point beside
+The staircase ends at Pc + 8 dB because at the fast corners the 1 dB point lies near Pc + 6 dB
+(fast_cold, 0.1 dB short of Pc + 6 dB on the first try), and the post script fails unless the last
+step lies at least 1 dB past it. The curve prints the level at which the rise peaks (gain_peak_at_db), its own 1 dB point beside
 the op1db of compress, the gain, phase and supply current at every step, and the supply pushing at
 Pc (design review E7). The locked mismatch rows stay on compress, so the samples do not pay for the
 curve.
