@@ -80,3 +80,8 @@ lock-copy:
 # compares the copied rows and corners with the shared lock
 lock:
 	signoff lock
+
+# VDD rising over 1 us with VDD_LOGIC and EN high, every corner, outside CI (doc/notes/power_order.md)
+.PHONY: power-order-ramp
+power-order-ramp: layout
+	-signoff sim benches/power_order.toml power_order_ramp --corner $(RECORD_CORNERS) --samples 0 -j 2 --out build/power_order_ramp

@@ -32,6 +32,10 @@ xmp_c1 en1 shift VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 ; skewed for the enable e
 xmn_c1 en1 shift VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; light load on the weak node
 xmp_c2 pd2 en1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 ; power-down edge may be slow
 xmn_c2 pd2 en1 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; fanout of four
+
+* reference clamp driver, in step with pd2
+xmp_cd pd_clamp en1 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; clamp on within a few ns, well before the header opens
+xmn_cd pd_clamp en1 VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; clamp off before pd falls at wake
 xmp_c3 en3 pd2 VDD VDD sg13_hv_pmos w=16u l=0.4u ng=2 ; fanout of four
 xmn_c3 en3 pd2 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; power-down edge may be slow
 xmp_c4 pd en3 VDD VDD sg13_hv_pmos w=16u l=0.4u ng=2 ; power-down edge may be slow
@@ -44,9 +48,16 @@ xmn_rail vddb pd VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; discharges the rail, s
 * lv switches
 xmp_pass avep pd_lv nodea nodea sg13_lv_pmos w=120u l=0.13u ng=24 ; about 25 ohm, cuts node a from the hbt mirror
 xmn_ref ref enb VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 ; drains node a and holds the reference off
+xmn_clamp ref pd_clamp VSS VSS sg13_hv_nmos w=64u l=0.45u ng=16 ; about 34 ohm at tt, as xmn_ref, and gated from the vdd domain
 xmn_keep ref pd VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; keeps the reference off at wake until the header is on
 xmn_pre VDD_LOGIC cl_lv prech VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; precharges node a one hv threshold below vdd_logic
 xmn_feed prech VDD nodea VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; no precharge without vdd
+* ties of floating lv gates to VDD_LOGIC in power-down
+* When VDD_LOGIC collapses together with EN, enb and pd_lv are left floating, and node A falling
+* through the pass into the clamps would couple them below VSS. pd2 holds them at VDD_LOGIC,
+* where they rest in every other power-down state anyway.
+xmn_tie_enb enb pd2 VDD_LOGIC VSS sg13_hv_nmos w=0.3u l=1u ng=1 ; weak, so that xmn_in wins at wake
+xmn_tie_gate pd_lv pd2 VDD_LOGIC VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; holds the pass gate while node a drains
 * the detector switch closes slowly at wake, so that the detector starts only once the step that
 * the rising driver collector couples into its bases has decayed
 xmp_dg dgate enb VDD_LOGIC VDD_LOGIC sg13_lv_pmos w=0.15u l=4u ng=1 ; slow rise at wake

@@ -20,6 +20,8 @@ array set size {
     mn_c1    {0.5  0.45 1}
     mp_c2    {2    0.4  1}
     mn_c2    {4    0.45 1}
+    mp_cd    {1    0.4  1}
+    mn_cd    {2    0.45 1}
     mp_c3    {16   0.4  2}
     mn_c3    {4    0.45 1}
     mp_c4    {16   0.4  2}
@@ -29,6 +31,9 @@ array set size {
     mp_pass  {120  0.13 24}
     mn_ref   {20   0.13 4}
     mn_keep  {4    0.45 1}
+    mn_clamp {64   0.45 16}
+    mn_tie_enb  {0.3  1    1}
+    mn_tie_gate {2    0.45 1}
     mn_pre   {2    0.45 1}
     mn_feed  {2    0.45 1}
     mp_dg    {0.15 4    1}
@@ -44,6 +49,9 @@ set trunk_width 8.0
 
 # port lines of the switched nets, half width (um)
 set port_half 1.4
+
+# source metal2 and metal3 of the reference clamp, width (um)
+set source_width 0.5
 
 # wiring pitches
 set track_pitch 0.65
@@ -279,7 +287,7 @@ load pd_sw
 # hv nmos, hv channel, hv pmos, VDD rail; the header is on the right
 
 set lv_pmos {mp_in mp_en mp_dg mp_pdb mp_gate mp_nor1 mp_nor2}
-set lv_nmos {mn_pull mn_in mn_en mn_dg mn_pdb mn_nor1 mn_nor2 mn_dete mn_ref mn_pre mn_feed}
+set lv_nmos {mn_pull mn_in mn_en mn_dg mn_pdb mn_nor1 mn_nor2 mn_dete mn_ref mn_tie_enb mn_tie_gate mn_pre mn_feed}
 set logic_rail {0.4 1.6}
 set lvp_top [expr {max([lindex $logic_rail 1] + 0.3 + [widest $lv_pmos], 1.0 + [height mp_pass $pass_rows])}]
 set lv_pgate [expr {$lvp_top + 0.22}]
@@ -295,20 +303,22 @@ set lv_ngate [expr {$lv_nbar + $bar_offset}]
 set lvn_bottom [expr {$lv_ngate + 0.22}]
 set vss_bottom [expr {$lvn_bottom + [widest $lv_nmos] + 0.4}]
 set vss_top [expr {$vss_bottom + $rail_height}]
-set hvn_top [expr {$vss_top + 0.4 + [widest {mn_shift mn_c1 mn_c2 mn_c3 mn_c4 mn_rail mn_keep mn_gate mn_hold}]}]
+set hvn_top [expr {$vss_top + 0.4 + [widest {mn_shift mn_c1 mn_c2 mn_cd mn_c3 mn_c4 mn_rail mn_keep mn_gate mn_hold mn_clamp}]}]
 set hv_ngate [expr {$hvn_top + 0.22}]
 set hv_nbar [expr {$hv_ngate + $bar_offset}]
 set hv_t1 [expr {$hv_nbar + $bar_track}]
 set hv_t2 [expr {$hv_t1 + $track_pitch}]
-set hv_pbar [expr {$hv_t2 + $bar_track}]
+set hv_t3 [expr {$hv_t2 + $track_pitch}]
+set hv_t4 [expr {$hv_t3 + $track_pitch}]
+set hv_pbar [expr {$hv_t4 + $bar_track}]
 set hv_pgate [expr {$hv_pbar + $bar_offset}]
 set hvp_bottom [expr {$hv_pgate + 0.22}]
-set vdd_bottom [expr {$hvp_bottom + [widest {mp_weak mp_c1 mp_c2 mp_c3 mp_c4}] + 0.4}]
+set vdd_bottom [expr {$hvp_bottom + [widest {mp_weak mp_c1 mp_c2 mp_cd mp_c3 mp_c4}] + 0.4}]
 set vdd_top [expr {$vdd_bottom + 1.2}]
 
 # hv columns
 set cursor 2.4
-foreach {label nmos pmos} {sh mn_shift mp_weak c1 mn_c1 mp_c1 c2 mn_c2 mp_c2 c3 mn_c3 mp_c3 c4 mn_c4 mp_c4} {
+foreach {label nmos pmos} {sh mn_shift mp_weak c1 mn_c1 mp_c1 c2 mn_c2 mp_c2 cd mn_cd mp_cd c3 mn_c3 mp_c3 c4 mn_c4 mp_c4} {
     set col($label) [column $cursor [list $nmos $pmos]]
     set x [dict get $col($label) x]
     place $nmos sg13_hv_nmos $x [expr {$hvn_top - [finger $nmos] / 2.0}] top
@@ -359,10 +369,18 @@ foreach name {dete ref} {
     set cursor [dict get $col($name) next]
 }
 
-# precharge pair over the pass switch, spaced for the thick-oxide marker
+# ties of the lv gates to VDD_LOGIC, hv devices spaced for the thick-oxide marker, gates on top
+set cursor [expr {$cursor + 0.8}]
+foreach name {tie_enb tie_gate} {
+    set col($name) [column $cursor mn_$name]
+    place mn_$name sg13_hv_nmos [dict get $col($name) x] [expr {$lvn_bottom + [finger mn_$name] / 2.0}] top
+    set cursor [dict get $col($name) next]
+}
+
+# precharge pair over the pass switch
 # The nodea stripe of xmn_feed runs down past the pass gate riser, so the pair moves right when
 # that stripe would come too close to it.
-set pre_start [expr {$cursor + 0.8}]
+set pre_start $cursor
 for {set attempt 0} {$attempt < 4} {incr attempt} {
     set col(pre) [column $pre_start mn_pre]
     set col(feed) [column [dict get $col(pre) next] mn_feed]
@@ -379,7 +397,15 @@ foreach name {pre feed} {
 # header on the right
 set transfer [expr {[dict get $col(hold) right] + 0.9}]
 set rail_drop [expr {$transfer + 0.8}]
-set head_x [expr {max($rail_drop + 0.6, $nodea_well_right + 2.0, [dict get $col(feed) right] + 0.8) + 2.9}]
+
+# reference clamp of the VDD domain in the hv nmos row, over xmn_ref, gate on top
+set clamp_half [expr {[lindex $size(mn_clamp) 2] * [pitch mn_clamp] / 2.0}]
+set clamp_x [expr {max([center mn_ref], $rail_drop + 1.0 + $clamp_half)}]
+set col(clamp) [column [expr {$clamp_x - $clamp_half - 0.15}] mn_clamp]
+place mn_clamp sg13_hv_nmos [dict get $col(clamp) x] [expr {$hvn_top - [finger mn_clamp] / 2.0}] top
+
+set head_x [expr {max($rail_drop + 0.6, $nodea_well_right + 2.0, [dict get $col(feed) right] + 0.8,
+    [dict get $col(clamp) right] + 0.8) + 2.9}]
 set head_finger [finger mp_head]
 set head_pitch [expr {$head_finger + 0.44}]
 set head_y [expr {0.9 + 1.0 + $head_finger / 2.0 + 0.22}]
@@ -498,7 +524,7 @@ set vss_mid [expr {($vss_bottom + $vss_top) / 2.0}]
 set vdd_mid [expr {($vdd_bottom + $vdd_top) / 2.0}]
 
 # hv inverters
-foreach name {c1 c2 c3 c4} {
+foreach name {c1 c2 cd c3 c4} {
     pair mn_$name mp_$name $col($name) $vss_mid $vdd_mid
 }
 set sh_left [dict get $col(sh) left]
@@ -536,21 +562,24 @@ hwire m2 [expr {[stripe mn_gate 1] - 0.15}] [expr {[stripe mn_hold 0] + 0.15}] $
 extend mn_hold 1 $vss_mid m1
 hv_gate ngate mn_gate $hv_t1
 hv_gate hold mn_hold $hv_nbar
+hv_gate clamp mn_clamp $hv_t4
 
 # hv channel tracks
-foreach {name track} {sh t2 c1 t1 c2 t2 c3 t1 c4 t2} {
+foreach {name track} {sh t2 c1 t1 c2 t2 c2 t3 cd t4 c3 t1 c4 t2} {
     stack [dict get $col($name) left] [set hv_$track] 2 3
 }
-foreach {name track} {sh t1 c1 t2 c2 t1 c3 t2 c4 t1 rail t2 keep t2 ngate t1} {
+foreach {name track} {sh t1 c1 t2 c2 t1 cd t1 c3 t2 c4 t1 rail t2 keep t2 ngate t1} {
     stack [dict get $col($name) right] [set hv_$track] 1 3
 }
 stack [stripe mn_rail 0] $hv_t1 2 3
 track $hv_t1 0.4 $sh_right
 track $hv_t2 $sh_left [dict get $col(c1) right]
-track $hv_t1 [dict get $col(c1) left] [dict get $col(c2) right]
+track $hv_t1 [dict get $col(c1) left] [dict get $col(cd) right]
 track $hv_t2 [dict get $col(c2) left] [dict get $col(c3) right]
 track $hv_t1 [dict get $col(c3) left] [dict get $col(c4) right]
 track $hv_t2 [dict get $col(c4) left] $transfer
+stack [dict get $col(clamp) right] $hv_t4 1 3
+track $hv_t4 [dict get $col(cd) left] [dict get $col(clamp) right]
 track $hv_t1 [stripe mn_rail 0] $rail_drop
 
 # risers from the lv channel to the hv row, in metal4
@@ -658,10 +687,62 @@ foreach {name track} {dete t4 ref t5} {
     stack [dict get $col($name) right] [set lv_$track] 1 3
 }
 
-# metal3 on the VSS rail as far as the switches, for their current
-set vss_end [expr {$port_x(ref) + $port_half + 0.2}]
+# reference clamp of the VDD domain
+# Its drain stripes rise through vias to a metal4 plate, which stays below the vddb strap to the
+# header, and a metal5 line from the plate to the bottom edge takes in the reference line of
+# xmn_ref. Its sources reach the VSS rail in metal1, metal2 and metal3.
+set clamp_low [expr {$hvn_top - [finger mn_clamp]}]
+set clamp_high [expr {$tap_y - 1.0 - 0.25}]
+set first [stripe mn_clamp 0]
+set last [stripe mn_clamp [stripes mn_clamp]]
+set riser(pd2) [expr {max([dict get $col(tie_gate) right], $last + 1.1)}]
+for {set index 0} {$index <= [stripes mn_clamp]} {incr index 2} {
+    set x [stripe mn_clamp $index]
+    vwire m2 $x $clamp_low $hvn_top 0.3
+    foreach level {2 3} {
+        cut $level [expr {$x - 0.1}] [expr {$clamp_low + 0.3}] [expr {$x + 0.1}] [expr {$clamp_high - 0.1}]
+    }
+}
+for {set index 1} {$index <= [stripes mn_clamp]} {incr index 2} {
+    set x [stripe mn_clamp $index]
+    vwire m2 $x [expr {$clamp_low + 0.3}] $vss_mid $source_width
+    vwire m3 $x [expr {$vss_bottom + 0.2}] [expr {$clamp_high - 0.1}] $source_width
+    lappend cuts [list via2 [expr {$x - 0.1}] [expr {$clamp_low + 0.3}] [expr {$x + 0.1}] [expr {$clamp_high - 0.3}]]
+}
+extend mn_clamp 1 $vss_mid m1
+rect m4 [expr {$first - 0.2}] $clamp_low [expr {$last + 0.2}] $clamp_high
+cut 4 [expr {$first - 0.1}] [expr {$clamp_low + 0.1}] [expr {$last + 0.1}] [expr {$clamp_high - 0.1}]
+set ref_left [expr {$port_x(ref) - $port_half}]
+set ref_right [expr {$riser(pd2) - 0.9}]
+rect m5 $ref_left 0 $ref_right $clamp_high
+rect m5 [expr {$first - 0.2}] $clamp_low [expr {$last + 0.2}] $clamp_high
+
+# metal3 on the VSS rail as far as the switches and the clamp, for their current
+set vss_end [expr {max($port_x(ref) + $port_half, $last + $source_width / 2.0) + 0.2}]
 rect m3 0 $vss_bottom $vss_end $vss_top
 cut 2 0.4 [expr {$vss_mid - 0.3}] [expr {$vss_end - 0.4}] [expr {$vss_mid + 0.3}]
+
+# ties: drains to their tracks, sources to VDD_LOGIC on its track, gates joined above the
+# devices and carried up to pd2 in metal5
+set tie_line [expr {$vss_bottom - 0.5}]
+# Their metal1 is lengthened downward, since upward it would meet the gate row.
+foreach {name track} {tie_enb t5 tie_gate t1} {
+    set middle [dict get $geometry(mn_$name) y]
+    foreach {index y} [list 0 [set lv_$track] 1 $lv_t2] {
+        set x [stripe mn_$name $index]
+        vwire m2 $x $middle $y 0.2
+        vwire m1 $x [expr {$middle - 0.3}] $middle 0.3
+        stack $x $y 2 3
+    }
+    set gate_y [expr {[top mn_$name] + 0.22}]
+    gate_out mn_$name $gate_y [expr {[dict get $col($name) right] + 0.15}]
+    vwire m1 [dict get $col($name) right] $gate_y $tie_line 0.3
+}
+hwire m1 [dict get $col(tie_enb) right] $riser(pd2) $tie_line 0.3
+stack $riser(pd2) $tie_line 1 5
+vwire m5 $riser(pd2) $tie_line $hv_t3 0.4
+stack $riser(pd2) $hv_t3 3 5
+track $hv_t3 [dict get $col(c2) left] $riser(pd2)
 
 # precharge through xmn_pre and xmn_feed
 extend mn_pre 0 $lv_t2 m2
@@ -726,13 +807,13 @@ proc span_of {args} {
 }
 set vdd_left [lindex $vdd_strap 0]
 foreach {track points} [list \
-        t1 [list [stripe mp_gate 0] [dict get $col(pass) right] $riser(pd_lv)] \
+        t1 [list [stripe mp_gate 0] [dict get $col(pass) right] $riser(pd_lv) [stripe mn_tie_gate 0]] \
         t2 [list $logic_drop [stripe mn_pre 0]] \
         t2 [list [dict get $col(feed) right] [expr {$vdd_left + 0.3}]] \
         t3 [list 0.4 [dict get $col(en) left] [dict get $col(nor1) right]] \
         t4 [list 0.16 [stripe mn_pull 0] [dict get $col(in) right]] \
         t4 [list [dict get $col(dg) left] [dict get $col(dete) right]] \
-        t5 [list [dict get $col(in) left] [dict get $col(ref) right]] \
+        t5 [list [dict get $col(in) left] [dict get $col(ref) right] [stripe mn_tie_enb 0]] \
         t6 [list [dict get $col(pdb) left] [dict get $col(nor2) right] $riser(pdb)] \
         t7 [list $nor_out [dict get $col(pre) right]] \
         t8 [list $keeper_x $riser(ref)]] {
@@ -777,6 +858,8 @@ port_label prech m2 [expr {([stripe mn_pre 1] + [stripe mn_feed 0]) / 2.0}] $lv_
 port_label dgate m3 [dict get $col(dg) left] $lv_t4
 port_label hold m2 [expr {([stripe mn_gate 1] + [stripe mn_hold 0]) / 2.0}] $hv_nbar
 port_label shift m2 $sh_left $hv_nbar
+port_label pd2 m3 [dict get $col(c2) left] $hv_t3
+port_label pd_clamp m3 [dict get $col(cd) left] $hv_t4
 
 select top cell
 puts "pd_sw size [snap $block_right] x [snap $block_top] um"

@@ -130,6 +130,7 @@ scikit-rf (`python3 -m pip install numpy scipy scikit-rf pytest matplotlib`). Th
 ```
 make                 # the measurement code's tests, the model, then the layouts and their extraction
 make compress        # the whole chain at typical: gain, compression point, back-off current
+make curve           # gain, phase and supply current in 2 dB steps from Pc - 12 dB to Pc + 8 dB
 ```
 
 `make test` is the test command: the tests of the measurement code, the fit and the finders.
@@ -137,12 +138,15 @@ make compress        # the whole chain at typical: gain, compression point, back
 (`CORNER=slow_cold`, for example). They run on the extracted blocks, so `make layout` comes first.
 A bench target prints its figures and ends with the exit status of `signoff sim`, which is 1 when
 a row of that bench is missed at that corner, whether or not signoff/pending lists it, and 0 when
-every row is met. At tt `make compress` therefore ends with an error while the own row
+every row is met. At tt `make curve` therefore ends with an error while the own row
 gain_flatness stays open. `make crossings` runs the block benches, sparam and compress at the
 crossings of the ranges that the five corners do not hold (doc/notes/crossings.md). `make signoff`
 runs the whole sign-off of the chain at every corner with the mismatch samples, `make schematic`
 the same benches on the schematics, and `make datasheet` then redraws the datasheet's plots and
-tables from both. `make records` runs the long records on the model at every corner, with the
+tables from both. `make backoff-fast-hot` runs the ten mismatch samples of the back-off share at
+fast_hot (benches/backoff.toml, row backoff_mismatch_fast_hot), and `make power-order-ramp` the
+chain woken by VDD rising over 1 µs (benches/power_order.toml); both are too long for CI and are
+recorded in doc/notes/backoff_share.md and doc/notes/power_order.md. `make records` runs the long records on the model at every corner, with the
 transistor runs that they are compared with at tt, and writes doc/records/. `.ci/run` installs the
 tools and packages, runs the tests, builds the model and the layouts, runs the chain's configuration
 with the three block configurations beside it, and prints the open items. On 8 cores `.ci/run` on

@@ -8,26 +8,45 @@ long-channel sg13_hv PMOS pull-up to VDD. While EN is low, or while VDD_LOGIC is
 pulls the shifter down and the pull-up holds it at VDD, which the rest of the block reads as
 power-down. A chain of four sg13_hv inverters turns the shifter output into pd, which drives the
 3072 µm sg13_hv PMOS header from VDD to vddb, its pull-down, and the gate of xms in bias_gen. The
-header also feeds the driver collector, and drops 34 mV at 10 mA at slow_hot.
+header also feeds the driver collector, and drops 34 mV at 10 mA at slow_hot. A second inverter on
+en1, in parallel with the second stage, drives pd_clamp, the gate of the reference clamp of the VDD
+domain.
 
 The switches sit on the Vbe-level nodes of the bias:
 
 | Switch | Type | Gate | Function |
 |---|---|---|---|
 | xmn_ref | sg13_lv | enb | holds the reference and the output-pair base at VSS in power-down, on at once when EN falls |
+| xmn_clamp | sg13_hv | pd_clamp | the same from the VDD domain, also when VDD_LOGIC is lost; on before the header opens |
 | xmn_keep | sg13_hv | pd | holds the reference off at wake until the header is on |
+| xmn_tie_enb, xmn_tie_gate | sg13_hv | pd2 | hold enb and pd_lv at VDD_LOGIC in power-down |
 | xmp_pass | sg13_lv | pd_lv | PMOS pass from node A to R_ave, its well on node A |
 | xmn_pre, xmn_feed | sg13_hv | cl_lv, VDD | precharge node A to one threshold below VDD_LOGIC, only while VDD is present |
 | xmn_dete | sg13_lv | dgate | closes the detector's emitter path while awake |
 
 At power-down the reference clamp comes on with EN, so node A drains into it through the pass
-device while the mirror dies. pdb falls slowly through a weak NMOS (0.15/2 µm), and only then does
+device while the mirror dies. xmn_clamp follows two stages later from the VDD domain. It is sized
+like xmn_ref: 64/0.45 µm in 16 fingers has 34 Ω at tt against 34 Ω, and stays within 30% of it at
+every corner (operating point at 0.1 V across each device, the gates at VDD and VDD_LOGIC). It is
+the clamp that acts when VDD_LOGIC and EN collapse together, since enb then never rises, and it
+comes on several nanoseconds before pd opens the header, so the output pair is off before vddb and
+the top-base divider fall. pdb falls slowly through a weak NMOS (0.15/2 µm), and only then does
 xmp_gate open the pass. cl_lv is the NOR of en_lv and pdb, so the precharge comes on only after the
 pass is open. At wake pdb rises at once and the precharge goes off, but pd_lv falls only through
 xmn_gate, whose gate is vddb, so the pass closes once the rail is up. dgate rises over a few
 nanoseconds through a weak PMOS (0.15/4 µm): the driver collector now rises with vddb, its step
 reaches the detector bases through the sense capacitors, and the detector must not start before
 that step has decayed (doc/notes/wake.md).
+
+When VDD_LOGIC collapses, enb, pd_lv and the other sg13_lv gates lose their drivers. Node A
+falling through the pass into xmn_clamp would pull pd_lv, the gate of the 120 µm pass, below VSS
+through the gate capacitance to its source and well, and enb follows the falling logic supply
+through the gates of its PMOS loads. Two small sg13_hv NMOS with their gates on pd2 tie both nodes
+to VDD_LOGIC in power-down, which is where they rest in every other power-down state, so they
+carry no current there. The tie of enb is weak (0.3/1 µm) so that xmn_in pulls enb down at wake
+while pd2 is still high, and the tie of pd_lv (2/0.45 µm) holds the pass gate against node A
+draining. pd2 falls before pd at wake, so both ties and xmn_clamp are off before the header turns
+on (doc/notes/power_order.md).
 
 ## Ports
 
@@ -50,13 +69,17 @@ that step has decayed (doc/notes/wake.md).
 |------|---------------------------|------------------|------------|
 | pd | VDD | VDD | 0 V |
 | vddb | 0 V | 0 V | 0 V |
-| pass device | off | on, node A drains into the reference | on |
-| reference clamp | on | off | on |
+| pass device | off | on, node A drains into the clamps until it is one threshold above pd_lv | on |
+| reference clamp xmn_ref | on | off | on |
+| reference clamp xmn_clamp | on | on | off |
+| ties of enb and pd_lv | on | on, to 0 V | off |
 | precharge | on | off | off, xmn_feed has no gate drive |
 | detector switch | off | off | off |
 
 With VDD_LOGIC absent every sg13_lv gate is at 0 V, vddb is at 0 V and nothing feeds the bias, so
-node A and the reference discharge to VSS and no DC path from VDD remains. The next enable then
+the reference discharges to VSS, node A drains into the clamps until the pass turns off about one
+PMOS threshold above its gate (0.3 to 0.5 V) and then slowly by leakage, and no DC path from VDD
+remains. The next enable then
 starts node A from 0 V, which the start-up follower in bias_gen handles. With VDD absent the
 precharge path is cut by xmn_feed, so VDD_LOGIC does not feed the VDD domain through the drain
 junctions of the series PMOS and the mirror.
