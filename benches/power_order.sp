@@ -9,6 +9,8 @@ power_order: VDD rising last with VDD_LOGIC and EN high, then VDD_LOGIC and EN f
 .param logic_fall=10n
 .param tail=58n
 .param cut={hold + vdd_start + vdd_rise}
+* the record length reaches .control as const.record_stop, so that a row can set vdd_rise (the
+* 1 us ramp of benches/power_order.toml) and the record follows
 .csparam record_stop={tail + cut + logic_fall}
 
 * the dc values hold the chain awake for the ac operating point; tran starts from the pwl

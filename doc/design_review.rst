@@ -7,7 +7,8 @@ simulated at five corners and in ten mismatch samples. A third round read the dr
 design and its third plan. The tables keep each failing case, how serious it is, what was done,
 and the test or run that covers it. Numbers 1 to 10 are the first round, B1 to B13 the second,
 S1 onward what the simulations of the design showed, M1 onward what the fit of the behavioural
-model showed, C1 to C11 and D1 to D5 the third round, and L1 onward its lesser remarks. A bench
+model showed, C1 to C11 and D1 to D5 the third round, L1 onward its lesser remarks, and E1 to E11
+the fourth round. A bench
 named in the last column runs in ``signoff run signoff/tahbias.toml`` at every corner, on the
 extracted netlists of out_pair, bias_gen and pd_sw, unless the column says otherwise.
 
@@ -383,8 +384,8 @@ Third round
        so the bias is up before the collector (doc/notes/wake.md). pd_sw holds the output-pair
        reference off until the header is on and starts the detector a few nanoseconds after the
        rail, so node A does not overshoot at wake (doc/notes/pd_sw.md).
-     - burst and burst_low print the largest Vce of every HBT over the whole record while its
-       emitter current exceeds 0.1 mA, with the device named (rows burst_vce_max and
+     - burst and burst_low print the largest Vce of every HBT over the whole record while it
+       conducts (threshold in E8), with the device named (rows burst_vce_max and
        burst_low_vce_max, at most 1.5 V)
    * - C2
      - The mid node sat at 0.95 vddb − Vbe, so at fast_cold the top device reached 1.55 V in a
@@ -562,6 +563,117 @@ Lesser remarks of the third round
      - low
      - Later work, with the redraw of the array.
      - signoff/pending
+
+Fourth round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - Two switched sections of the planned gain-step attenuator lose 1.51 to 3.18 dB at ss,
+       125 °C in the 0 dB state with the channels biased at 0.3 V, so the chain's gain at
+       slow_hot would fall under the 12 dB row.
+     - high
+     - Belongs to the attenuator, which is not built yet (signoff/pending, attenuator). The plan
+       drops the channel bias and absorbs the switch capacitance into a low-pass line.
+     - not yet run; the attenuator's own rows when it is built
+   * - E2
+     - The on bridge switches' junction capacitance turns the phase of the 0 dB state by up to
+       28° against the attenuating states.
+     - medium
+     - Belongs to the attenuator, not built yet.
+     - not yet run; the attenuator's step and phase rows
+   * - E3
+     - With the channels biased at 0.3 V and the shunt arms DC-coupled, each step moves the
+       driver input by −0.28 V in the middle of a burst.
+     - medium
+     - Belongs to the attenuator, not built yet.
+     - not yet run; the attenuator's settling row
+   * - E4
+     - fast_cold, −10 dBm, awake: VDD_LOGIC and EN falling to 0 V in 10 ns put 1.45 V on an
+       output top device carrying 332 µA, and pulled pd_lv to −0.53 V and enb to −0.33 V,
+       because the fast reference clamp was gated from the VDD_LOGIC domain.
+     - high
+     - A reference clamp in the VDD domain (xmn_clamp, sg13_hv 64/0.45 µm, about 34 Ω like
+       xmn_ref) is driven from en1 beside the second stage of the buffer chain, so it comes on
+       before the header opens, and node A drains into it through the pass. Two weak sg13_hv
+       ties on pd2 hold enb and pd_lv at VDD_LOGIC in power-down (doc/notes/pd_sw.md,
+       doc/notes/power_order.md). pd_sw was redrawn and passes DRC and LVS. The lowest sg13_lv
+       node still reaches −0.32 V at slow_cold and is listed.
+     - power_order at every corner: logic_loss_vce_max, logic_loss_lv_vmin, power_order_vce_max;
+       signoff/pd_sw.toml
+   * - E5
+     - An input step of 3 dB near Pc reached its final output only after a tail of 13 to 14 ns,
+       which the model, fitted from a node-A step alone, did not have.
+     - medium
+     - The model bench runs an envelope-step record on the transistors (Pc, Pc − 3 dB, Pc,
+       Pc + 3 dB, Pc) and prints the settling of each step, and the model's bias state has a
+       second pole fitted from it (doc/notes/envelope.md). The transistors settle in 26.8 to
+       37.4 ns against the 20 ns of the row, because the driver branch of the PMOS mirror closes a
+       positive loop through the driver's bias. The row is listed; the circuit is not yet changed.
+     - model bench: envelope_settle_ns, with envelope_error_db printed (model against
+       transistors)
+   * - E6
+     - The driver's 100 Ω emitter resistor and 270 Ω collector feed, rppd 2 µm wide, carried 2.9
+       to 3.5 mA, more than the 1.2 mA/µm that the project uses for rppd.
+     - medium
+     - Not yet done: listed as drv_resistor_width.
+     - signoff/pending
+   * - E7
+     - A 20 mV step on VDD at Pc moved the output 0.70 dB/100 mV within 1 ns.
+     - low
+     - Not a fault for a radio on a buck regulator. The curve bench steps VDD by 20 mV at Pc
+       and prints the change 1 to 3 ns after the step and 15 to 20 ns after it, in dB per
+       100 mV, at every corner, and the datasheet lists both.
+     - curve, pushing_fast_db_per_100mv and pushing_db_per_100mv (printed, no row)
+   * - E8
+     - The stress rows counted a device as conducting above 0.1 mA of emitter current, so the
+       detector devices (40 to 48 µA each) never counted.
+     - low
+     - A device now counts once its emitter current passes 5% of its own peak in the record,
+       at most 0.1 mA (3% of the kit's 3.5 mA rating of one npn13G2 emitter) and at least 1 µA,
+       more than the whole chain leaks in power-down (tahbias.waveform.conducting_threshold and
+       its test). The detector devices count, and no device is counted later than before.
+     - rows burst_vce_max, burst_low_vce_max, overdrive_vce_max, logic_loss_vce_max,
+       power_order_vce_max
+   * - E9
+     - compress read the gain at four levels only, so the rise peaked between its points: on the
+       schematics decks in 2 dB steps found 1.62 dB at tt (Pc − 2 dB) and 1.26 dB at slow_hot
+       (Pc − 4 dB), where it read 1.41 and 0.35 dB. The 1 dB point was interpolated across 3 dB.
+     - high
+     - A curve bench reads gain and phase in 2 dB steps from Pc − 12 dB to Pc + 8 dB at every
+       corner in one staircase record whose every step shows settled, and gain_flatness and
+       ampm_transistors come from it. compress steps by 2 dB from Pc to Pc + 6 dB for op1db
+       (doc/notes/gain_curve.md). On the schematics at tt the curve reads 1.585 dB at
+       Pc − 2 dB, within 0.04 dB of the held-out decks (`signoff sim signoff/tahbias.toml curve
+       --corner tt --schematic --samples 0`).
+     - curve at every corner: gain_flatness, ampm_transistors, curve_settled_current and
+       curve_settled_output; op1db on compress
+   * - E10
+     - fast_hot, ten mismatch samples, blocks extracted: the back-off share was 43.88% nominal and
+       up to 45.86% in one sample, and the locked mismatch rows run at tt only.
+     - high
+     - Not yet met. The own row backoff_mismatch_fast_hot (benches/backoff.toml) runs the ten
+       samples at fast_hot through ``make backoff-fast-hot``, outside CI for its 35
+       core-minutes, and is listed until CI runs it and the nominal share is at most 41.5%.
+     - backoff_mismatch_fast_hot (make backoff-fast-hot); signoff/pending
+   * - E11
+     - Two tones 3 dB below Pc gave an upper third-order product 7 to 10 dB above the lower one,
+       and doc/records/ still held IM3 of a circuit that no longer exists.
+     - medium
+     - The two-tone record of ``make records`` prints both products and both tones at 10, 20 and
+       40 MHz spacing, and each record names the commit it ran on. At tt the transistors give
+       −28.8 and −20.3 dBc (10 MHz), the model −22.6 and −21.8 dBc: the model's two poles do not
+       give the asymmetry, because its odd terms are fitted at the bias of Pc (model_grid,
+       doc/notes/envelope.md).
+     - make records (two-tone record, both products); model_grid in signoff/pending
 
 sg13_hv devices
 ---------------
