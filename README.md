@@ -150,9 +150,10 @@ recorded in doc/notes/backoff_share.md and doc/notes/power_order.md. `make recor
 transistor runs that they are compared with at tt, and writes doc/records/. `.ci/run` installs the
 tools and packages, runs the tests, builds the model and the layouts, runs the chain's configuration
 with the three block configurations beside it, and prints the open items. On 8 cores `.ci/run` on
-a clean clone with an empty HOME took 23.6 minutes on commit 990bcad (1415 s, of which 1230 s for
-the rows of the chain and 168 s for its two faults), within the 30 minutes that the specification
-aims at. The
+a clean clone with an empty HOME took 57 minutes on commit fe0952f (3431 s, of which 3191 s for
+the rows of the chain and 219 s for its two faults), with other simulations loading the machine
+for its first half. That is over the 30 minutes that the specification aims at, and ci_time stands
+in signoff/pending. The
 chain's benches other than the model bench come to about 117 core-minutes at five corners and ten
 samples: compress 62 (its ten mismatch samples most of it), sparam 14, burst 14, burst_low 13,
 overdrive 12 and pdown 2. The model bench takes about 7 core-minutes a corner at tt and runs four

@@ -234,7 +234,8 @@ y     = G(b)·[cos θ·x + sin θ·(dx/dt)/ω0] + a2·x² + a3·x³ + a4·x⁴ +
 G(b)  = 10^((g0 + g1·u + g2·u² + g3·u³)/20),   u = ln(b / 1 mA)
 θ     = theta1·u + theta2·u² + p2·A² + p4·A⁴
 s     = s1·A / (1 + (s1·A/s_sat)^(2·s_smooth))^(1/(2·s_smooth)),   at most sense_max
-b     → l0 + l1·s + l2·s² + l3·s³ + l4·s⁴   through one pole of tau_ave
+L     = l0 + l1·s + l2·s² + l3·s³ + l4·s⁴
+b     = b1 + b2,   b1 → (1 − slow_share)·L through tau_ave,   b2 → slow_share·L through tau_slow
 Idd   = d0 + d1·b + d2·A²
 ```
 
@@ -249,7 +250,8 @@ functions, because OpenVAF does not compile them correctly.
 
 The model bench (`signoff run`, bench model) fits the parameters at each corner from runs of that
 corner: the chain with node A held by a source for the gain against the reference current, the
-bias_gen block with a sense tone for the detector law and a sense step for tau_ave, the chain at the
+bias_gen block with a sense tone for the detector law, the chain stepped by 3 dB around Pc for
+tau_ave, tau_slow and slow_share (fitted to its reference current), the chain at the
 node A level of Pc for the polynomial and AM-PM, and the chain woken from power-down at Pc − 10 dB
 for tau_wake. It then runs the model and the chain at Pc.
 The fitted parameters of the extracted run are:
