@@ -14,6 +14,7 @@ from tahbias.errors import MeasurementError  # noqa: E402
 from tahbias.runs import figure, run_dir, run_post, table  # noqa: E402
 from tahbias.settling import drift, envelope, settle_time  # noqa: E402
 from tahbias.spectrum import available_power_dbm, power_dbm, tone  # noqa: E402
+from tahbias.staircase import step_record  # noqa: E402
 from tahbias.waveform import (HBT_DEVICES, LV_DEVICES, VSS, device_spread, reverse_veb_max,  # noqa: E402
                               window_mean, worst_conducting_vce)
 
@@ -68,14 +69,6 @@ def lowest_node(data, devices):
     worst = min(nets, key=lambda net: float(np.min(data[net])))
     index = int(np.argmin(data[worst]))
     return float(data[worst][index]), worst, float(time[index])
-
-
-def part(data, start, stop):
-    """The samples of every vector from start to stop."""
-    inside = (data["time"] >= start) & (data["time"] <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise MeasurementError(f"the record holds no samples from {start:.4g} to {stop:.4g} s")
-    return {name: values[inside] for name, values in data.items()}
 
 
 def stress(name, data):
@@ -135,8 +128,8 @@ def record(level, data):
         raise MeasurementError(f"the {level} record ends with the rail at {rail:.4g} V and "
                                f"{1e3 * rest:.4g} mA from VDD, before the chain is down")
 
-    vdd_last = stress(f"vdd_{level}", part(data, time[0], cut))
-    lost = part(data, cut, time[-1])
+    vdd_last = stress(f"vdd_{level}", step_record(data, time[0], cut, 0.0))
+    lost = step_record(data, cut, time[-1], 0.0)
     logic_lost = stress(f"logic_{level}", lost)
 
     # current that node A and the mirror push into the reference clamps

@@ -22,9 +22,12 @@ def plateaus(time, level, tolerance=1e-6):
 
 
 def step_record(data, start, end, span, scale="time"):
-    """The part of a record from start to end, which must hold at least span seconds."""
+    """The part of a record from start to end, which must hold at least span seconds and two
+    samples."""
     if end - start < span:
         raise MeasurementError(f"the step from {start:.4g} to {end:.4g} s is shorter than {span:.4g} s")
     time = data[scale]
     inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"the record holds no samples from {start:.4g} to {end:.4g} s")
     return {name: np.asarray(values)[inside] for name, values in data.items()}

@@ -56,15 +56,6 @@ def test_lowest_node_leaves_vss_out_and_fails_on_a_missing_net():
         power_order.lowest_node(data, {"x": [VSS]})
 
 
-def test_part_keeps_the_window_and_fails_outside_the_record():
-    data = {"time": np.arange(10.0), "a": np.arange(10.0) * 2}
-    piece = power_order.part(data, 2.5, 6.0)
-    assert list(piece["time"]) == [3.0, 4.0, 5.0, 6.0]
-    assert list(piece["a"]) == [6.0, 8.0, 10.0, 12.0]
-    with pytest.raises(MeasurementError, match="no samples"):
-        power_order.part(data, 20.0, 30.0)
-
-
 def test_switch_devices_leave_the_mirror_out():
     names = set(power_order.SWITCH_DEVICES)
     assert "node a pass" in names and "reference clamp" in names

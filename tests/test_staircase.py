@@ -40,3 +40,9 @@ def test_step_record_cuts_and_checks_its_span():
     assert np.allclose(part["v(offset)"], -10)
     with pytest.raises(MeasurementError):
         step_record(data, 10.5e-9, 20e-9, 10e-9)
+
+
+def test_step_record_without_samples_fails():
+    time, level = staircase()
+    with pytest.raises(MeasurementError):
+        step_record({"time": time, "v(offset)": level}, 10.001e-9, 10.005e-9, 0.0)
