@@ -25,12 +25,12 @@ PRINTED = [
         ("ip1db_dbm", "Input 1 dB compression point (dBm)"),
         ("idd_backoff_ma", "Supply current at Pc − 10 dB (mA)"),
         ("idd_ma", "Supply current at Pc (mA)"),
-        ("ampm_deg", "AM-PM from Pc − 10 dB to P1dB, levels Pc − 10, 0, 2, 4 and 6 dB (°)"),
         ("h2_dbc", "Second harmonic at Pc (dBc)"),
         ("h3_dbc", "Third harmonic at Pc (dBc)")]),
     ("curve", "post.log", "transistors", [
         ("op1db_dbm", "Output 1 dB compression point, 2 dB steps (dBm)"),
         ("gain_peak_at_db", "Level of the largest gain rise, against Pc (dB)"),
+        ("ampm_pc_deg", "AM-PM from Pc − 10 dB to P1dB, 2 dB steps (°)"),
         ("pushing_fast_db_per_100mv", "Supply pushing at Pc, 1 to 3 ns after a 20 mV step (dB/100 mV)"),
         ("pushing_db_per_100mv", "Supply pushing at Pc, 15 to 20 ns after a 20 mV step (dB/100 mV)")]),
     ("sparam", "run.log", "transistors", [

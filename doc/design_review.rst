@@ -50,9 +50,10 @@ First round
      - 200 Ω in each output emitter and an unbypassed part of the law resistor. The gain still
        rises up to 2 dB before it compresses, which the specification allows but the row
        gain_flatness does not (S2).
-     - compress prints gain_peak_db (row gain_flatness, pending) and ampm_deg; the model bench
-       prints the model's AM-PM (row model_ampm, stretch), and doc/records/compression.md holds
-       the model's AM-PM at every corner against the transistors at tt
+     - curve prints gain_peak_db (row gain_flatness, pending) and ampm_pc_deg (row
+       ampm_transistors) from 2 dB steps; the model bench prints the model's AM-PM (row
+       model_ampm, stretch), and doc/records/compression.md holds the model's AM-PM at every
+       corner against the transistors at tt
    * - 5
      - A tuned output-pair input loses 3 to 4 dB at slow_hot.
      - medium
@@ -452,8 +453,10 @@ Third round
        about 1.9 dB. It cannot be cancelled at every corner, because the resistor-set driver
        current spreads from 1.85 to 3.0 mA over the corners (doc/notes/gain_expansion.md,
        thirteen attempts).
-     - row gain_flatness (pending); compress prints the transistors' AM-PM from Pc − 10 dB to
-       P1dB (row ampm_transistors, 8.2° at tt with the drawn blocks extracted), H2 and H3
+     - row gain_flatness (pending); curve prints the transistors' AM-PM from Pc − 10 dB to
+       P1dB in 2 dB steps (row ampm_transistors, 9.28° at tt with the drawn blocks extracted,
+       ``signoff sim signoff/tahbias.toml curve --corner tt --samples 0`` on commit 8ac1d2c);
+       compress prints H2 and H3
    * - C11
      - ``.ci/run`` took 34 minutes on 8 cores.
      - medium

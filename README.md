@@ -94,14 +94,17 @@ corners.
 | Power-down current at 125 °C (µA) | transistors | ≤ 2, stretch | 0.119 | 0.353, fast corners | |
 | Power-down current with EN open, 125 °C (µA) | transistors | ≤ 2, own row | 0.119 | 0.353, fast corners | |
 | Current from VDD_LOGIC with VDD absent, 125 °C (µA) | transistors | ≤ 1, own row | 0.024 | 0.128, fast corners | |
-| Transistor AM-PM, Pc − 10 dB to P1dB (°) | transistors | ≤ 10, own row, tt | 8.2 | | |
+| Transistor AM-PM, Pc − 10 dB to P1dB, 2 dB steps (°), curve run of 8ac1d2c | transistors | ≤ 10, own row, tt | 9.28 | | |
 | Model compression at Pc against transistors (dB) | model | ≤ 0.5 | 0.03 | 0.25, slow_cold | |
 | Model AM-PM, −20 dBm to P1dB (°) | model | ≤ 10, stretch, tt | 4.7 | | |
 | Averaging time constant, fitted (ns) | model | ≤ 10, own row | 3.12 | 3.73, slow_hot | |
 | Gain rise above small-signal (dB) | transistors | ≤ 0.5, own row | **1.27** | **1.74**, fast_hot | |
 
 Figures in bold miss their limit and are listed, with their attempts, in signoff/pending. The
-device that sets a Vce figure is the one the bench names.
+device that sets a Vce figure is the one the bench names. The transistor AM-PM row is the curve
+bench's figure ampm_pc_deg from `signoff sim signoff/tahbias.toml curve --corner tt --samples 0`
+on a clean clone of commit 8ac1d2c, with the same three blocks extracted: the phase read in 2 dB
+steps peaks at Pc − 2 dB and turns 9.28° from there to the 1 dB point.
 
 The drawn blocks have their own configurations, each with the kit's DRC, an LVS match and one row
 on the extracted block loaded by its neighbours, run by `signoff run signoff/NAME.toml` in the same

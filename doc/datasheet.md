@@ -113,7 +113,7 @@ Rows marked stretch gate nothing.
 | Output-pair DC current of the second stability point against its mean at Pc | ≤ 2 % | transistors | not run | 0.0002441 (tt) / 0.0002441 / 0.005735 (fast_cold) |  |
 | Largest rise of gain above the small-signal gain, up to the 1 dB point | ≤ 0.5 dB | transistors | not run | 0 (slow_cold) / 1.266 / 1.735 (fast_hot) |  |
 | Node A below VDD at the compression point | ≥ 0.3 V | transistors | not run | 0.7271 (slow_cold) / 0.8251 / 1.021 (fast_hot) |  |
-| Phase turn of the transistors from Pc - 10 dB to the 1 dB point | ≤ 10 deg | transistors | not run | 8.152 (tt) / 8.152 / 8.152 (tt) |  |
+| Phase turn of the transistors from Pc - 10 dB to the 1 dB point, 2 dB steps | ≤ 10 deg | transistors | not run | 9.279 (tt) / 9.279 / 9.279 (tt) |  |
 | Least detector collector-emitter voltage, back-off and compression point | ≥ 0.5 V | transistors | not run | 0.6556 (slow_cold) / 0.7851 / 0.964 (fast_cold) |  |
 | Largest HBT collector-emitter voltage from Pc - 10 dB to Pc + 6 dB | ≤ 1.5 V | transistors | not run | 1.214 (slow_hot) / 1.309 / 1.423 (fast_hot) |  |
 | Largest voltage across any sg13_lv device, Pc - 10 dB to Pc + 6 dB | ≤ 1.65 V | transistors | not run | 1.213 (slow_hot) / 1.33 / 1.343 (fast_hot) |  |
@@ -147,6 +147,12 @@ Rows marked stretch gate nothing.
 | Drift of the output tone over the last two 5 ns windows of each model-bench transient | ≤ 0.05 dB | model | not run | 0.01758 (slow_hot) / 0.02343 / 0.03407 (slow_cold) |  |
 <!-- end of electrical characteristics -->
 
+The row of the phase turn of the transistors holds the curve bench's figure ampm_pc_deg from
+`signoff sim signoff/tahbias.toml curve --corner tt --samples 0` on a clean clone of commit
+8ac1d2c, with out_pair, bias_gen and pd_sw extracted; the phase there is read in 2 dB steps from
+Pc − 12 dB to Pc + 8 dB, and every step showed settled (0.34% and 0.019 dB over its last two 5 ns
+windows).
+
 Figures that no row holds, from the same run with the drawn blocks extracted:
 
 <!-- other figures: written by benches/datasheet.py -->
@@ -156,7 +162,6 @@ Figures that no row holds, from the same run with the drawn blocks extracted:
 | Input 1 dB compression point (dBm) | transistors | compress | -10.26 | -11.79 | -9.683 | -10.94 | -9.163 |
 | Supply current at Pc − 10 dB (mA) | transistors | compress | 7.886 | 6.502 | 8.107 | 8.085 | 10.47 |
 | Supply current at Pc (mA) | transistors | compress | 21.72 | 17.29 | 18.8 | 19.74 | 23.87 |
-| AM-PM from Pc − 10 dB to P1dB (°) | transistors | compress | 6.55 | 3.955 | 2.225 | 3.247 | 6.499 |
 | Second harmonic at Pc (dBc) | transistors | compress | -23.3 | -20.68 | -23.04 | -20.71 | -23.27 |
 | Third harmonic at Pc (dBc) | transistors | compress | -28.35 | -24.11 | -21.94 | -31.21 | -32.87 |
 | Input reflection at 5.8 GHz, idle (dB) | transistors | sparam | -16.38 | -14.53 | -11.98 | -26.72 | -18.15 |
@@ -182,12 +187,17 @@ same sign-off run, with the drawn blocks extracted.
 
 ![AM-AM and AM-PM of the model and the transistors](img/ampm_tt.png)
 
-The model curve comes from the model bench at tt; the transistor points are the compress bench's,
-whose phase is referred to Pc − 10 dB. From Pc − 10 dB to P1dB the transistors turn 8.2° at tt
-with the drawn blocks extracted. The model fits its AM-PM terms at the bias of Pc, and above Pc
-the bias keeps rising, so its phase turn past Pc is only approximate. The fit leans on Pc, and
-past about Pc + 6 dB its fifth-order polynomial turns up again (at tt above −7 dBm input), so the
-model is not valid there.
+The model curve comes from the model bench at tt. The transistor points are the four levels of
+the compress bench of that run (Pc − 10, Pc, Pc + 3 and Pc + 6 dB), with the phase referred to
+Pc − 10 dB; this picture was drawn before benches/plots.py took its points from the curve bench.
+The phase of the transistors peaks near Pc − 2 dB, between those points. Read in 2 dB steps by
+the curve bench (`signoff sim signoff/tahbias.toml curve --corner tt --samples 0` on a clean
+clone of commit 8ac1d2c, drawn blocks extracted), the transistors turn 9.28° at tt from
+Pc − 10 dB to P1dB: +2.07° at Pc − 2 dB against −0.85° at Pc − 10 dB, and −7.2° at the 1 dB
+point, interpolated between Pc + 2 and Pc + 4 dB (phases against the small-signal phase). The
+model fits its AM-PM terms at the bias of Pc, and above Pc the bias keeps rising, so its phase
+turn past Pc is only approximate. The fit leans on Pc, and past about Pc + 6 dB its fifth-order
+polynomial turns up again (at tt above −7 dBm input), so the model is not valid there.
 
 ![S-parameters and stability at idle](img/sparam_tt.png)
 

@@ -70,7 +70,8 @@ current mirror) leaves no room for without a second reference.
 The AM-PM of the transistors from Pc − 10 dB to P1dB (row ampm_transistors, 10° at tt) read 12.7
 to 15° on the schematics in three hand attempts (feedback resistor 37% larger, feedback capacitor
 halved, driver current 14% higher) and 13.6° in `signoff sim signoff/tahbias.toml compress
---corner tt --schematic`. With out_pair, bias_gen and pd_sw extracted, in `signoff run
-signoff/tahbias.toml` of `.ci/run`, it reads 8.2° at tt, and the row is met there. The two runs
-differ in the wiring capacitance of the drawn blocks, which the schematics carry only as
-estimates.
+--corner tt --schematic`. With out_pair, bias_gen and pd_sw extracted, the curve bench reads it
+in 2 dB steps as 9.28° at tt (`signoff sim signoff/tahbias.toml curve --corner tt --samples 0` on
+commit 8ac1d2c), and the row is met there. The two runs differ in the wiring capacitance of the
+drawn blocks, which the schematics carry only as estimates, and in the bench that read the phase
+(compress, then curve).
