@@ -104,7 +104,9 @@ Figures in bold miss their limit and are listed, with their attempts, in signoff
 device that sets a Vce figure is the one the bench names. The transistor AM-PM row is the curve
 bench's figure ampm_pc_deg from `signoff sim signoff/tahbias.toml curve --corner tt --samples 0`
 on a clean clone of commit 8ac1d2c, with the same three blocks extracted: the phase read in 2 dB
-steps peaks at Pc − 2 dB and turns 9.28° from there to the 1 dB point.
+steps peaks at Pc − 2 dB and turns 9.28° from there to the 1 dB point. The whole run of `.ci/run`
+on a clean clone of a747e7c, the same circuit, gave 9.28° at tt, 10.68° at fast_cold and 13.76° at
+fast_hot; the row holds tt only.
 
 The drawn blocks have their own configurations, each with the kit's DRC, an LVS match and one row
 on the extracted block loaded by its neighbours, run by `signoff run signoff/NAME.toml` in the same
@@ -153,9 +155,9 @@ recorded in doc/notes/backoff_share.md and doc/notes/power_order.md. `make recor
 transistor runs that they are compared with at tt, and writes doc/records/. `.ci/run` installs the
 tools and packages, runs the tests, builds the model and the layouts, runs the chain's configuration
 with the three block configurations beside it, and prints the open items. On 8 cores `.ci/run` on
-a clean clone with an empty HOME took 57 minutes on commit fe0952f (3431 s, of which 3191 s for
-the rows of the chain and 219 s for its two faults), with other simulations loading the machine
-for its first half. That is over the 30 minutes that the specification aims at, and ci_time stands
+a clean clone with an empty HOME took 89 minutes on commit a747e7c (5320 s, of which 4875 s for
+the rows of the chain and 397 s for its two faults), with no other simulation on the machine.
+That is over the 30 minutes that the specification aims at, and ci_time stands
 in signoff/pending. The
 chain's benches other than the model bench come to about 117 core-minutes at five corners and ten
 samples: compress 62 (its ten mismatch samples most of it), sparam 14, burst 14, burst_low 13,

@@ -151,7 +151,8 @@ The row of the phase turn of the transistors holds the curve bench's figure ampm
 `signoff sim signoff/tahbias.toml curve --corner tt --samples 0` on a clean clone of commit
 8ac1d2c, with out_pair, bias_gen and pd_sw extracted; the phase there is read in 2 dB steps from
 Pc − 12 dB to Pc + 8 dB, and every step showed settled (0.34% and 0.019 dB over its last two 5 ns
-windows).
+windows). `signoff run signoff/tahbias.toml` in `.ci/run` on a clean clone of commit a747e7c, the
+same circuit, gave the same 9.279° at tt.
 
 Figures that no row holds, from the same run with the drawn blocks extracted:
 
@@ -164,12 +165,18 @@ Figures that no row holds, from the same run with the drawn blocks extracted:
 | Supply current at Pc (mA) | transistors | compress | 21.72 | 17.29 | 18.8 | 19.74 | 23.87 |
 | Second harmonic at Pc (dBc) | transistors | compress | -23.3 | -20.68 | -23.04 | -20.71 | -23.27 |
 | Third harmonic at Pc (dBc) | transistors | compress | -28.35 | -24.11 | -21.94 | -31.21 | -32.87 |
+| AM-PM from Pc − 10 dB to P1dB, 2 dB steps (°) | transistors | curve | 9.279 | 4.24 | 5.303 | 10.68 | 13.76 |
 | Input reflection at 5.8 GHz, idle (dB) | transistors | sparam | -16.38 | -14.53 | -11.98 | -26.72 | -18.15 |
 | Output reflection at 5.8 GHz, idle (dB) | transistors | sparam | -0.8765 | -0.934 | -0.9395 | -0.8298 | -0.8201 |
 | Output 1 dB compression point (dBm) | model | model | 6.962 | 4.18 | 4.031 | 8.462 | 8.771 |
 | Back-off current share (%) | model | model | 32.99 | 32.55 | 40.36 | 40.71 | 40.17 |
 | Wake time constant, each of two poles (ns) | model | model | 4.69 | 8.007 | 8.296 | 2.048 | 4.645 |
 <!-- end of other figures -->
+
+The AM-PM row of the curve bench comes from that run of a747e7c, not from the run of the other
+rows. At the fast corners the transistors turn 10.68° (fast_cold) and 13.76° (fast_hot) from
+Pc − 10 dB to P1dB; the own row ampm_transistors holds 10° at tt only, as the specification holds
+the model's AM-PM at tt.
 
 The output network presents the load line of the output pair to the collector, not its conjugate,
 so the output reflection stays near −0.8 dB. The transistor AM-PM above runs from Pc − 10 dB, the
