@@ -296,14 +296,16 @@ for {set index 0} {$index < $law_count} {incr index} {
             cut via1 [expr {$x - 0.25}] [expr {$y - 3.08}] [expr {$x + 0.25}] [expr {$y - 2.68}]
         }
         D {
-            # collector up to dc, base down to db, emitter down to ed in Metal4
+            # collector up to dc, base down to db, emitter down to ed in Metal4; the base's Metal2
+            # ends 0.24 below the cell's emitter Metal2 (y - 0.785), the space beside a line wider
+            # than 0.39 um (Mn.e)
             rect m1 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$y + 2.6}]
             rect m2 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$dc_y + 0.4}]
             cut via1 [expr {$x - 0.865}] [expr {$y + 1.07}] [expr {$x + 0.865}] [expr {$y + 2.54}]
             cut via2 [expr {$x - 0.865}] [expr {$dc_y - 0.34}] [expr {$x + 0.865}] [expr {$dc_y + 0.34}]
             rect m1 [expr {$x - 0.925}] [expr {$y - 2.15}] [expr {$x + 0.925}] [expr {$y - 1.01}]
-            rect m2 [expr {$x - 0.925}] [expr {$db_y - 0.3}] [expr {$x + 0.925}] [expr {$y - 1.01}]
-            cut via1 [expr {$x - 0.865}] [expr {$y - 2.09}] [expr {$x + 0.865}] [expr {$y - 1.07}]
+            rect m2 [expr {$x - 0.925}] [expr {$db_y - 0.3}] [expr {$x + 0.925}] [expr {$y - 1.025}]
+            cut via1 [expr {$x - 0.865}] [expr {$y - 2.09}] [expr {$x + 0.865}] [expr {$y - 1.085}]
             cut via2 [expr {$x - 0.865}] [expr {$db_y - 0.24}] [expr {$x + 0.865}] [expr {$db_y + 0.24}]
             rect m3 [expr {$x - 0.925}] [expr {$y - 0.77}] [expr {$x + 0.925}] [expr {$y + 0.785}]
             rect m4 [expr {$x - 0.925}] [expr {$y - 0.77}] [expr {$x + 0.925}] [expr {$y + 0.785}]
@@ -370,14 +372,15 @@ for {set index 0} {$index < $threshold_count} {incr index} {
             cut via1 [expr {$x - 0.25}] [expr {$y + 2.68}] [expr {$x + 0.25}] [expr {$y + 3.08}]
         }
         T {
-            # collector down to dc, base up to dbt, emitter up to et in Metal4
+            # collector down to dc, base up to dbt, emitter up to et in Metal4; the base's Metal2
+            # starts 0.24 above the cell's emitter Metal2 (y + 0.785), as in the law row
             rect m1 [expr {$x - 0.925}] [expr {$y - 2.6}] [expr {$x + 0.925}] [expr {$y - 1.01}]
             rect m2 [expr {$x - 0.925}] [expr {$dc_y - 0.4}] [expr {$x + 0.925}] [expr {$y - 1.01}]
             cut via1 [expr {$x - 0.865}] [expr {$y - 2.54}] [expr {$x + 0.865}] [expr {$y - 1.07}]
             cut via2 [expr {$x - 0.865}] [expr {$dc_y - 0.34}] [expr {$x + 0.865}] [expr {$dc_y + 0.34}]
             rect m1 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$y + 2.15}]
-            rect m2 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$dbt_y + 0.3}]
-            cut via1 [expr {$x - 0.865}] [expr {$y + 1.07}] [expr {$x + 0.865}] [expr {$y + 2.09}]
+            rect m2 [expr {$x - 0.925}] [expr {$y + 1.025}] [expr {$x + 0.925}] [expr {$dbt_y + 0.3}]
+            cut via1 [expr {$x - 0.865}] [expr {$y + 1.085}] [expr {$x + 0.865}] [expr {$y + 2.09}]
             cut via2 [expr {$x - 0.865}] [expr {$dbt_y - 0.24}] [expr {$x + 0.865}] [expr {$dbt_y + 0.24}]
             rect m3 [expr {$x - 0.925}] [expr {$y - 0.785}] [expr {$x + 0.925}] [expr {$y + 0.77}]
             rect m4 [expr {$x - 0.925}] [expr {$y - 0.785}] [expr {$x + 0.925}] [expr {$y + 0.77}]
