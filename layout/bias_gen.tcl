@@ -47,6 +47,12 @@ set law_row {X D V D D V D D V D D V D D V D D V D X}
 set threshold_row {X T T T T T T X}
 set pitch 5.8
 
+# the npn13G2 cell's emitter Metal2 reaches 0.785 from the cell's centre on the base side; the base
+# strap's Metal2 keeps 0.24 from it, the space beside a line wider than 0.39 um (Mn.e), and its Via1
+# cut keeps 0.06 of that Metal2 around it
+set base_m2_edge [expr {0.785 + 0.24}]
+set base_via1_edge [expr {$base_m2_edge + 0.06}]
+
 # rows and tracks above the capacitor band (um)
 set band [expr {$cave_side + 1.2}]
 foreach {name offset} {
@@ -296,16 +302,14 @@ for {set index 0} {$index < $law_count} {incr index} {
             cut via1 [expr {$x - 0.25}] [expr {$y - 3.08}] [expr {$x + 0.25}] [expr {$y - 2.68}]
         }
         D {
-            # collector up to dc, base down to db, emitter down to ed in Metal4; the base's Metal2
-            # ends 0.24 below the cell's emitter Metal2 (y - 0.785), the space beside a line wider
-            # than 0.39 um (Mn.e)
+            # collector up to dc, base down to db, emitter down to ed in Metal4
             rect m1 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$y + 2.6}]
             rect m2 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$dc_y + 0.4}]
             cut via1 [expr {$x - 0.865}] [expr {$y + 1.07}] [expr {$x + 0.865}] [expr {$y + 2.54}]
             cut via2 [expr {$x - 0.865}] [expr {$dc_y - 0.34}] [expr {$x + 0.865}] [expr {$dc_y + 0.34}]
             rect m1 [expr {$x - 0.925}] [expr {$y - 2.15}] [expr {$x + 0.925}] [expr {$y - 1.01}]
-            rect m2 [expr {$x - 0.925}] [expr {$db_y - 0.3}] [expr {$x + 0.925}] [expr {$y - 1.025}]
-            cut via1 [expr {$x - 0.865}] [expr {$y - 2.09}] [expr {$x + 0.865}] [expr {$y - 1.085}]
+            rect m2 [expr {$x - 0.925}] [expr {$db_y - 0.3}] [expr {$x + 0.925}] [expr {$y - $base_m2_edge}]
+            cut via1 [expr {$x - 0.865}] [expr {$y - 2.09}] [expr {$x + 0.865}] [expr {$y - $base_via1_edge}]
             cut via2 [expr {$x - 0.865}] [expr {$db_y - 0.24}] [expr {$x + 0.865}] [expr {$db_y + 0.24}]
             rect m3 [expr {$x - 0.925}] [expr {$y - 0.77}] [expr {$x + 0.925}] [expr {$y + 0.785}]
             rect m4 [expr {$x - 0.925}] [expr {$y - 0.77}] [expr {$x + 0.925}] [expr {$y + 0.785}]
@@ -372,15 +376,14 @@ for {set index 0} {$index < $threshold_count} {incr index} {
             cut via1 [expr {$x - 0.25}] [expr {$y + 2.68}] [expr {$x + 0.25}] [expr {$y + 3.08}]
         }
         T {
-            # collector down to dc, base up to dbt, emitter up to et in Metal4; the base's Metal2
-            # starts 0.24 above the cell's emitter Metal2 (y + 0.785), as in the law row
+            # collector down to dc, base up to dbt, emitter up to et in Metal4
             rect m1 [expr {$x - 0.925}] [expr {$y - 2.6}] [expr {$x + 0.925}] [expr {$y - 1.01}]
             rect m2 [expr {$x - 0.925}] [expr {$dc_y - 0.4}] [expr {$x + 0.925}] [expr {$y - 1.01}]
             cut via1 [expr {$x - 0.865}] [expr {$y - 2.54}] [expr {$x + 0.865}] [expr {$y - 1.07}]
             cut via2 [expr {$x - 0.865}] [expr {$dc_y - 0.34}] [expr {$x + 0.865}] [expr {$dc_y + 0.34}]
             rect m1 [expr {$x - 0.925}] [expr {$y + 1.01}] [expr {$x + 0.925}] [expr {$y + 2.15}]
-            rect m2 [expr {$x - 0.925}] [expr {$y + 1.025}] [expr {$x + 0.925}] [expr {$dbt_y + 0.3}]
-            cut via1 [expr {$x - 0.865}] [expr {$y + 1.085}] [expr {$x + 0.865}] [expr {$y + 2.09}]
+            rect m2 [expr {$x - 0.925}] [expr {$y + $base_m2_edge}] [expr {$x + 0.925}] [expr {$dbt_y + 0.3}]
+            cut via1 [expr {$x - 0.865}] [expr {$y + $base_via1_edge}] [expr {$x + 0.865}] [expr {$y + 2.09}]
             cut via2 [expr {$x - 0.865}] [expr {$dbt_y - 0.24}] [expr {$x + 0.865}] [expr {$dbt_y + 0.24}]
             rect m3 [expr {$x - 0.925}] [expr {$y - 0.785}] [expr {$x + 0.925}] [expr {$y + 0.77}]
             rect m4 [expr {$x - 0.925}] [expr {$y - 0.785}] [expr {$x + 0.925}] [expr {$y + 0.77}]

@@ -91,12 +91,13 @@ Magic writes build/gds/bias_gen.gds, and fix_gds.py adds EXTBlock to the eight r
 
 signoff runs no density or antenna rules on this block.
 
-The kit's KLayout deck, as signoff runs it and as `run_drc.py` runs it (main rule set, deep and
-flat), does not report a Metal2 space of 0.225 µm between two lines 1.85 µm wide that run side by
-side for 1.85 µm, though Mn.e of the kit's rule table asks for 0.24 µm beside a line wider than
-0.39 µm over a run of more than 1.0 µm. The Mn.e spaces of this layout are therefore drawn by hand:
-in the law and threshold rows the base strap's Metal2 of each npn13G2 ends 0.24 µm from the
-cell's emitter Metal2, and the collector straps end 0.24 µm from it on the other side. On the GDS
+Neither signoff's drc item nor the kit's `run_drc.py` (the main rule set in deep mode, and its
+metaln table alone in flat mode) reports a Metal2 space of 0.225 µm between two lines 1.85 µm wide
+that run side by side for 1.85 µm, though Mn.e of the kit's rule table asks for 0.24 µm beside a
+line wider than 0.39 µm over a run of more than 1.0 µm. The Mn.e spaces of this layout are
+therefore set in the script: in the law and threshold rows the base strap's Metal2 of each npn13G2
+ends 0.24 µm from the cell's emitter Metal2 (base_m2_edge in layout/bias_gen.tcl), and the
+collector straps end 0.24 µm from it on the other side. On the GDS
 of the present layout/bias_gen.tcl, a KLayout script outside the project (not committed, so not
 part of CI) measured the spaces under 0.22 µm (Metal1) and 0.24 µm (Metal2 to Metal5) that have a
 projection over 1.0 µm and touch a part wider than 0.3 or 0.39 µm: it found none in bias_gen,
